@@ -8,49 +8,49 @@ calibration loop gain by a Tian probe, one row and the preset
 * supply and bias
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-* 1 nA drawn out of iref, 5 uA pushed into ibias
-Iref iref vss 1n
+* 1 nA pushed into iref, 5 uA pushed into ibias
+Iref vdd iref 1n
 Ibias vdd ibias 5u
-* vref from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 0.45
+* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
+Vreference vrefsource 0 {vdd / 4}
 Rreference vrefsource vref 10k
 Creference vref vss 1p
 * buffer load
 Cload out vss 2p
 
 * photodiodes
-XPD0 pd0 vdd photodiode
-Iph0 vdd pd0 1n
-XPD1 pd1 vdd photodiode
-Iph1 vdd pd1 10p
-XPD2 pd2 vdd photodiode
-Iph2 vdd pd2 10p
-XPD3 pd3 vdd photodiode
-Iph3 vdd pd3 10p
-XPD4 pd4 vdd photodiode
-Iph4 vdd pd4 10p
-XPD5 pd5 vdd photodiode
-Iph5 vdd pd5 10p
-XPD6 pd6 vdd photodiode
-Iph6 vdd pd6 10p
-XPD7 pd7 vdd photodiode
-Iph7 vdd pd7 10p
-XPD8 pd8 vdd photodiode
-Iph8 vdd pd8 10p
-XPD9 pd9 vdd photodiode
-Iph9 vdd pd9 10p
-XPD10 pd10 vdd photodiode
-Iph10 vdd pd10 10p
-XPD11 pd11 vdd photodiode
-Iph11 vdd pd11 10p
-XPD12 pd12 vdd photodiode
-Iph12 vdd pd12 10p
-XPD13 pd13 vdd photodiode
-Iph13 vdd pd13 10p
-XPD14 pd14 vdd photodiode
-Iph14 vdd pd14 10p
-XPD15 pd15 vdd photodiode
-Iph15 vdd pd15 10p
+XPD0 pd0 vss photodiode
+Iph0 pd0 vss 1n
+XPD1 pd1 vss photodiode
+Iph1 pd1 vss 10p
+XPD2 pd2 vss photodiode
+Iph2 pd2 vss 10p
+XPD3 pd3 vss photodiode
+Iph3 pd3 vss 10p
+XPD4 pd4 vss photodiode
+Iph4 pd4 vss 10p
+XPD5 pd5 vss photodiode
+Iph5 pd5 vss 10p
+XPD6 pd6 vss photodiode
+Iph6 pd6 vss 10p
+XPD7 pd7 vss photodiode
+Iph7 pd7 vss 10p
+XPD8 pd8 vss photodiode
+Iph8 pd8 vss 10p
+XPD9 pd9 vss photodiode
+Iph9 pd9 vss 10p
+XPD10 pd10 vss photodiode
+Iph10 pd10 vss 10p
+XPD11 pd11 vss photodiode
+Iph11 pd11 vss 10p
+XPD12 pd12 vss photodiode
+Iph12 pd12 vss 10p
+XPD13 pd13 vss photodiode
+Iph13 pd13 vss 10p
+XPD14 pd14 vss photodiode
+Iph14 pd14 vss 10p
+XPD15 pd15 vss photodiode
+Iph15 pd15 vss 10p
 
 * row lines, each through 1 kohm of driver
 Vlinehigh linehigh 0 {vdd}
@@ -130,7 +130,7 @@ Xpixels vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14
 + selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 cal0 cal1 cal2 cal3
 + cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 hold0 hold1 hold2 hold3 hold4
 + hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 hold_ref line ref refpix
-+ col refcol pixel_column
++ col refcol ibias pixel_column
 Xota vdd vss vref col refcol cal_en preset tail4 tail16 amplifier hold_ref cal_ota
 Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
 Xsource vdd vss ibias col refcol vbn vbp col_source

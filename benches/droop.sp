@@ -9,11 +9,11 @@ droop of the stored correction over 20 us while the line moves
 * supply and bias
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-* 1 nA drawn out of iref, 5 uA pushed into ibias
-Iref iref vss 1n
+* 1 nA pushed into iref, 5 uA pushed into ibias
+Iref vdd iref 1n
 Ibias vdd ibias 5u
-* vref from a 10 kohm divider output with its decoupling, moved by vstep after the hold edge
-Vreference vrefsource 0 pwl(0 0.45 1.2u 0.45 1.3u {0.45 + vstep})
+* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling, moved by vstep after the hold edge
+Vreference vrefsource 0 pwl(0 {vdd / 4} 1.2u {vdd / 4} 1.3u {vdd / 4 + vstep})
 Rreference vrefsource vref 10k
 Creference vref vss 1p
 * buffer load
@@ -21,38 +21,38 @@ Cload out vss 2p
 
 * photodiodes
 * row 0 lit at the reference current
-XPD0 pd0 vdd photodiode
-Iph0 vdd pd0 1n
-XPD1 pd1 vdd photodiode
-Iph1 vdd pd1 10p
-XPD2 pd2 vdd photodiode
-Iph2 vdd pd2 10p
-XPD3 pd3 vdd photodiode
-Iph3 vdd pd3 10p
-XPD4 pd4 vdd photodiode
-Iph4 vdd pd4 10p
-XPD5 pd5 vdd photodiode
-Iph5 vdd pd5 10p
-XPD6 pd6 vdd photodiode
-Iph6 vdd pd6 10p
-XPD7 pd7 vdd photodiode
-Iph7 vdd pd7 10p
-XPD8 pd8 vdd photodiode
-Iph8 vdd pd8 10p
-XPD9 pd9 vdd photodiode
-Iph9 vdd pd9 10p
-XPD10 pd10 vdd photodiode
-Iph10 vdd pd10 10p
-XPD11 pd11 vdd photodiode
-Iph11 vdd pd11 10p
-XPD12 pd12 vdd photodiode
-Iph12 vdd pd12 10p
-XPD13 pd13 vdd photodiode
-Iph13 vdd pd13 10p
-XPD14 pd14 vdd photodiode
-Iph14 vdd pd14 10p
-XPD15 pd15 vdd photodiode
-Iph15 vdd pd15 10p
+XPD0 pd0 vss photodiode
+Iph0 pd0 vss 1n
+XPD1 pd1 vss photodiode
+Iph1 pd1 vss 10p
+XPD2 pd2 vss photodiode
+Iph2 pd2 vss 10p
+XPD3 pd3 vss photodiode
+Iph3 pd3 vss 10p
+XPD4 pd4 vss photodiode
+Iph4 pd4 vss 10p
+XPD5 pd5 vss photodiode
+Iph5 pd5 vss 10p
+XPD6 pd6 vss photodiode
+Iph6 pd6 vss 10p
+XPD7 pd7 vss photodiode
+Iph7 pd7 vss 10p
+XPD8 pd8 vss photodiode
+Iph8 pd8 vss 10p
+XPD9 pd9 vss photodiode
+Iph9 pd9 vss 10p
+XPD10 pd10 vss photodiode
+Iph10 pd10 vss 10p
+XPD11 pd11 vss photodiode
+Iph11 pd11 vss 10p
+XPD12 pd12 vss photodiode
+Iph12 pd12 vss 10p
+XPD13 pd13 vss photodiode
+Iph13 pd13 vss 10p
+XPD14 pd14 vss photodiode
+Iph14 pd14 vss 10p
+XPD15 pd15 vss photodiode
+Iph15 pd15 vss 10p
 
 * row lines, each through 1 kohm of driver
 Vlinehigh linehigh 0 {vdd}

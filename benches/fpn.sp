@@ -7,11 +7,11 @@ pixel FPN at the reference current, before and after each row calibrates
 * supply and bias
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-* 1 nA drawn out of iref, 5 uA pushed into ibias
-Iref iref vss pwl(0 1n 804.2980u 1n 805.2980u 10n)
+* 1 nA pushed into iref, 5 uA pushed into ibias
+Iref vdd iref pwl(0 1n 804.2980u 1n 805.2980u 10n)
 Ibias vdd ibias 5u
-* vref from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 0.45
+* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
+Vreference vrefsource 0 {vdd / 4}
 Rreference vrefsource vref 10k
 Creference vref vss 1p
 * buffer load
@@ -19,38 +19,38 @@ Cload out vss 2p
 
 * photodiodes lit from 10 pA to 1 uA, three pixels a decade
 * photodiodes
-XPD0 pd0 vdd photodiode
-Iph0 vdd pd0 1e-11
-XPD1 pd1 vdd photodiode
-Iph1 vdd pd1 2.154e-11
-XPD2 pd2 vdd photodiode
-Iph2 vdd pd2 4.642e-11
-XPD3 pd3 vdd photodiode
-Iph3 vdd pd3 1e-10
-XPD4 pd4 vdd photodiode
-Iph4 vdd pd4 2.154e-10
-XPD5 pd5 vdd photodiode
-Iph5 vdd pd5 4.642e-10
-XPD6 pd6 vdd photodiode
-Iph6 vdd pd6 1e-09
-XPD7 pd7 vdd photodiode
-Iph7 vdd pd7 2.154e-09
-XPD8 pd8 vdd photodiode
-Iph8 vdd pd8 4.642e-09
-XPD9 pd9 vdd photodiode
-Iph9 vdd pd9 1e-08
-XPD10 pd10 vdd photodiode
-Iph10 vdd pd10 2.154e-08
-XPD11 pd11 vdd photodiode
-Iph11 vdd pd11 4.642e-08
-XPD12 pd12 vdd photodiode
-Iph12 vdd pd12 1e-07
-XPD13 pd13 vdd photodiode
-Iph13 vdd pd13 2.154e-07
-XPD14 pd14 vdd photodiode
-Iph14 vdd pd14 4.642e-07
-XPD15 pd15 vdd photodiode
-Iph15 vdd pd15 1e-06
+XPD0 pd0 vss photodiode
+Iph0 pd0 vss 1e-11
+XPD1 pd1 vss photodiode
+Iph1 pd1 vss 2.154e-11
+XPD2 pd2 vss photodiode
+Iph2 pd2 vss 4.642e-11
+XPD3 pd3 vss photodiode
+Iph3 pd3 vss 1e-10
+XPD4 pd4 vss photodiode
+Iph4 pd4 vss 2.154e-10
+XPD5 pd5 vss photodiode
+Iph5 pd5 vss 4.642e-10
+XPD6 pd6 vss photodiode
+Iph6 pd6 vss 1e-09
+XPD7 pd7 vss photodiode
+Iph7 pd7 vss 2.154e-09
+XPD8 pd8 vss photodiode
+Iph8 pd8 vss 4.642e-09
+XPD9 pd9 vss photodiode
+Iph9 pd9 vss 1e-08
+XPD10 pd10 vss photodiode
+Iph10 pd10 vss 2.154e-08
+XPD11 pd11 vss photodiode
+Iph11 pd11 vss 4.642e-08
+XPD12 pd12 vss photodiode
+Iph12 pd12 vss 1e-07
+XPD13 pd13 vss photodiode
+Iph13 pd13 vss 2.154e-07
+XPD14 pd14 vss photodiode
+Iph14 pd14 vss 4.642e-07
+XPD15 pd15 vss photodiode
+Iph15 pd15 vss 1e-06
 
 * row lines as the sequencer drives a calibration pass, each through 1 kohm
 * Preset runs for the first microsecond. Row 15 stays in calibration at the end, where a one-decade

@@ -5,10 +5,10 @@ calibration amplifier offset in unity feedback
 * supply and bias
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-* 1 nA drawn out of iref
-Iref iref vss 1n
-* vref from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 0.45
+* 1 nA pushed into iref
+Iref vdd iref 1n
+* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
+Vreference vrefsource 0 {vdd / 4}
 Rreference vrefsource vref 10k
 Creference vref vss 1p
 
@@ -30,10 +30,11 @@ Rrefcol refcol vrefsource 10k
 
 * load, a pixel in calibration with its hold closed
 * Its reference switch takes the mirror's row output, so M1's gate under the store is biased as in
-* a calibration. The pixel is deselected onto a column node held near vref.
-XPD anode vdd photodiode
-Iph vdd anode 10p
-Xload vdd vss anode linelow linehigh linehigh linehigh follow ref column pixel
+* a calibration. The pixel is deselected onto a column node held near vref, with its follower sink
+* off.
+XPD cathode vss photodiode
+Iph cathode vss 10p
+Xload vdd vss cathode linelow linehigh linehigh linehigh follow ref column vss pixel
 Rcolumn column vrefsource 10k
 * refpix feeds the reference pixel at about 1 V, a resistor to a bench level stands in for it.
 Vrefpix refpixlevel 0 1

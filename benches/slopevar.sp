@@ -8,49 +8,49 @@ log slope of each of the 16 pixels at the buffer output, DC, under mismatch
 * supply and bias
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-* 1 nA drawn out of iref, 5 uA pushed into ibias
-Iref iref vss 1n
+* 1 nA pushed into iref, 5 uA pushed into ibias
+Iref vdd iref 1n
 Ibias vdd ibias 5u
-* vref from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 0.45
+* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
+Vreference vrefsource 0 {vdd / 4}
 Rreference vrefsource vref 10k
 Creference vref vss 1p
 * buffer load
 Cload out vss 2p
 
 * photodiodes
-XPD0 pd0 vdd photodiode
-Iph0 vdd pd0 1n
-XPD1 pd1 vdd photodiode
-Iph1 vdd pd1 1n
-XPD2 pd2 vdd photodiode
-Iph2 vdd pd2 1n
-XPD3 pd3 vdd photodiode
-Iph3 vdd pd3 1n
-XPD4 pd4 vdd photodiode
-Iph4 vdd pd4 1n
-XPD5 pd5 vdd photodiode
-Iph5 vdd pd5 1n
-XPD6 pd6 vdd photodiode
-Iph6 vdd pd6 1n
-XPD7 pd7 vdd photodiode
-Iph7 vdd pd7 1n
-XPD8 pd8 vdd photodiode
-Iph8 vdd pd8 1n
-XPD9 pd9 vdd photodiode
-Iph9 vdd pd9 1n
-XPD10 pd10 vdd photodiode
-Iph10 vdd pd10 1n
-XPD11 pd11 vdd photodiode
-Iph11 vdd pd11 1n
-XPD12 pd12 vdd photodiode
-Iph12 vdd pd12 1n
-XPD13 pd13 vdd photodiode
-Iph13 vdd pd13 1n
-XPD14 pd14 vdd photodiode
-Iph14 vdd pd14 1n
-XPD15 pd15 vdd photodiode
-Iph15 vdd pd15 1n
+XPD0 pd0 vss photodiode
+Iph0 pd0 vss 1n
+XPD1 pd1 vss photodiode
+Iph1 pd1 vss 1n
+XPD2 pd2 vss photodiode
+Iph2 pd2 vss 1n
+XPD3 pd3 vss photodiode
+Iph3 pd3 vss 1n
+XPD4 pd4 vss photodiode
+Iph4 pd4 vss 1n
+XPD5 pd5 vss photodiode
+Iph5 pd5 vss 1n
+XPD6 pd6 vss photodiode
+Iph6 pd6 vss 1n
+XPD7 pd7 vss photodiode
+Iph7 pd7 vss 1n
+XPD8 pd8 vss photodiode
+Iph8 pd8 vss 1n
+XPD9 pd9 vss photodiode
+Iph9 pd9 vss 1n
+XPD10 pd10 vss photodiode
+Iph10 pd10 vss 1n
+XPD11 pd11 vss photodiode
+Iph11 pd11 vss 1n
+XPD12 pd12 vss photodiode
+Iph12 pd12 vss 1n
+XPD13 pd13 vss photodiode
+Iph13 pd13 vss 1n
+XPD14 pd14 vss photodiode
+Iph14 pd14 vss 1n
+XPD15 pd15 vss photodiode
+Iph15 pd15 vss 1n
 
 * every row in read mode with its hold closed, so each store sits on the correction line that the
 * reference pixel sets; one row at a time is selected

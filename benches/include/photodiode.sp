@@ -1,7 +1,6 @@
-* Bench photodiode: 10 um by 10 um of p+ diffusion in an n-well at vdd
-* The kit's pd2nw diode carries a series resistance of 0.6 nohm, and ngspice then loses microamps
-* of current to rounding at that node. The drain junction of an off pfet_01v8 is the same p+ to
-* n-well junction without that resistance, so it stands in for the photodiode.
-.subckt photodiode anode vdd
-XJ anode vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=100 pd=40 as=0.12 ps=1.42
+* Bench photodiode: 2 um by 2 um of n+ diffusion in the substrate, cathode at the pixel
+* The junction's dark current, about 1.2 pA at 70 C and the fast corner, is part of every bench. A
+* larger photodiode raises the floor of the range by its own dark current.
+.subckt photodiode cathode vss
+XJ vss cathode sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 .ends photodiode
