@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Make the gm/ID tables of the column's four MOSFET kinds with ngspice."""
+"""Make the gm/ID tables of the column's MOSFET kinds with ngspice."""
 
 import argparse
-import os
+import math
 import re
 import subprocess
 import sys
@@ -14,6 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from shoal.gmid import file_name  # noqa: E402
+from shoal.kit import CORNERS, SPICEINIT, KitError, model_lines  # noqa: E402
+from shoal.kit import folder as kit_folder  # noqa: E402
 from shoal.netlist import mosfets_in_files  # noqa: E402
 
 WIDTH = 5.0
@@ -24,41 +26,35 @@ DIFFUSION = 0.29
 VGS_MIN = -0.6
 VGS_MAX = 1.98
 VGS_STEP = 0.02
+# The native device carries 1 nA in 10 um at about -0.5 V of Vgs, so its
+# sweep starts lower to reach 10 pA with its source well above the body.
+NATIVE_VGS_MIN = -1.5
 # VDS and VSB reach past 1 V for the follower and for the select gate's
 # PMOS, whose well at vdd sits up to 1.6 V above its source.
 VDS = (0.1, 0.3, 0.9, 1.8)
 VSB = (0.0, 0.5, 1.0, 1.5, 2.0)
 LENGTHS = (0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0)
+# the native device's model bins cover L from 0.5 to 0.908 um only
+NATIVE_LENGTHS = (0.5, 0.6, 0.7, 0.8, 0.9)
+MODEL_LENGTHS = {"nfet_03v3_nvt": (0.5, 0.908), "pfet_01v8_lvt": (0.35, math.inf)}
 
 # kind and lengths (pfet_01v8_lvt has no model below L = 0.35 um)
 DEVICES = {
     "nfet_01v8": ("n", LENGTHS),
     "nfet_01v8_lvt": ("n", LENGTHS),
+    "nfet_03v3_nvt": ("n", NATIVE_LENGTHS),
     "pfet_01v8": ("p", LENGTHS),
     "pfet_01v8_lvt": ("p", LENGTHS[2:]),
 }
+LOWEST_VGS = {"nfet_03v3_nvt": NATIVE_VGS_MIN}
 
 # The kit's models are binned by finger width, and a 0.5 um finger can sit
 # 0.1 V away from a 5 um one. Besides the 5 um table we therefore sweep each
 # finger width that the netlists draw, at the lengths drawn with it.
 NETLISTS = ROOT / "spice"
 
-# process, supply, temperature, resistor and capacitor sections
-CORNERS = {
-    "tt": ("tt", 1.8, 27.0, "nom", "nom"),
-    "slow": ("ss", 1.62, 0.0, "high", "high"),
-    "fast": ("ff", 1.98, 70.0, "low", "low"),
-}
-
 # ngspice reports cgs, cgd and cgb with a negative sign
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgb")
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 PARALLEL_RUNS = 2
 RAWFILE = "table.raw"
@@ -71,9 +67,22 @@ def drawn_sweeps(device, netlists):
     for mosfet in mosfets_in_files(netlists):
         if mosfet.device != device:
             continue
+        # A length outside the model's bins stops ngspice with no model to pick.
+        shortest, longest = MODEL_LENGTHS.get(device, (0.15, math.inf))
+        if not shortest - 1e-9 <= mosfet.length <= longest + 1e-9:
+            raise ValueError(
+                f"{mosfet.name} draws {device} at L = {mosfet.length:g} um, outside its "
+                f"model's {shortest:g} to {longest:g} um")
         width = round(mosfet.finger_width, 6)
         sweeps.setdefault(width, set()).add(mosfet.length)
     return {width: tuple(sorted(sweeps[width])) for width in sorted(sweeps)}
+
+
+def gate_sweep(device):
+    """The VGS points of a device's sweep."""
+    lowest = LOWEST_VGS.get(device, VGS_MIN)
+    steps = round((VGS_MAX - lowest) / VGS_STEP)
+    return np.round(lowest + np.arange(steps + 1) * VGS_STEP, 6)
 
 
 def instance(width_index, length_index, vds_index, vsb_index):
@@ -86,24 +95,11 @@ def vector(device, name, quantity):
 
 def write_deck(path, device, corner, kit, sweeps):
     kind, _ = DEVICES[device]
-    process, _, temp, res, cap = CORNERS[corner]
-    models = kit / "libs.tech" / "combined" / "continuous"
     sign = 1 if kind == "n" else -1
 
-    # The continuous sections of the kit's corner, without the .lib call
-    # (about 12 s a load). The legacy files that the .lib section adds
-    # hold no model of these four devices.
     lines = [
         f"gm/ID table of {device} at {corner}",
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
-        ".param process_mc_factor=1 mismatch_factor=1",
-        f".include {models}/parameters_fet_{process}.spice",
-        f".include {models}/parameters_res_{res}.spice",
-        f".include {models}/parameters_cap_{cap}.spice",
-        f".include {models}/models_global.spice",
-        f".include {models}/models_fet.spice",
-        ".option gmin=1e-15",
-        f".temp {temp:g}",
+        *model_lines(corner, kit),
         "",
         "* sources at 0 V, PMOS biases mirrored",
         "vg g 0 0",
@@ -136,7 +132,7 @@ def write_deck(path, device, corner, kit, sweeps):
     lines += ["save " + " ".join(vectors[start:start + 40])
               for start in range(0, len(vectors), 40)]
     lines += [
-        f"dc vg {sign * VGS_MIN:g} {sign * VGS_MAX:g} {sign * VGS_STEP:g}",
+        f"dc vg {sign * gate_sweep(device)[0]:g} {sign * VGS_MAX:g} {sign * VGS_STEP:g}",
         "set filetype=binary",
         f"write {RAWFILE}",
     ]
@@ -212,8 +208,7 @@ def save_table(device, corner, scale, values, out, width_index, width, lengths):
     process, vdd, temp, _, _ = CORNERS[corner]
     sign = 1.0 if kind == "n" else -1.0
     vgs = sign * scale
-    steps = round((VGS_MAX - VGS_MIN) / VGS_STEP)
-    expected = np.round(VGS_MIN + np.arange(steps + 1) * VGS_STEP, 6)
+    expected = gate_sweep(device)
     if vgs.size != expected.size or np.max(np.abs(vgs - expected)) > 1e-6:
         raise RuntimeError(f"{device} {corner}: unexpected VGS sweep")
     vgs = expected
@@ -267,12 +262,10 @@ def main():
                         default=sorted(NETLISTS.glob("*.sp")))
     arguments = parser.parse_args()
 
-    kit_root = os.environ.get("PDK_ROOT")
-    if not kit_root:
-        sys.exit("gmid_tables: PDK_ROOT is not set")
-    kit = Path(kit_root) / "sky130A"
-    if not (kit / "libs.tech" / "combined" / "continuous" / "models_fet.spice").is_file():
-        sys.exit(f"gmid_tables: no sky130A models under {kit_root}")
+    try:
+        kit = kit_folder()
+    except KitError as error:
+        sys.exit(f"gmid_tables: {error}")
 
     out = arguments.out.resolve()
     work = out / "work"

@@ -198,6 +198,25 @@ class Table:
                           * self.data[quantity][length_index, vds_index, vsb_index])
         return self.vgs.copy(), total / self.width
 
+    def sweep_density(self, vgs, length, vds, vsb=0.0):
+        """Drain current density (A/um) at a gate voltage, read along the sweep.
+
+        It weights log(ID) of the neighbouring sweeps at the same gate
+        voltage, so unlike density() it holds up to the top of the sweep,
+        where those sweeps no longer share a current.
+        """
+        if not self.vgs[0] - 1e-9 <= vgs <= self.vgs[-1] + 1e-9:
+            raise GmidError(f"VGS = {vgs:g} is outside {self.vgs[0]:g} to {self.vgs[-1]:g}")
+        length_index = self._length_index(length)
+        total = 0.0
+        for vds_index, vds_weight in _bracket(self.vds, vds, "VDS"):
+            for vsb_index, vsb_weight in _bracket(self.vsb, vsb, "VSB"):
+                current = self.data["id"][length_index, vds_index, vsb_index]
+                if np.any(current <= 0):
+                    raise GmidError(f"{self.path}: non-positive drain current")
+                total += vds_weight * vsb_weight * float(np.interp(vgs, self.vgs, np.log(current)))
+        return math.exp(total) / self.width
+
     def density(self, vgs, length, vds, vsb=0.0):
         """Drain current density (A/um) at a gate voltage.
 

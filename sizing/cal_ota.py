@@ -6,13 +6,10 @@ import math
 from devices import CORNERS, block, body_bias, describe, mim_capacitance, point, supply
 from devices import corner_header, corner_row
 from headroom import (FOLLOWER, FOLLOWER_CURRENT, M1, M2, OTA_INPUT, OTA_LOAD,
-                      REFERENCE_CURRENT, STORE, VREF, column_at, ota_range, ota_tail)
+                      REFERENCE_CURRENT, ROWS, STORE, column_at, ota_range, ota_tail, poles,
+                      vref, wire_load)
 
-# wire estimate on the correction line until the column is drawn
-LINE_CAPACITANCE = 40e-15
-# budget for pd in calibration: follower gate, reference line and junctions
-PD_CAPACITANCE = 35e-15
-ROWS = 16
+LINE_CAPACITANCE = wire_load("vcorr")
 START_ERROR = 30e-3
 SETTLE_ERROR = 0.5e-3
 
@@ -21,7 +18,7 @@ MIRROR = block("ref_mirror")
 
 def mirror_units(net):
     return sum(1 for call in MIRROR.calls.values()
-               if call.model == "ref_mirror_unit" and call.nodes[2] == net)
+               if call.model == "ref_mirror_source" and call.nodes[2] == net)
 
 
 def conductances(device, corner, current, vds, vsb):
@@ -36,32 +33,32 @@ def fixed_body(device):
 
 
 def pixel_loop(corner):
-    """pd resistance, and the gain from the correction to pd and to the column, at 1 nA."""
+    """Gain from the correction to pd and from pd to the column, at 1 nA."""
     column = column_at(corner)
     pd, b, _ = column.calibrate()
     vdd = column.vdd
     nodes = column.nodes(pd=pd, b=b)
 
-    gm1, gmbs1, _, _ = conductances(M1, corner, REFERENCE_CURRENT, b,
+    # M1 is a follower of the store onto b, and M2 passes b on to pd
+    gm1, gmbs1, _, _ = conductances(M1, corner, REFERENCE_CURRENT, vdd - b,
                                     body_bias(M1, b, nodes))
-    gm2, gmbs2, _, _ = conductances(M2, corner, REFERENCE_CURRENT, pd - b,
+    gm2, gmbs2, _, _ = conductances(M2, corner, REFERENCE_CURRENT, max(b - pd, 0.1),
                                     body_bias(M2, pd, nodes))
     body1 = gmbs1 if fixed_body(M1) else 0.0
     body2 = gmbs2 if fixed_body(M2) else 0.0
-    resistance = (1 + gm2 / (gm1 + body1)) / (gm2 + body2)
     to_pd = gm1 / (gm1 + body1) * gm2 / (gm2 + body2)
 
     source = column.follower_source(pd)
     gm, gmbs, gds, _ = conductances(FOLLOWER, corner, FOLLOWER_CURRENT, vdd - source,
                                     body_bias(FOLLOWER, source, column.nodes()))
     follower = gm / (gm + (gmbs if fixed_body(FOLLOWER) else 0.0) + gds)
-    return resistance, to_pd, follower
+    return to_pd, follower
 
 
 def ota(corner, correction, side_current):
     """Transconductance, gm/ID, inversion and DC gain of the pair at one bias."""
     vdd = supply(corner)
-    tail, limit = ota_tail(corner, correction, side_current)
+    tail, limit = ota_tail(corner, side_current)
     gm, _, gds_input, here = conductances(OTA_INPUT, corner, side_current,
                                           max(tail - correction, 0.1),
                                           body_bias(OTA_INPUT, tail, {"vdd": vdd}))
@@ -74,22 +71,25 @@ def corner_figures(corner):
     column = column_at(corner)
     _, _, correction = column.calibrate()
     floor, ceiling = ota_range(corner, correction)
-    resistance, to_pd, follower = pixel_loop(corner)
+    to_pd, follower = pixel_loop(corner)
     factor = to_pd * follower
+    pixel_poles = poles(corner)
 
     store = mim_capacitance(STORE)
     tail = mirror_units("tail4") * REFERENCE_CURRENT
     preset_tail = tail + mirror_units("tail16") * REFERENCE_CURRENT
 
-    figures = {"correction": correction, "floor": floor, "ceiling": ceiling,
-               "resistance": resistance, "to_pd": to_pd, "follower": follower,
-               "factor": factor, "pd_pole": 1 / (2 * math.pi * resistance * PD_CAPACITANCE)}
+    figures = {"vref": vref(corner), "correction": correction, "floor": floor,
+               "ceiling": ceiling, "resistance": pixel_poles["pd"]["resistance"],
+               "to_pd": to_pd, "follower": follower, "factor": factor,
+               "pd_pole": pixel_poles["pd"]["pole"], "b_pole": pixel_poles["b_source"]["pole"]}
     for mode, current, load in (
             ("calibration", tail / 2, store + LINE_CAPACITANCE),
             ("preset", preset_tail / 2, (ROWS + 1) * store + LINE_CAPACITANCE)):
         amplifier = ota(corner, correction, current)
         unity = amplifier["gm"] * factor / (2 * math.pi * load)
-        margin = 90 - math.degrees(math.atan(unity / figures["pd_pole"]))
+        margin = 90 - sum(math.degrees(math.atan(unity / figures[pole]))
+                          for pole in ("pd_pole", "b_pole"))
         settle = math.log(START_ERROR / SETTLE_ERROR) / (2 * math.pi * unity)
         figures[mode] = {**amplifier, "load": load, "unity": unity, "margin": margin,
                          "settle": settle, "loop_gain": amplifier["gain"] * factor,
@@ -102,12 +102,12 @@ def main():
     tail = mirror_units("tail4")
     preset = tail + mirror_units("tail16")
     print("Calibration OTA, pfet_01v8 pair with wells at vdd and an nfet_01v8 mirror load")
-    print(f"  input  {describe(OTA_INPUT)}, both inputs at vref {VREF:g} V")
+    print(f"  input  {describe(OTA_INPUT)}, both inputs at vref, a quarter of vdd")
     print(f"  load   {describe(OTA_LOAD)}")
-    print(f"  tail   {tail} nA, {preset} nA while preset is high")
-    print(f"  loop   pixel at {REFERENCE_CURRENT * 1e9:g} nA, pd budget "
-          f"{PD_CAPACITANCE * 1e15:.0f} fF, store {mim_capacitance(STORE) * 1e15:.0f} fF "
-          f"and line {LINE_CAPACITANCE * 1e15:.0f} fF")
+    print(f"  tail   {tail} nA, {preset} nA while preset is high, from PMOS mirror units")
+    print(f"  loop   pixel at {REFERENCE_CURRENT * 1e9:g} nA, store "
+          f"{mim_capacitance(STORE) * 1e15:.0f} fF and line {LINE_CAPACITANCE * 1e15:.0f} fF, "
+          f"poles at pd and b from sizing/headroom.py")
     print(f"  pixel  {describe(M1)} and {describe(M2)}")
     print()
 
@@ -115,6 +115,7 @@ def main():
         corner_row(label, [value(results[corner]) for corner in CORNERS], 40, form)
 
     corner_header(40)
+    row("vref (V)", lambda r: r["vref"])
     row("correction at 1 nA (V)", lambda r: r["correction"])
     row("output floor (V)", lambda r: r["floor"])
     row("output ceiling (V)", lambda r: r["ceiling"])
@@ -122,8 +123,8 @@ def main():
     row("correction to pd", lambda r: r["to_pd"])
     row("follower gain", lambda r: r["follower"])
     row("loop factor, correction to column", lambda r: r["factor"])
-    row(f"pd pole at {PD_CAPACITANCE * 1e15:.0f} fF (kHz)", lambda r: r["pd_pole"] * 1e-3,
-        "{:10.1f}")
+    row("pd pole (kHz)", lambda r: r["pd_pole"] * 1e-3, "{:10.1f}")
+    row("b pole, M1's source conductance (kHz)", lambda r: r["b_pole"] * 1e-3, "{:10.1f}")
     for mode in ("calibration", "preset"):
         print(f"{mode}")
         row("  tail voltage (V)", lambda r: r[mode]["tail"])
@@ -136,7 +137,7 @@ def main():
         row("  loop gain", lambda r: r[mode]["loop_gain"], "{:10.0f}")
         row("  load on the line (pF)", lambda r: r[mode]["load"] * 1e12)
         row("  unity-gain frequency (kHz)", lambda r: r[mode]["unity"] * 1e-3, "{:10.1f}")
-        row("  phase margin with the pd pole (deg)", lambda r: r[mode]["margin"], "{:10.0f}")
+        row("  phase margin with pd and b (deg)", lambda r: r[mode]["margin"], "{:10.0f}")
         row(f"  settling {START_ERROR * 1e3:g} to {SETTLE_ERROR * 1e3:g} mV (us)",
             lambda r: r[mode]["settle"] * 1e6, "{:10.1f}")
         row("  slew rate (mV/us)", lambda r: r[mode]["slew"] * 1e-3, "{:10.2f}")

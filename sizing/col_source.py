@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Operating points of the column current source from the gm/ID tables."""
 
-from devices import CORNERS, block, describe, netlist, point, saturation_voltage, supply, thermal_voltage
+from devices import (CORNERS, block, current, describe, netlist, point, saturation_voltage,
+                     supply, thermal_voltage)
 from devices import corner_header, corner_row
 
 BIAS_CURRENT = 5e-6
-# column voltages at which the sinks are read: the dark floor at fast, mid range, the bright top
-COLUMN_VOLTS = (0.18, 0.6, 0.9)
+# column voltages at which the sinks are read: a bright column, mid range, a dark one
+COLUMN_VOLTS = (0.1, 0.4, 0.7)
 COLUMN_CAPACITANCE = 0.3e-12
 COLUMN_SWING = 0.6
 
@@ -17,6 +18,7 @@ SINKS = [SOURCE.mosfet(name) for name in ("XMCOL", "XMREF", "XMPN")]
 PMOS_DIODE = SOURCE.mosfet("XMPB")
 PMOS_COPY = SOURCE.mosfet("XMPV")
 NMOS_DIODE = SOURCE.mosfet("XMBN")
+PIXEL_SINK = block("pixel").mosfet("XMSINK")
 
 
 def ratio(copy, reference):
@@ -27,10 +29,13 @@ def ratio(copy, reference):
     return copy.width / reference.width
 
 
-for sink in SINKS + [NMOS_DIODE]:
+for sink in SINKS:
     ratio(sink, MASTER)
-if MASTER.gate != MASTER.drain or PMOS_DIODE.gate != PMOS_DIODE.drain:
-    raise netlist.NetlistError("col_source: XMB and XMPB must be diode-connected")
+# each pixel's own follower sink hangs on the master's gate line too
+ratio(PIXEL_SINK, MASTER)
+if (MASTER.gate != MASTER.drain or PMOS_DIODE.gate != PMOS_DIODE.drain
+        or NMOS_DIODE.gate != NMOS_DIODE.drain):
+    raise netlist.NetlistError("col_source: XMB, XMPB and XMBN must be diode-connected")
 
 
 def operating_point(corner):
@@ -40,6 +45,8 @@ def operating_point(corner):
     master = point(MASTER, corner, BIAS_CURRENT, master.vgs)
     sink = SINKS[0]
     sinks = [point(sink, corner, BIAS_CURRENT, volts) for volts in COLUMN_VOLTS]
+    # the sink's current at each column level, its gate at the master's Vgs
+    currents = [current(sink, corner, master.vgs, volts) for volts in COLUMN_VOLTS]
     pmos = point(PMOS_DIODE, corner, BIAS_CURRENT, 0.9)
     pmos = point(PMOS_DIODE, corner, BIAS_CURRENT, pmos.vgs)
     nmos = point(NMOS_DIODE, corner, BIAS_CURRENT, 0.6)
@@ -52,8 +59,7 @@ def operating_point(corner):
         "sink_gm_id": sinks[1].gm_id,
         "sink_vdsat": saturation_voltage(sinks[1], thermal),
         "sink_resistance": resistance,
-        # the change of the sink current over the column range, read on the output conductance
-        "sink_change": (COLUMN_VOLTS[-1] - COLUMN_VOLTS[0]) / resistance / BIAS_CURRENT,
+        "sink_currents": currents,
         "vbp": supply(corner) - pmos.vgs,
         "vbn": nmos.vgs,
     }
@@ -65,7 +71,9 @@ def main():
     for sink in SINKS:
         print(f"  sink    {describe(sink)}, {ratio(sink, MASTER) * BIAS_CURRENT * 1e6:.1f} uA")
     print(f"  vbp     {describe(PMOS_DIODE)}, fed by XMPN")
-    print(f"  vbn     {describe(NMOS_DIODE)}, fed by {describe(PMOS_COPY)}")
+    print(f"  vbn     {describe(NMOS_DIODE)}, fed by {describe(PMOS_COPY)}, "
+          f"{ratio(PMOS_COPY, PMOS_DIODE) * BIAS_CURRENT * 1e6:.0f} uA")
+    print(f"  pixel   {describe(PIXEL_SINK)}, each follower's own sink while deselected")
     source = BUFFER.mosfet("XMSRC")
     shunt_sink = BUFFER.mosfet("XMSK")
     print(f"  buffer  {describe(source)} on vbp, "
@@ -89,8 +97,9 @@ def main():
     row("sink gm/ID (1/V)", "sink_gm_id", form="{:10.1f}")
     row("sink saturation Vds (V)", "sink_vdsat")
     row("sink output resistance (Mohm)", "sink_resistance", 1e-6, "{:10.2f}")
-    row(f"sink current change {COLUMN_VOLTS[0]:g} to {COLUMN_VOLTS[-1]:g} V (%)",
-        "sink_change", 100.0, "{:10.1f}")
+    for index, volts in enumerate(COLUMN_VOLTS):
+        corner_row(f"sink current at a {volts:g} V column (uA)",
+                   [results[corner]["sink_currents"][index] * 1e6 for corner in CORNERS], 40)
     row("vbp (V)", "vbp")
     row("vbn (V)", "vbn")
 

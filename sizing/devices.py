@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from shoal import gmid, netlist  # noqa: E402
+from shoal import gmid, kit, netlist  # noqa: E402
 
 SPICE = ROOT / "spice"
 CORNERS = ("tt", "slow", "fast")
@@ -48,6 +48,11 @@ def vgs(device, corner, current, vds, vsb=0.0):
 
 def current(device, corner, vgs_value, vds, vsb=0.0):
     return device.width * table(device, corner).density(vgs_value, device.length, vds, vsb)
+
+
+def sweep_current(device, corner, vgs_value, vds, vsb=0.0):
+    """Drain current read along the VGS sweep, which also holds at its top end."""
+    return device.width * table(device, corner).sweep_density(vgs_value, device.length, vds, vsb)
 
 
 def supply(corner):

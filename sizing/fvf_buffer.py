@@ -6,6 +6,7 @@ import math
 from devices import (CORNERS, block, describe, mim_capacitance, point, saturation_voltage, supply,
                      thermal_voltage)
 from devices import corner_header, corner_row
+from headroom import BRIGHT_CURRENT, column_at
 
 BIAS_CURRENT = 5e-6
 LOAD = 2e-12
@@ -31,6 +32,25 @@ SOURCE_CURRENT = CURRENT_SOURCE.width / SOURCE.mosfet("XMPB").width * BIAS_CURRE
 SHUNT_CURRENT = SOURCE_CURRENT - INPUT_CURRENT
 
 
+def bright_column(corner):
+    """Column at 1 uA, with MIN's Vsd and the follower gain there.
+
+    out sits a Vsg of MIN above the column and node x a Vgs of MSH above
+    vss, so a low column squeezes MIN. Under 0.1 V of Vsd the tables read
+    MIN at 0.1 V, which overstates its gain.
+    """
+    column = column_at(corner)
+    _, _, correction = column.calibrate()
+    level = column.read(BRIGHT_CURRENT, correction)[2]
+    vsd = FLOOR_VSD
+    for _ in range(100):
+        here = point(INPUT, corner, INPUT_CURRENT, max(vsd, 0.1))
+        out = level + here.vgs
+        vsd = out - point(SHUNT, corner, SHUNT_CURRENT, out).vgs
+    here = point(INPUT, corner, INPUT_CURRENT, max(vsd, 0.1))
+    return level, vsd, 1 / (1 + here.gds_id / here.gm_id)
+
+
 def operating_point(corner):
     vdd = supply(corner)
     thermal = thermal_voltage(corner)
@@ -50,8 +70,12 @@ def operating_point(corner):
     damping = (input_gm * node_capacitance + shunt_gm * miller) / (
         2 * natural * LOAD * (node_capacitance + miller))
 
+    bright, bright_vsd, bright_gain = bright_column(corner)
     return {
         "vdd": vdd,
+        "bright": bright,
+        "bright_vsd": bright_vsd,
+        "bright_gain": bright_gain,
         "input_vsg": middle.vgs,
         "input_gm_id": middle.gm_id,
         "input_gain": 1 / (1 + middle.gds_id / middle.gm_id),
@@ -96,6 +120,9 @@ def main():
     row("source saturation Vsd (V)", "source_vdsat")
     row("column ceiling, source saturated (V)", "ceiling")
     row(f"column floor, {FLOOR_VSD:g} V across MIN (V)", "floor")
+    row("column at 1 uA, from sizing/headroom.py (V)", "bright")
+    row("MIN Vsd at that column (V)", "bright_vsd")
+    row("gain in to out at that column", "bright_gain")
     row("MSH gm (mS)", "shunt_gm", 1e3, "{:10.2f}")
     row("loop natural frequency (MHz)", "natural", 1e-6, "{:10.1f}")
     row("loop damping, two-pole estimate", "damping", form="{:10.2f}")

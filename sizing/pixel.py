@@ -1,22 +1,22 @@
 #!/usr/bin/env python3
 """Operating points of the pixel's devices from the gm/ID tables."""
 
-import math
-
 import numpy as np
 
-from devices import (CORNERS, body_bias, describe, mim_capacitance, netlist, point, solve,
-                     table, thermal_voltage, vgs)
+from devices import (CORNERS, body_bias, describe, mim_capacitance, netlist, point, table,
+                     thermal_voltage, vgs)
 from devices import corner_header, corner_row
-from headroom import (FOLLOWER, FOLLOWER_CURRENT, M1, M2, PIXEL, REFERENCE_CURRENT, STORE,
-                      THRESHOLD_CURRENT, VREF, column_at)
+from headroom import (CLAMP, DARK_CURRENT, FOLLOWER, FOLLOWER_CURRENT, M1, M2, PHOTO_SWITCH,
+                      PIXEL, REFERENCE, REFERENCE_CURRENT, STORE, column_at, junctions,
+                      reference_drop)
 
 PHOTO_CURRENTS = (10e-12, 1e-9, 1e-6)
+THRESHOLD_CURRENT = 0.1e-6
 DECADES = tuple(10.0 ** exponent for exponent in range(-11, -5))
 
 
 def switch(name, gate, ends, body):
-    """A switch device, checked against the wiring that the leakage figures assume."""
+    """A switch device, checked against the wiring that the figures assume."""
     device = PIXEL.mosfet(name)
     if (device.gate, {device.drain, device.source}, device.body) != (gate, set(ends), body):
         raise netlist.NetlistError(
@@ -25,36 +25,30 @@ def switch(name, gate, ends, body):
     return device
 
 
-# photodiode T-switch, reference switch and the inverter that drives calb
-OUTER_P = switch("XMPDOUTP", "cal", ("anode", "middle"), "vdd")
-OUTER_N = switch("XMPDOUTN", "calb", ("anode", "middle"), "vss")
-INNER_P = switch("XMPDINP", "cal", ("middle", "pd"), "vdd")
-INNER_N = switch("XMPDINN", "calb", ("middle", "pd"), "vss")
-SHUNT = switch("XMSHUNT", "calb", ("middle", "vdd"), "vdd")
-REFERENCE = switch("XMREF", "calb", ("ref", "pd"), "vdd")
-INVERTER_P = switch("XMCALBP", "cal", ("calb", "vdd"), "vdd")
-INVERTER_N = switch("XMCALBN", "cal", ("calb", "vss"), "vss")
-HOLD = PIXEL.mosfet("XMHOLD")
+HOLD_N = switch("XMHOLDN", "hold", ("store", "vcorr"), "vss")
+HOLD_P = switch("XMHOLDP", "holdb", ("store", "vcorr"), "vdd")
+switch(REFERENCE.name, "calb", ("pd", "ref"), "vdd")
+switch(PHOTO_SWITCH.name, "calb", ("cathode", "pd"), "vss")
+switch(CLAMP.name, "calb", ("cathode", "vdd"), "vdd")
 
-# A bright anode floats this far above vdd while its row calibrates.
-ANODE_OVERSHOOTS = (0.4, 0.6)
 CALIBRATION_LEAKAGE_LIMIT = 0.01 * REFERENCE_CURRENT
-READ_LEAKAGE_LIMIT = 0.01 * PHOTO_CURRENTS[0]
-# largest Vsd of the on reference switch, in UT, for it to count as a switch
-REFERENCE_VSD_LIMIT = 3
+# largest Vsd of an on switch, in UT, for it to count as a switch
+SWITCH_VSD_LIMIT = 3
 
 
 def loads(corner):
-    """Vsg and gm/ID of M1 and M2, pd and column at each photocurrent."""
+    """Vgs and gm/ID of M1 and M2, b, pd and column at each photocurrent."""
     column = column_at(corner)
     _, _, correction = column.calibrate()
     rows = []
     for photo in PHOTO_CURRENTS:
         b, pd, level = column.read(photo, correction)
         nodes = column.nodes(b=b, pd=pd)
-        first = point(M1, corner, photo, b, body_bias(M1, b, nodes))
-        second = point(M2, corner, photo, pd - b, body_bias(M2, pd, nodes))
-        rows.append({"current": photo, "m1": first, "m2": second, "pd": pd, "column": level})
+        # M1's drain can sit under the tables' lowest VDS, where gm/ID is read at 0.1 V
+        first = point(M1, corner, photo, max(column.vdd - b, 0.1), body_bias(M1, b, nodes))
+        second = point(M2, corner, photo, max(b - pd, 0.1), body_bias(M2, pd, nodes))
+        rows.append({"m1": correction - b, "m1_gm_id": first.gm_id, "m2": b - pd,
+                     "m2_gm_id": second.gm_id, "b": b, "pd": pd, "column": level})
     return correction, rows
 
 
@@ -68,144 +62,19 @@ def follower(corner):
     result = []
     for label, gate in levels:
         source = column.follower_source(gate)
-        here = point(FOLLOWER, corner, FOLLOWER_CURRENT, column.vdd - source,
+        here = point(FOLLOWER, corner, FOLLOWER_CURRENT, min(column.vdd - source, 1.8),
                      body_bias(FOLLOWER, source, column.nodes()))
         result.append((label, source, here))
     return result
-
-
-def leakage(device, corner, vsg, vsd, vsb):
-    """Drain current read straight off the sweep, so it holds below the rising tail too.
-
-    Vsg and Vsd are held inside the table; the flag says that a bound was used.
-    Below the sweep's lowest VGS the current still falls, so a held Vsg gives
-    an upper bound.
-    """
-    device_table = table(device, corner)
-    inside_vsg = min(max(vsg, device_table.vgs[0]), device_table.vgs[-1])
-    inside_vsd = min(max(vsd, device_table.vds[0]), device_table.vds[-1])
-    vgs_axis, density = device_table.curve("id", device.length, inside_vsd, vsb)
-    value = device.width * math.exp(np.interp(inside_vsg, vgs_axis, np.log(density)))
-    return value, inside_vsg != vsg or inside_vsd != vsd
-
-
-def channel_conductance(device, corner, vsg, vsb):
-    """Conductance of an on switch with no voltage across it.
-
-    It equals the source transconductance gm + gmbs + gds, which does not
-    depend on Vds, so it is read at the table's lowest VDS.
-    """
-    device_table = table(device, corner)
-    lowest = device_table.vds[0]
-    density = device_table.density(vsg, device.length, lowest, vsb)
-    here = device_table.point(density, device.length, lowest, vsb)
-    return device.width * density * (here.gm_id + here.gmbs_id + here.gds_id)
-
-
-def inner_leakage(corner, middle):
-    """Both halves of the inner switch in calibration, from the middle node into pd.
-
-    cal is at vdd and calb at vss. The pfet has the middle node as its source
-    and the nfet has pd, so the nfet sees pd as its negative Vgs and its body
-    bias.
-    """
-    column = column_at(corner)
-    pd, _, _ = column.calibrate()
-    vdd = column.vdd
-    nodes = column.nodes(pd=pd, middle=middle)
-    pfet, pfet_bound = leakage(INNER_P, corner, middle - vdd, middle - pd,
-                               body_bias(INNER_P, middle, nodes))
-    nfet, nfet_bound = leakage(INNER_N, corner, -pd, middle - pd,
-                               body_bias(INNER_N, pd, nodes))
-    return {"pd": pd, "pfet": pfet, "pfet_bound": pfet_bound, "nfet": nfet,
-            "nfet_bound": nfet_bound, "total": pfet + nfet}
-
-
-def outer_leakage(corner, overshoot):
-    """The outer switch with a bright anode above vdd, and the shunt that takes its leak.
-
-    The anode sits above the well, a forward bias that the tables don't hold,
-    so the pfet half is read at zero body bias and its figure is low. The
-    shunt's gate is at vss, so it passes the leak into vdd and the middle
-    node rises by the leak over the shunt's channel conductance.
-    """
-    vdd = column_at(corner).vdd
-    pfet, _ = leakage(OUTER_P, corner, overshoot, overshoot, 0.0)
-    nfet, _ = leakage(OUTER_N, corner, -vdd, overshoot, vdd)
-    outer = pfet + nfet
-    rise = outer / channel_conductance(SHUNT, corner, vdd, 0.0)
-    return {"outer": outer, "rise": rise, "inner": inner_leakage(corner, vdd + rise)}
-
-
-def read_leakage(corner):
-    """Channel leaks into pd in read mode at the darkest photocurrent.
-
-    calb is at vdd. The shunt runs from vdd to the middle node, which the
-    on switches hold at pd. The reference switch runs from the reference
-    line, which rises to vdd when no row calibrates, to pd. The tables hold
-    no junction or GIDL current, so the drains' leak from the well at vdd is
-    left out. It counts with the photodiode's own dark current.
-    """
-    column = column_at(corner)
-    _, _, correction = column.calibrate()
-    pd = column.read(PHOTO_CURRENTS[0], correction)[1]
-    vdd = column.vdd
-    shunt, shunt_bound = leakage(SHUNT, corner, 0.0, vdd - pd, 0.0)
-    reference, reference_bound = leakage(REFERENCE, corner, 0.0, vdd - pd, 0.0)
-    return {"pd": pd, "shunt": shunt, "reference": reference, "total": shunt + reference,
-            "bound": shunt_bound or reference_bound}
-
-
-def reference_switch(corner):
-    """The on reference switch carrying the reference current into pd in calibration.
-
-    calb is at vss, so Vsg is the reference line's level, pd plus the drop.
-    The drop is the current over the channel conductance, which holds while
-    it stays well under UT.
-    """
-    column = column_at(corner)
-    pd, _, _ = column.calibrate()
-    vdd = column.vdd
-
-    def drop(vsd):
-        line = pd + vsd
-        return REFERENCE_CURRENT / channel_conductance(REFERENCE, corner, line, vdd - line)
-
-    vsd = solve(drop, 0.0)
-    line = pd + vsd
-    threshold = vgs(REFERENCE, corner, THRESHOLD_CURRENT * REFERENCE.width / REFERENCE.length,
-                    table(REFERENCE, corner).vds[0], vdd - line)
-    thermal = thermal_voltage(corner)
-    return {"vsg": line, "threshold": threshold, "overdrive": line - threshold,
-            "conductance": REFERENCE_CURRENT / vsd, "vsd": vsd, "thermal": thermal}
-
-
-def hold_charge(corner):
-    """Charge that leaves MHOLD's gate through source and drain as hold falls.
-
-    It is the gate's capacitance to its source and drain (channel and
-    overlap) integrated from the off to the on gate voltage, with the switch
-    at the correction level. Half of it is taken to land on the store.
-    """
-    column = column_at(corner)
-    _, _, correction = column.calibrate()
-    hold_table = table(HOLD, corner)
-    bias = body_bias(HOLD, correction, column.nodes())
-    vgs, cgs = hold_table.curve("cgs", HOLD.length, hold_table.vds[0], bias)
-    _, cgd = hold_table.curve("cgd", HOLD.length, hold_table.vds[0], bias)
-    # The sweep starts at -0.6 V; below it only overlap charge is missed.
-    inside = (vgs >= -correction) & (vgs <= column.vdd - correction)
-    charge = HOLD.width * np.trapezoid((cgs + cgd)[inside], vgs[inside])
-    step = 0.5 * charge / mim_capacitance(STORE)
-    return charge, step
 
 
 def slope(corner):
     """Column level at each decade, the fitted slope and each decade's deviation from it."""
     column = column_at(corner)
     _, _, correction = column.calibrate()
-    levels = np.array([column.read(photo, correction)[2] for photo in DECADES])
-    pd_levels = np.array([column.read(photo, correction)[1] for photo in DECADES])
+    reads = [column.read(photo, correction) for photo in DECADES]
+    levels = np.array([read[2] for read in reads])
+    pd_levels = np.array([read[1] for read in reads])
     exponents = np.log10(DECADES)
     fitted = np.polyfit(exponents, levels, 1)[0]
     steps = np.diff(levels)
@@ -213,12 +82,111 @@ def slope(corner):
             "steps": steps, "deviation": steps / fitted - 1}
 
 
+def channel_conductance(device, corner, vgs_value, vsb):
+    """Conductance of an on switch with no voltage across it.
+
+    It equals the source transconductance gm + gmbs + gds, which does not
+    depend on Vds, so it is read at the table's lowest VDS.
+    """
+    device_table = table(device, corner)
+    lowest = device_table.vds[0]
+    density = device_table.density(vgs_value, device.length, lowest, vsb)
+    here = device_table.point(density, device.length, lowest, vsb)
+    return device.width * density * (here.gm_id + here.gmbs_id + here.gds_id)
+
+
+def threshold(device, corner, vsb):
+    """Gate voltage at THRESHOLD_CURRENT times W/L, with the table's lowest VDS."""
+    return vgs(device, corner, THRESHOLD_CURRENT * device.width / device.length,
+               table(device, corner).vds[0], vsb)
+
+
+def gate_charge(device, corner, low, high, vsb):
+    """Charge between gate and channel ends as Vgs moves from low to high.
+
+    Below the sweep's lowest VGS only overlap is left, which is taken at the
+    capacitance of the lowest point.
+    """
+    device_table = table(device, corner)
+    axis, cgs = device_table.curve("cgs", device.length, device_table.vds[0], vsb)
+    _, cgd = device_table.curve("cgd", device.length, device_table.vds[0], vsb)
+    capacitance = cgs + cgd
+    inside = (axis >= low) & (axis <= high)
+    charge = np.trapezoid(capacitance[inside], axis[inside])
+    if low < axis[0]:
+        charge += capacitance[0] * (axis[0] - low)
+    return device.width * charge
+
+
+def hold_switch(corner):
+    """Both halves of the hold gate at the correction: thresholds, conductance, injection.
+
+    As hold falls the nfet half gives up electrons and the pfet half holes,
+    and half of each lands on the store.
+    """
+    column = column_at(corner)
+    _, _, correction = column.calibrate()
+    vdd = column.vdd
+    nodes = column.nodes()
+    bias_n = body_bias(HOLD_N, correction, nodes)
+    bias_p = body_bias(HOLD_P, correction, nodes)
+    drive_n = vdd - correction
+    drive_p = correction
+    conductance = 0.0
+    for device, drive, bias in ((HOLD_N, drive_n, bias_n), (HOLD_P, drive_p, bias_p)):
+        conductance += channel_conductance(device, corner, drive, bias)
+    charge_n = gate_charge(HOLD_N, corner, -correction, drive_n, bias_n)
+    charge_p = gate_charge(HOLD_P, corner, correction - vdd, drive_p, bias_p)
+    return {
+        "n_overdrive": drive_n - threshold(HOLD_N, corner, bias_n),
+        "p_overdrive": drive_p - threshold(HOLD_P, corner, bias_p),
+        "resistance": 1 / conductance,
+        "time_constant": mim_capacitance(STORE) / conductance,
+        "charge_n": charge_n,
+        "charge_p": charge_p,
+        "step": 0.5 * (charge_p - charge_n) / mim_capacitance(STORE),
+    }
+
+
+def reference_switch(corner):
+    """The on reference switch carrying 1 nA out of pd, gate at vss and well at vdd."""
+    column = column_at(corner)
+    pd, _, _ = column.calibrate()
+    vdd = column.vdd
+    vsd = reference_drop(corner, pd)
+    return {"vsg": pd, "overdrive": pd - threshold(REFERENCE, corner, vdd - pd),
+            "conductance": REFERENCE_CURRENT / vsd, "vsd": vsd,
+            "thermal": thermal_voltage(corner)}
+
+
+def photodiode_switch(corner):
+    """The photodiode switch in read mode at 1 uA, and the clamp in calibration at 1 uA.
+
+    In read mode the switch's gate is at vdd, so the cathode sits at pd or at
+    vdd less the switch's Vgs, whichever is lower. In calibration the clamp,
+    gate at vss, carries the photocurrent from vdd.
+    """
+    column = column_at(corner)
+    _, _, correction = column.calibrate()
+    vdd = column.vdd
+    pd = column.read(PHOTO_CURRENTS[-1], correction)[1]
+    switch_table = table(PHOTO_SWITCH, corner)
+    cathode = pd
+    for _ in range(50):
+        cascode = vdd - vgs(PHOTO_SWITCH, corner, PHOTO_CURRENTS[-1],
+                            min(max(pd - cathode, switch_table.vds[0]), switch_table.vds[-1]),
+                            cathode)
+        cathode = min(pd, cascode)
+    clamp = PHOTO_CURRENTS[-1] / channel_conductance(CLAMP, corner, vdd, 0.0)
+    return {"pd": pd, "cascode": cascode, "cathode": cathode, "clamp_vsd": clamp}
+
+
 def amount(value):
-    """A current with the unit that suits it, in fA at the least."""
-    for scale, unit in ((1e-6, "uA"), (1e-9, "nA"), (1e-12, "pA")):
+    """A current with the unit that suits it, down to 1 fA."""
+    for scale, unit in ((1e-6, "uA"), (1e-9, "nA"), (1e-12, "pA"), (1e-15, "fA")):
         if abs(value) >= scale:
             return f"{value / scale:.3g} {unit}"
-    return f"{value / 1e-15:.3g} fA"
+    return "under 1 fA"
 
 
 def row(label, values, form="{:10.3f}"):
@@ -227,10 +195,9 @@ def row(label, values, form="{:10.3f}"):
 
 def main():
     print("Pixel")
-    for device in (M1, M2, FOLLOWER, OUTER_P, OUTER_N, INNER_P, INNER_N, SHUNT, REFERENCE,
-                   INVERTER_P, INVERTER_N, HOLD):
+    for device in (M1, M2, FOLLOWER, REFERENCE, PHOTO_SWITCH, CLAMP, HOLD_N, HOLD_P):
         print(f"  {describe(device)}, body at {device.body}")
-    print(f"  store {STORE.name} {mim_capacitance(STORE) * 1e15:.0f} fF, vref {VREF:g} V")
+    print(f"  store {STORE.name} {mim_capacitance(STORE) * 1e15:.0f} fF, vref a quarter of vdd")
     print()
 
     corner_header(44)
@@ -239,10 +206,11 @@ def main():
     for index, photo in enumerate(PHOTO_CURRENTS):
         entries = [results[corner][1][index] for corner in CORNERS]
         print(f"at {amount(photo)}")
-        row("  M1 Vsg (V)", [entry["m1"].vgs for entry in entries])
-        row("  M1 gm/ID (1/V)", [entry["m1"].gm_id for entry in entries], "{:10.1f}")
-        row("  M2 Vsg (V)", [entry["m2"].vgs for entry in entries])
-        row("  M2 gm/ID (1/V)", [entry["m2"].gm_id for entry in entries], "{:10.1f}")
+        row("  M1 Vgs (V)", [entry["m1"] for entry in entries])
+        row("  M1 gm/ID (1/V)", [entry["m1_gm_id"] for entry in entries], "{:10.1f}")
+        row("  M2 Vgs (V)", [entry["m2"] for entry in entries])
+        row("  M2 gm/ID (1/V)", [entry["m2_gm_id"] for entry in entries], "{:10.1f}")
+        row("  b (V)", [entry["b"] for entry in entries])
         row("  pd (V)", [entry["pd"] for entry in entries])
         row("  column (V)", [entry["column"] for entry in entries])
 
@@ -263,62 +231,65 @@ def main():
         row(f"  column step from {amount(low)}, off the fit (%)",
             [slopes[corner]["deviation"][index] * 100 for corner in CORNERS], "{:+10.1f}")
 
-    charges = {corner: hold_charge(corner) for corner in CORNERS}
-    print("hold switch")
-    row("  gate charge to source and drain (fC)",
-        [charges[corner][0] * 1e15 for corner in CORNERS], "{:10.2f}")
-    row("  injection step, half onto the store (mV)",
-        [charges[corner][1] * 1e3 for corner in CORNERS], "{:10.2f}")
-
-    calibration = {corner: inner_leakage(corner, column_at(corner).vdd) for corner in CORNERS}
-    print("inner photodiode switch in calibration, middle node at vdd")
-    for half in ("pfet", "nfet"):
-        bound = any(calibration[corner][f"{half}_bound"] for corner in CORNERS)
-        row(f"  {half} half into pd (fA){', at most' if bound else ''}",
-            [calibration[corner][half] * 1e15 for corner in CORNERS], "{:10.3g}")
-    row("  total against 1% of 1 nA (fA)",
-        [calibration[corner]["total"] * 1e15 for corner in CORNERS], "{:10.3g}")
-
-    reads = {corner: read_leakage(corner) for corner in CORNERS}
-    print(f"channel leaks into pd in read mode at {amount(PHOTO_CURRENTS[0])}")
-    row("  shunt, gate at vdd (fA)", [reads[corner]["shunt"] * 1e15 for corner in CORNERS],
-        "{:10.3g}")
-    row("  reference switch, line at vdd (fA)",
-        [reads[corner]["reference"] * 1e15 for corner in CORNERS], "{:10.3g}")
+    holds = {corner: hold_switch(corner) for corner in CORNERS}
+    print("hold gate at the correction")
+    row("  nfet half overdrive (mV)", [holds[corner]["n_overdrive"] * 1e3 for corner in CORNERS],
+        "{:10.0f}")
+    row("  pfet half overdrive (mV)", [holds[corner]["p_overdrive"] * 1e3 for corner in CORNERS],
+        "{:10.0f}")
+    row("  on resistance (Mohm)", [holds[corner]["resistance"] * 1e-6 for corner in CORNERS],
+        "{:10.3f}")
+    row("  time constant with the store (ns)",
+        [holds[corner]["time_constant"] * 1e9 for corner in CORNERS], "{:10.2f}")
+    row("  nfet half gate charge (fC)", [holds[corner]["charge_n"] * 1e15 for corner in CORNERS],
+        "{:10.2f}")
+    row("  pfet half gate charge (fC)", [holds[corner]["charge_p"] * 1e15 for corner in CORNERS],
+        "{:10.2f}")
+    row("  injection step, half of each (mV)",
+        [holds[corner]["step"] * 1e3 for corner in CORNERS], "{:+10.2f}")
 
     switches = {corner: reference_switch(corner) for corner in CORNERS}
     print(f"reference switch on at {amount(REFERENCE_CURRENT)}")
-    row("  Vsg, the reference line (V)", [switches[corner]["vsg"] for corner in CORNERS])
-    row("  threshold with its body at vdd (V)",
-        [switches[corner]["threshold"] for corner in CORNERS])
-    row("  overdrive (mV)", [switches[corner]["overdrive"] * 1e3 for corner in CORNERS],
-        "{:10.0f}")
+    row("  Vsg, pd (V)", [switches[corner]["vsg"] for corner in CORNERS])
+    row("  overdrive with its well at vdd (mV)",
+        [switches[corner]["overdrive"] * 1e3 for corner in CORNERS], "{:10.0f}")
     row("  channel conductance (nS)",
         [switches[corner]["conductance"] * 1e9 for corner in CORNERS], "{:10.1f}")
-    row("  Vsd (mV)", [switches[corner]["vsd"] * 1e3 for corner in CORNERS], "{:10.2f}")
     row("  Vsd (UT)", [switches[corner]["vsd"] / switches[corner]["thermal"]
                        for corner in CORNERS], "{:10.3f}")
 
+    photodiode = {corner: photodiode_switch(corner) for corner in CORNERS}
+    print(f"photodiode switch and clamp at {amount(PHOTO_CURRENTS[-1])}")
+    row("  pd in read mode (V)", [photodiode[corner]["pd"] for corner in CORNERS])
+    row("  vdd less the switch's Vgs (V)", [photodiode[corner]["cascode"] for corner in CORNERS])
+    row("  cathode in read mode (V)", [photodiode[corner]["cathode"] for corner in CORNERS])
+    row("  clamp Vsd in calibration (mV)",
+        [photodiode[corner]["clamp_vsd"] * 1e3 for corner in CORNERS], "{:10.2f}")
+
+    leaks = {corner: junctions(corner) for corner in CORNERS}
+    print("leakage, from the ngspice operating point of sizing/headroom.py")
+    row(f"  out of pd in read mode at {amount(DARK_CURRENT)} (pA)",
+        [leaks[corner][0]["total"] * 1e12 for corner in CORNERS], "{:10.3g}")
+
     print()
-    worst = max(CORNERS, key=lambda corner: calibration[corner]["total"])
-    print(f"In calibration the inner switch leaks at most {amount(calibration[worst]['total'])} "
-          f"into pd ({worst}), against {amount(CALIBRATION_LEAKAGE_LIMIT)} "
-          f"(1% of the reference current).")
-    for overshoot in ANODE_OVERSHOOTS:
-        outer = outer_leakage("fast", overshoot)
-        print(f"  With the anode {overshoot:g} V above vdd at the fast corner, the outer switch "
-              f"passes {amount(outer['outer'])} or more through the shunt into vdd, which "
-              f"lifts the middle node {outer['rise'] * 1e6:.2g} uV, and the inner switch then "
-              f"passes {amount(outer['inner']['total'])}.")
-    fast = reads["fast"]
-    print(f"In read mode at 10 pA and the fast corner, the channels of the shunt and the off "
-          f"reference switch leak {'at most ' if fast['bound'] else ''}{amount(fast['total'])} "
-          f"into pd, against {amount(READ_LEAKAGE_LIMIT)} (1% of 10 pA). Their drain "
-          f"junctions are not in the tables.")
+    worst = max(CORNERS, key=lambda corner: leaks[corner][1]["switch_leak"])
+    print(f"In calibration the off photodiode switch passes "
+          f"{amount(leaks[worst][1]['switch_leak'])} from the clamped cathode into pd at worst "
+          f"({worst}), against {amount(CALIBRATION_LEAKAGE_LIMIT)} (1% of the reference "
+          f"current).")
+    fast = leaks["fast"][0]
+    print(f"In read mode at {amount(DARK_CURRENT)} and the fast corner, {amount(fast['total'])} "
+          f"leaks out of pd, {fast['total'] / DARK_CURRENT * 100:.0f}% of the photocurrent, "
+          f"of which the photodiode's own junction is {amount(fast['photodiode'])} and M2's "
+          f"source {amount(fast['m2_source'])}.")
     slow = switches["slow"]
     print(f"At the slow corner the reference switch has {slow['overdrive'] * 1e3:.0f} mV of "
-          f"overdrive and drops {slow['vsd'] * 1e3:.2f} mV ({slow['vsd'] / slow['thermal']:.3f} "
-          f"UT) at 1 nA, against {REFERENCE_VSD_LIMIT} UT.")
+          f"overdrive and drops {slow['vsd'] / slow['thermal']:.3f} UT at 1 nA, against "
+          f"{SWITCH_VSD_LIMIT} UT.")
+    weakest = min(CORNERS, key=lambda corner: holds[corner]["n_overdrive"])
+    print(f"The hold gate's nfet half has {holds[weakest]['n_overdrive'] * 1e3:.0f} mV of "
+          f"overdrive at the {weakest} corner, where the pfet half carries the gate with "
+          f"{holds[weakest]['p_overdrive'] * 1e3:.0f} mV.")
 
 
 if __name__ == "__main__":

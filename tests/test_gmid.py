@@ -261,3 +261,44 @@ def test_curve_per_width_between_sweeps(case):
 def test_curve_of_unknown_quantity_fails(case):
     with pytest.raises(gmid.GmidError):
         case.curve("cbd", 1.0, 0.5, 0.0)
+
+
+# native device
+
+def native_netlist(path, length):
+    path.write_text(
+        ".subckt native d g s\n"
+        f"XM1 d g s vss sky130_fd_pr__nfet_03v3_nvt w=10 l={length} nf=2\n"
+        ".ends native\n")
+    return path
+
+
+def test_native_sweeps_stay_inside_its_model(tmp_path):
+    script = table_script()
+    sweeps = script.drawn_sweeps("nfet_03v3_nvt", [native_netlist(tmp_path / "a.sp", 0.7)])
+    assert list(sweeps) == [5.0]
+    assert min(sweeps[5.0]) >= 0.5 and max(sweeps[5.0]) <= 0.908
+    assert script.gate_sweep("nfet_03v3_nvt")[0] < script.gate_sweep("nfet_01v8")[0]
+
+
+def test_native_length_outside_its_model_fails(tmp_path):
+    with pytest.raises(ValueError, match="L = 1 um"):
+        table_script().drawn_sweeps("nfet_03v3_nvt", [native_netlist(tmp_path / "a.sp", 1)])
+
+
+# current read along the sweep
+
+@pytest.mark.parametrize("vgs, vsb", [(0.3, 0.0), (0.6, 1.0), (0.9, 0.0)])
+def test_sweep_density_matches_density_on_a_sweep(case, vgs, vsb):
+    density = case.density(vgs, 1.0, 0.5, vsb)
+    assert case.sweep_density(vgs, 1.0, 0.5, vsb) == pytest.approx(density, rel=0.01)
+
+
+def test_sweep_density_at_the_top_between_sweeps(case):
+    top = case.vgs[-1]
+    with pytest.raises(gmid.GmidError):
+        case.density(top, 1.0, 0.5, 0.25)
+    value = case.sweep_density(top, 1.0, 0.5, 0.25)
+    assert case.sweep_density(top, 1.0, 0.5, 1.0) < value < case.sweep_density(top, 1.0, 0.5, 0.0)
+    with pytest.raises(gmid.GmidError):
+        case.sweep_density(top + 0.1, 1.0, 0.5, 0.25)
