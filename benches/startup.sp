@@ -12,7 +12,7 @@ Vground vss 0 0
 Iref vdd iref pwl(0 0 10u 1n)
 Ibias vdd ibias pwl(0 0 10u 5u)
 * vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 pwl(0 0 10u 0.45)
+Vreference vrefsource 0 pwl(0 0 10u {vdd / 4})
 Rreference vrefsource vref 10k
 Creference vref vss 1p
 * buffer load

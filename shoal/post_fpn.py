@@ -37,8 +37,9 @@ def read_points(path):
                     raise MeasureError(f"{path}:{number}: row {row} out of range or repeated")
                 rows[row] = finite(fields[2:])
             elif fields[0] == "slope" and len(fields) == 3 and slope is None:
+                # a decade more reference current lowers the output
                 before, after = finite(fields[1:])
-                slope = after - before
+                slope = before - after
             else:
                 raise MeasureError(f"{path}:{number}: not a row or slope line: {line!r}")
         # MeasureError is itself a ValueError, so it is let through unchanged

@@ -28,7 +28,7 @@ def run(capsys, monkeypatch, folder):
 
 # Known answers for the case. The calibrated outputs sit 3 mV and 1 mV either side
 # of 0.864 V, four rows each, so their RMS is sqrt(5) mV. The uncalibrated ones are
-# 0.80 V and 0.88 V, eight rows each, 40 mV RMS. A decade of reference current moves
+# 0.80 V and 0.88 V, eight rows each, 40 mV RMS. A decade more reference current lowers
 # the output by 110 mV, and the stores span 0.4850 V to 0.4862 V.
 
 EXPECTED = {
@@ -107,9 +107,9 @@ def edit(lines, how):
     elif how == "slope with one value":
         lines[slope] = "slope 0.850"
     elif how == "slope reversed":
-        lines[slope] = "slope 0.960 0.850"
+        lines[slope] = "slope 0.850 0.960"
     elif how == "slope flat":
-        lines[slope] = "slope 0.850 0.860"
+        lines[slope] = "slope 0.860 0.850"
     elif how == "empty":
         lines = []
     return lines
