@@ -1,14 +1,30 @@
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 RTL_BUILD := build/rtl
 
-.PHONY: all tables sizing unit signoff test demo
+# signoff runs the post scripts as python3 from PATH, so its command line gets
+# the environment's python3 first.
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-all: tables cosim $(RTL_BUILD)/reset_tb.vvp
+.PHONY: all venv tables sizing unit signoff test demo
 
-tables:
+all: venv tables cosim $(RTL_BUILD)/reset_tb.vvp
+
+# Python environment, made again whenever requirements.txt changes
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	cp requirements.txt $@
+
+tables: venv
 	$(PYTHON) scripts/gmid_tables.py --out build/gmid
 
 sizing: tables
+	$(PYTHON) sizing/decade_steps.py
 	$(PYTHON) sizing/headroom.py
 	$(PYTHON) sizing/pixel.py
 	$(PYTHON) sizing/cal_ota.py
@@ -16,20 +32,20 @@ sizing: tables
 	$(PYTHON) sizing/col_source.py
 	$(PYTHON) sizing/fvf_buffer.py
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off, every bench at every corner; its last line is the verdict.
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/shoal.toml
+	$(WITH_VENV) signoff run signoff/shoal.toml
 
 test: all unit signoff
 
 # Whole column at typical: one row calibrates and reads back.
-demo: cosim
-	signoff sim signoff/shoal.toml column --corner tt --out build/demo
+demo: venv cosim
+	$(WITH_VENV) signoff sim signoff/shoal.toml column --corner tt --out build/demo
 	PYTHONPATH=. $(PYTHON) scripts/plot_column.py build/demo/spec/column/tt/column_waveforms.txt doc/column_demo.png
 
 # Sequencer
@@ -39,6 +55,7 @@ VVP ?= vvp
 COSIM_PRESET_CYCLES ?= 64
 COSIM_SETTLE_CYCLES ?= 640
 COSIM_HOLD_CYCLES ?= 2560
+COSIM_READBACK_CYCLES ?= 1280
 COSIM_RECOVERY_CYCLES ?= 64
 COSIM_READ_FRAMES ?= 2
 
@@ -60,18 +77,29 @@ $(RTL_BUILD)/sequencer_cosim.vvp: rtl/sequencer.sv rtl/cosim/sequencer_cosim.sv 
 		-Psequencer_cosim.PRESET_CYCLES=$(COSIM_PRESET_CYCLES) \
 		-Psequencer_cosim.SETTLE_CYCLES=$(COSIM_SETTLE_CYCLES) \
 		-Psequencer_cosim.HOLD_CYCLES=$(COSIM_HOLD_CYCLES) \
+		-Psequencer_cosim.READBACK_CYCLES=$(COSIM_READBACK_CYCLES) \
 		-Psequencer_cosim.RECOVERY_CYCLES=$(COSIM_RECOVERY_CYCLES) \
 		-Psequencer_cosim.READ_FRAMES=$(COSIM_READ_FRAMES) \
 		-o $@ rtl/sequencer.sv rtl/cosim/sequencer_cosim.sv >&2
 
 # ngspice lowercases every string of a .model line, so d_cosim can only find
-# the object under a lowercase absolute path. We stop here rather than let a
-# bench run with its lines stuck at zero.
+# the object under a lowercase path. A checkout whose path has capitals reaches
+# it through a link in /tmp, named after a hash of the checkout's path and made
+# again on every call.
+COSIM_OBJECT := $(CURDIR)/$(RTL_BUILD)/sequencer_cosim.vvp
+COSIM_LINK := /tmp/shoal_cosim_$(shell printf '%s' '$(COSIM_OBJECT)' | sha1sum | cut -c1-16).vvp
+
 $(RTL_BUILD)/sequencer_cosim.sp: FORCE
 	@mkdir -p $(@D)
-	@case '$(CURDIR)' in *[A-Z]*) \
-		echo 'cosim: ngspice cannot reach $(CURDIR), whose path has capitals' >&2; exit 1;; esac
-	@echo '.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$(RTL_BUILD)/sequencer_cosim.vvp"]' > $@
+	@case '$(COSIM_OBJECT)' in \
+	*[[:upper:]]*) \
+		ln -sfn '$(COSIM_OBJECT)' '$(COSIM_LINK)' && [ "$$(readlink '$(COSIM_LINK)')" = '$(COSIM_OBJECT)' ] \
+			|| { echo 'cosim: cannot link $(COSIM_LINK) to $(COSIM_OBJECT)' >&2; exit 1; }; \
+		object='$(COSIM_LINK)';; \
+	*) \
+		object='$(COSIM_OBJECT)';; \
+	esac; \
+	echo ".model sequencer_cosim d_cosim simulation=\"ivlng\" sim_args=[\"$$object\"]" > $@
 
 .PHONY: FORCE
 FORCE:

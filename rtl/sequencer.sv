@@ -1,8 +1,9 @@
 // Row sequencer of the SHOAL column. After reset it presets every store,
 // then calibrates rows 0 to 15 one after another, waits for the pixel nodes
 // to recover, reads all rows at 8 MHz for a number of frames, and returns to
-// calibration. Every output comes straight from registers, so no decode glitch
-// reaches a switch.
+// calibration. A calibrated row is read back on the reference current once its
+// output has settled on the held correction. Every output comes straight from
+// registers, so no decode glitch reaches a switch.
 
 `timescale 1ns / 1ps
 
@@ -10,6 +11,7 @@ module sequencer #(
     parameter int PRESET_CYCLES   = 6400,
     parameter int SETTLE_CYCLES   = 640,
     parameter int HOLD_CYCLES     = 2560,
+    parameter int READBACK_CYCLES = 1280,
     parameter int RECOVERY_CYCLES = 320000,
     parameter int READ_FRAMES     = 256
 ) (
@@ -30,7 +32,7 @@ module sequencer #(
     localparam int ENABLE_START   = FIRST_SAMPLE + 1;
     localparam int HOLD_START     = ENABLE_START + 1;
     localparam int HOLD_END       = HOLD_START + HOLD_CYCLES;
-    localparam int SECOND_SAMPLE  = HOLD_END + 1;
+    localparam int SECOND_SAMPLE  = HOLD_END + READBACK_CYCLES;
     localparam int CAL_ROW_CYCLES = SECOND_SAMPLE + 1;
 
     localparam int PIXEL_CYCLES = 8;
@@ -41,7 +43,7 @@ module sequencer #(
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
     localparam int FRAME_BITS = (READ_FRAMES > 1) ? $clog2(READ_FRAMES) : 1;
 
-    if (PRESET_CYCLES < 1 || SETTLE_CYCLES < 1 || HOLD_CYCLES < 1
+    if (PRESET_CYCLES < 1 || SETTLE_CYCLES < 1 || HOLD_CYCLES < 1 || READBACK_CYCLES < 1
         || RECOVERY_CYCLES < 1 || READ_FRAMES < 1) begin : check_parameters
         $error("sequencer: every cycle count and READ_FRAMES must be at least 1");
     end

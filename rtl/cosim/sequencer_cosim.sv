@@ -13,6 +13,7 @@ module sequencer_cosim #(
     parameter int  PRESET_CYCLES   = 64,
     parameter int  SETTLE_CYCLES   = 640,
     parameter int  HOLD_CYCLES     = 2560,
+    parameter int  READBACK_CYCLES = 1280,
     parameter int  RECOVERY_CYCLES = 64,
     parameter int  READ_FRAMES     = 2,
     parameter real HALF_PERIOD_NS  = 7.8125,
@@ -44,6 +45,7 @@ module sequencer_cosim #(
         .PRESET_CYCLES  (PRESET_CYCLES),
         .SETTLE_CYCLES  (SETTLE_CYCLES),
         .HOLD_CYCLES    (HOLD_CYCLES),
+        .READBACK_CYCLES(READBACK_CYCLES),
         .RECOVERY_CYCLES(RECOVERY_CYCLES),
         .READ_FRAMES    (READ_FRAMES)
     ) sequencer (
