@@ -3,7 +3,7 @@ calibration loop settling of one row lit at 1 uA
 .include spice/shoal_column.sp
 .include spice/pixel_column.sp
 .include benches/include/photodiode.sp
-.param vstart=0.5
+.param vstart=0.9
 
 * supply and bias
 Vsupply vdd 0 {vdd}
@@ -134,9 +134,9 @@ Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 * The calibrating store and the correction line start at vstart. Every other store floats, so it gets
 * an .ic too, at a typical level.
 .ic v(xdut.xpixels.xrow0.store)={vstart} v(xdut.vcorr)={vstart}
-.ic v(xdut.xpixels.xreference.store)=0.45 v(xdut.xpixels.xrow1.store)=0.45 v(xdut.xpixels.xrow2.store)=0.45 v(xdut.xpixels.xrow3.store)=0.45
-.ic v(xdut.xpixels.xrow4.store)=0.45 v(xdut.xpixels.xrow5.store)=0.45 v(xdut.xpixels.xrow6.store)=0.45 v(xdut.xpixels.xrow7.store)=0.45 v(xdut.xpixels.xrow8.store)=0.45 v(xdut.xpixels.xrow9.store)=0.45
-.ic v(xdut.xpixels.xrow10.store)=0.45 v(xdut.xpixels.xrow11.store)=0.45 v(xdut.xpixels.xrow12.store)=0.45 v(xdut.xpixels.xrow13.store)=0.45 v(xdut.xpixels.xrow14.store)=0.45 v(xdut.xpixels.xrow15.store)=0.45
+.ic v(xdut.xpixels.xreference.store)=0.9 v(xdut.xpixels.xrow1.store)=0.9 v(xdut.xpixels.xrow2.store)=0.9 v(xdut.xpixels.xrow3.store)=0.9
+.ic v(xdut.xpixels.xrow4.store)=0.9 v(xdut.xpixels.xrow5.store)=0.9 v(xdut.xpixels.xrow6.store)=0.9 v(xdut.xpixels.xrow7.store)=0.9 v(xdut.xpixels.xrow8.store)=0.9 v(xdut.xpixels.xrow9.store)=0.9
+.ic v(xdut.xpixels.xrow10.store)=0.9 v(xdut.xpixels.xrow11.store)=0.9 v(xdut.xpixels.xrow12.store)=0.9 v(xdut.xpixels.xrow13.store)=0.9 v(xdut.xpixels.xrow14.store)=0.9 v(xdut.xpixels.xrow15.store)=0.9
 
 .control
 * long run for the final value

@@ -143,7 +143,7 @@ Iprobe 0 amplifier dc 0 ac 0
 
 * The closed loop sets the line and the stores on it, the guess only helps the operating point.
 * Stores with their hold open float where leakage meets gmin, but they sit off the loop.
-.nodeset v(line)=0.4 v(xpixels.xrow0.store)=0.4 v(xpixels.xreference.store)=0.4
+.nodeset v(line)=0.9 v(xpixels.xrow0.store)=0.9 v(xpixels.xreference.store)=0.9
 
 .control
 save v(line) v(amplifier) i(vprobe)

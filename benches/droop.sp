@@ -3,7 +3,7 @@ droop of the stored correction over 20 us while the line moves
 .include spice/shoal_column.sp
 .include spice/pixel_column.sp
 .include benches/include/photodiode.sp
-.param vcal=0.4
+.param vcal=0.9
 .param vstep=0.1
 
 * supply and bias
@@ -138,7 +138,7 @@ Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 * The operating point, with the loop closed through row 0, gives the calibrated level. Every store and
 * the line then start there, so row 0 holds a settled correction and the reference pixel takes over
 * the line without a jump.
-.nodeset v(xdut.xpixels.xrow0.store)=0.4 v(xdut.vcorr)=0.4
+.nodeset v(xdut.xpixels.xrow0.store)=0.9 v(xdut.vcorr)=0.9
 .ic v(xdut.xpixels.xrow0.store)={vcal} v(xdut.vcorr)={vcal}
 .ic v(xdut.xpixels.xreference.store)={vcal} v(xdut.xpixels.xrow1.store)={vcal} v(xdut.xpixels.xrow2.store)={vcal} v(xdut.xpixels.xrow3.store)={vcal}
 .ic v(xdut.xpixels.xrow4.store)={vcal} v(xdut.xpixels.xrow5.store)={vcal} v(xdut.xpixels.xrow6.store)={vcal} v(xdut.xpixels.xrow7.store)={vcal} v(xdut.xpixels.xrow8.store)={vcal} v(xdut.xpixels.xrow9.store)={vcal}

@@ -4,7 +4,7 @@ row 0 read at 8 MHz in turn with a dark row, hold closed, sampled as the convert
 .include spice/pixel_column.sp
 .include benches/include/photodiode.sp
 .param light=1n
-.param vcal=0.5
+.param vcal=0.9
 .param pdstart=1
 
 * supply and bias
@@ -145,7 +145,7 @@ Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 
 * stores
 * The idle rows' stores float, so they start at the level that the reference loop holds.
-.nodeset v(xdut.vcorr)=0.5
+.nodeset v(xdut.vcorr)=0.9
 .ic v(xdut.xpixels.xrow2.store)={vcal} v(xdut.xpixels.xrow3.store)={vcal} v(xdut.xpixels.xrow4.store)={vcal} v(xdut.xpixels.xrow5.store)={vcal} v(xdut.xpixels.xrow6.store)={vcal} v(xdut.xpixels.xrow7.store)={vcal} v(xdut.xpixels.xrow8.store)={vcal}
 .ic v(xdut.xpixels.xrow9.store)={vcal} v(xdut.xpixels.xrow10.store)={vcal} v(xdut.xpixels.xrow11.store)={vcal} v(xdut.xpixels.xrow12.store)={vcal} v(xdut.xpixels.xrow13.store)={vcal} v(xdut.xpixels.xrow14.store)={vcal} v(xdut.xpixels.xrow15.store)={vcal}
 
@@ -162,6 +162,7 @@ alterparam vcal = $&calibrated
 
 set wr_vecnames
 set wr_singlescale = false
+echo "* photocurrent and row 0's pd at the operating point" > readout_pd_dc.txt
 
 * start of each run
 * The operating point has row 0 selected and no kickback in it, so pd starts about half a kick
@@ -176,6 +177,7 @@ reset
 op
 let pd_dc = v(xdut.xpixels.xrow0.pd)
 set pd_dc = "$&pd_dc"
+echo "1e-6 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
@@ -189,6 +191,7 @@ reset
 op
 let pd_dc = v(xdut.xpixels.xrow0.pd)
 set pd_dc = "$&pd_dc"
+echo "1e-7 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
@@ -202,6 +205,7 @@ reset
 op
 let pd_dc = v(xdut.xpixels.xrow0.pd)
 set pd_dc = "$&pd_dc"
+echo "1e-8 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
@@ -215,6 +219,7 @@ reset
 op
 let pd_dc = v(xdut.xpixels.xrow0.pd)
 set pd_dc = "$&pd_dc"
+echo "1e-9 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(xdut.xpixels.xrow0.pd)
@@ -236,6 +241,7 @@ reset
 op
 let pd_dc = v(xdut.xpixels.xrow0.pd)
 set pd_dc = "$&pd_dc"
+echo "1e-10 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(xdut.xpixels.xrow0.pd)
@@ -257,6 +263,7 @@ reset
 op
 let pd_dc = v(xdut.xpixels.xrow0.pd)
 set pd_dc = "$&pd_dc"
+echo "1e-11 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(xdut.xpixels.xrow0.pd)

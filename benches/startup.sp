@@ -19,37 +19,37 @@ Creference vref vss 1p
 Cload out vss 2p
 
 * photodiodes
-XPD0 pd0 vss photodiode
+XPD0 pd0 vss photodiode_junction
 Iph0 pd0 vss 10p
-XPD1 pd1 vss photodiode
+XPD1 pd1 vss photodiode_junction
 Iph1 pd1 vss 10p
-XPD2 pd2 vss photodiode
+XPD2 pd2 vss photodiode_junction
 Iph2 pd2 vss 10p
-XPD3 pd3 vss photodiode
+XPD3 pd3 vss photodiode_junction
 Iph3 pd3 vss 10p
-XPD4 pd4 vss photodiode
+XPD4 pd4 vss photodiode_junction
 Iph4 pd4 vss 10p
-XPD5 pd5 vss photodiode
+XPD5 pd5 vss photodiode_junction
 Iph5 pd5 vss 10p
-XPD6 pd6 vss photodiode
+XPD6 pd6 vss photodiode_junction
 Iph6 pd6 vss 10p
-XPD7 pd7 vss photodiode
+XPD7 pd7 vss photodiode_junction
 Iph7 pd7 vss 10p
-XPD8 pd8 vss photodiode
+XPD8 pd8 vss photodiode_junction
 Iph8 pd8 vss 10p
-XPD9 pd9 vss photodiode
+XPD9 pd9 vss photodiode_junction
 Iph9 pd9 vss 10p
-XPD10 pd10 vss photodiode
+XPD10 pd10 vss photodiode_junction
 Iph10 pd10 vss 10p
-XPD11 pd11 vss photodiode
+XPD11 pd11 vss photodiode_junction
 Iph11 pd11 vss 10p
-XPD12 pd12 vss photodiode
+XPD12 pd12 vss photodiode_junction
 Iph12 pd12 vss 10p
-XPD13 pd13 vss photodiode
+XPD13 pd13 vss photodiode_junction
 Iph13 pd13 vss 10p
-XPD14 pd14 vss photodiode
+XPD14 pd14 vss photodiode_junction
 Iph14 pd14 vss 10p
-XPD15 pd15 vss photodiode
+XPD15 pd15 vss photodiode_junction
 Iph15 pd15 vss 10p
 
 * The sequencer holds preset and every hold line high from reset for 100 us (6400 clocks), then

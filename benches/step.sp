@@ -3,7 +3,7 @@ column step between a dark and a bright row through the buffer, at the sequencer
 .include spice/shoal_column.sp
 .include spice/pixel_column.sp
 .include benches/include/photodiode.sp
-.param vcal=0.4
+.param vcal=0.9
 
 * supply and bias
 Vsupply vdd 0 {vdd}
@@ -149,7 +149,7 @@ Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 * stores
 * With no row calibrating, the reference pixel's loop holds the correction line at the calibrated
 * level. Every store starts there, as after a calibration pass without mismatch.
-.nodeset v(xdut.vcorr)=0.4
+.nodeset v(xdut.vcorr)=0.9
 .ic v(xdut.vcorr)={vcal}
 .ic v(xdut.xpixels.xreference.store)={vcal} v(xdut.xpixels.xrow0.store)={vcal} v(xdut.xpixels.xrow1.store)={vcal} v(xdut.xpixels.xrow2.store)={vcal} v(xdut.xpixels.xrow3.store)={vcal} v(xdut.xpixels.xrow4.store)={vcal}
 .ic v(xdut.xpixels.xrow5.store)={vcal} v(xdut.xpixels.xrow6.store)={vcal} v(xdut.xpixels.xrow7.store)={vcal} v(xdut.xpixels.xrow8.store)={vcal} v(xdut.xpixels.xrow9.store)={vcal} v(xdut.xpixels.xrow10.store)={vcal}

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from shoal.measure import MeasureError, log_slope_deviation, read_wrdata
+from shoal.post_logresp import read_points
 
 VECTORS = ("v(out)", "v(sel0)", "v(xdut.xpixels.xrow0.pd)")
 RECORDS = {
@@ -17,6 +18,8 @@ RECORDS = {
     1e-7: "readout_100na.txt",
     1e-6: "readout_1ua.txt",
 }
+
+OPERATING_POINTS = "readout_pd_dc.txt"
 
 SAMPLE_DELAY = 109.375e-9
 
@@ -59,30 +62,35 @@ def kick(t, pixel, edge):
 
 
 def measure(folder):
-    """Samples of each decade's record, and the kick at 1 nA.
+    """Samples of each decade's record, the kick at 1 nA, and pd's error at the sample.
 
     A record holds the last tenth of its run. Returns a dict of current to
     (last sample, last minus the one before, last minus the first in the
-    record), in volts, and the kick (V) after the last select edge at 1 nA.
+    record), in volts, the kick (V) after the last select edge at 1 nA, and a
+    dict of current to pd at the last sample less pd at the operating point (V).
     """
     results = {}
+    pixel_error = {}
     kick_1na = None
+    operating = dict(zip(sorted(RECORDS), read_points(Path(folder) / OPERATING_POINTS)))
     for current, name in RECORDS.items():
         t, vectors = read_wrdata(Path(folder) / name, VECTORS)
         out, select, pixel = (vectors[vector] for vector in VECTORS)
         edges, sampled = samples(t, out, select)
         results[current] = (float(sampled[-1]), float(sampled[-1] - sampled[-2]),
                             float(sampled[-1] - sampled[0]))
+        pixel_error[current] = float(np.interp(edges[-1] + SAMPLE_DELAY, t, pixel)
+                                     - operating[current])
         if current == 1e-9:
             kick_1na = kick(t, pixel, edges[-1])
-    return results, kick_1na
+    return results, kick_1na, pixel_error
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        results, kick_1na = measure(folder)
+        results, kick_1na, pixel_error = measure(folder)
         currents = sorted(results)
         slope, worst, _ = log_slope_deviation(currents, [results[current][0] for current in currents])
     except MeasureError as error:
@@ -98,6 +106,9 @@ def main(argv=None):
     print(f"unsettled_100pa_mv = {1000 * abs(results[1e-10][2]):.4f}")
     print(f"unsettled_10pa_mv = {1000 * abs(results[1e-11][2]):.4f}")
     print(f"kick_mv_1na = {1000 * kick_1na:.2f}")
+    worst = max(currents, key=lambda current: abs(pixel_error[current]))
+    print(f"pd_error_10pa_mv = {1000 * pixel_error[1e-11]:.2f}")
+    print(f"pd_error_mv = {1000 * pixel_error[worst]:.2f}")
     return 0
 
 

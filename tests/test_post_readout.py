@@ -74,6 +74,36 @@ def test_kick(capsys, tmp_path, kick):
     assert result["kick_mv_1na"] == pytest.approx(1000 * kick, abs=0.01)
 
 
+@pytest.mark.parametrize("kick", [0.016, 0.032])
+def test_pixel_error_at_sample(capsys, tmp_path, kick):
+    # pd sits one kick below its operating point from the edge to the sample
+    case.write_folder(tmp_path, TOP_WORSE, kick=kick)
+    status, result, _ = run(capsys, tmp_path)
+    assert status == 0
+    assert result["pd_error_10pa_mv"] == pytest.approx(-1000 * kick, abs=0.01)
+    assert result["pd_error_mv"] == pytest.approx(-1000 * kick, abs=0.01)
+
+
+@pytest.mark.parametrize("high, low", [(1e-11, 1e-7), (1e-7, 1e-11)])
+def test_worst_pixel_error(capsys, tmp_path, high, low):
+    # operating points 5 mV under and 30 mV over the undisturbed level
+    operating = {high: case.PIXEL + 0.030, low: case.PIXEL - 0.005}
+    case.write_folder(tmp_path, TOP_WORSE, kick=0.016, operating=operating)
+    status, result, _ = run(capsys, tmp_path)
+    assert status == 0
+    assert result["pd_error_mv"] == pytest.approx(-46.0, abs=0.01)
+    expected_10pa = -46.0 if high == 1e-11 else -11.0
+    assert result["pd_error_10pa_mv"] == pytest.approx(expected_10pa, abs=0.01)
+
+
+def test_missing_operating_points(capsys, tmp_path):
+    case.write_folder(tmp_path, TOP_WORSE)
+    (tmp_path / "readout_pd_dc.txt").unlink()
+    status, result, error = run(capsys, tmp_path)
+    assert status == 1 and result == {}
+    assert "readout_pd_dc.txt" in error
+
+
 def test_environment_folder(tmp_path):
     case.write_folder(tmp_path, TOP_WORSE)
     result = subprocess.run([sys.executable, "-m", "shoal.post_readout"], cwd=ROOT,

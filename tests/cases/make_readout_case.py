@@ -56,10 +56,15 @@ def write(path, t, vectors, names=NAMES):
     np.savetxt(path, np.column_stack(columns), fmt="% .10e", header=header, comments=" ")
 
 
-def write_folder(folder, finals, drifts=None, kick=0.016):
+def write_folder(folder, finals, drifts=None, kick=0.016, operating=None):
     """One record a decade in folder. finals maps current to its last sample; drifts maps
-    current to (last minus previous, last minus first) and defaults to no drift."""
+    current to (last minus previous, last minus first) and defaults to no drift; operating
+    maps current to pd at the operating point and defaults to the undisturbed level."""
     drifts = drifts or {}
+    operating = operating or {}
+    lines = ["* photocurrent and row 0's pd at the operating point"]
+    lines += [f"{current:g} {operating.get(current, PIXEL)}" for current in sorted(FILES)]
+    (Path(folder) / "readout_pd_dc.txt").write_text("\n".join(lines) + "\n")
     for current, name in FILES.items():
         last_step, whole = drifts.get(current, (0.0, 0.0))
         final = finals[current]

@@ -15,9 +15,9 @@ junction with no series resistance.
 against a 1.62 V supply. vref was lowered to 0.45 V and M2 moved to a short, wide pfet_01v8; pd is now
 1.49 V there.
 
-**Log response misses its limit at the top decade.** Both loads leave weak inversion near 1 uA, so the
-last decade is 20 to 30% steeper than the fitted slope. Three attempts are recorded, and the row stays
-open with its best figure.
+**Log response misses its limit at the top decade.** On the first cut's PMOS loads both devices left
+weak inversion near 1 uA, so the last decade was 20 to 30% steeper than the fitted slope. Three attempts
+are recorded.
 
 | Attempt | Loads (W/L in um) | Worst decade |
 |---|---|---|
@@ -25,8 +25,28 @@ open with its best figure.
 | 2 | M2 100/0.25, M1 50/0.35 | +18% at the column, scratch DC run at tt |
 | 3 | M2 50/0.25 in five fingers, M1 20/0.35 | 26% at the buffer output, logresp at tt |
 
-M2 alone, with its source held, still shows a 34% steeper top decade at W/L of 800, so wider loads
-cannot close the gap and they slow the calibration loop. The present sizes (M2 20/0.25) give 27% at tt.
+The cause is the kit's pfets, not the sizes. A diode-connected pfet_01v8 at W/L 400 (L 1 um), swept
+alone from 10 pA to 1 uA at tt, steps 72 to 100 mV per decade with its well 1 V above its source as in
+the pixel, so its top decade is 34% steeper than the 1 to 10 nA decade. pfet_01v8_lvt at W/L 800 (L 2 um)
+still steepens by 12%, and with its well on its source it carries more than 10 pA at zero Vsg and loses
+its lowest decades. nfet_01v8 and nfet_01v8_lvt at W/L 80 stay within 6 to 8% (sizing/decade_steps.py).
+The load pair moved to NMOS: a native nfet_03v3_nvt M1 with its gate on the store and a diode-connected
+nfet_01v8_lvt M2. logresp now gives 0.4%, 3.5% and 6.3% at tt, slow and fast.
+
+**Junction leakage of an 80/1 M2 sinks the lowest decade.** A first NMOS stack with M2 at 80/1 in eight
+fingers gave 16.3% at the fast corner in a scratch DC run, with the lowest decade at 101 mV against a
+124 mV slope. At 70 C its drain diffusion on b (14.5 um2) leaked 2.8 pA, which M1 must carry on top of
+the photocurrent, and its source diffusion added to the photodiode's dark current at pd. Most of it is
+sidewall leakage along the outer diffusions. M2 is now 20/0.25 in four fingers with pd on the inner
+diffusions, which keeps W/L at 80 and gave 8.4% in the same run. The leakage out of pd at 10 pA is now
+1.85 pA at the fast corner, 1.17 pA of it the photodiode's (logresp).
+
+**Kit diode stalls the start-up transient.** With the kit's n+ diode (sky130_fd_pr__diode_pw2nd_05v5) as
+the bench photodiode, the start-up bench's time step fell to picoseconds at 0.9 us into the supply ramp
+and the run had not reached 1 us after 20 minutes. The diode carries 1e-9 ohm of series resistance. The
+drain junction of an off nfet_01v8 of the same area ran the same microsecond in 4 s, so the start-up bench
+alone uses it (benches/include/photodiode.sp). Every other bench keeps the kit's diode and its 1.2 pA of
+dark current at 70 C.
 
 **Photodiode switch leaks a bright pixel into the trim.** A single 1/4 pfet_01v8 switch leaked 3.9 nA
 into pd at tt from an anode floating 0.6 V above vdd at 1 uA. The fpn bench showed it as a slope of
@@ -70,7 +90,8 @@ slew back into the column, which overshot by 60 mV. The input is now 30/1.
 
 ## Sequencer and co-simulation
 
-**Second sample one clock early.** It sat on the hold-fall edge. It now comes one clock after hold falls.
+**Second sample one clock early.** It sat on the hold-fall edge. It now comes READBACK_CYCLES clocks (20 us)
+after hold falls, with the row still on the reference current.
 
 **Ports wider than 32 bits hang ngspice.** The Icarus shim passes one 32-bit word per port. The row lines
 leave in 16-bit ports.
