@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut of the column. Each row gives the failing
-case as it was found, its severity, what the design does about it, and the bench or run that
-covers it. Figures quoted here come from the schematic benches named in the last column; the README
-holds the current table of results.
+The plan was reviewed twice before and during the first cut of the column, and once more when the
+pixel moved to an NMOS load pair. Each row gives the failing case as it was found, its severity, what
+the design does about it, and the bench or run that covers it. Rows 1 to 16 were found on the first
+cut's PMOS pixel and rows 17 to 24 on the NMOS pixel and the review of the first cut's results. Where
+the NMOS pixel changed an earlier fix, the row says so. Figures quoted here come from the schematic
+benches named in the last column; the README holds the current table of results.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +28,10 @@ holds the current table of results.
      - A low-threshold M2 has Vsd equal to Vsg, which drops below 3 UT at 10 pA and 70 C. Photodiode
        dark current and ngspice's default gmin of 1 pS each add about 10% at 10 pA.
      - serious
-     - M2 is the high-threshold device with its well at vdd. Every simulation runs with gmin of
-       1e-15 S. Dark current is part of the bench photodiode.
-     - logresp prints the Vsd of M2 at 10 pA (0.41 V at the fast corner)
+     - Every simulation runs with gmin of 1e-15 S, and dark current is part of the bench photodiode.
+       In the NMOS pixel M2 is a low-threshold nfet again, but its source sits on pd with its body
+       at vss, so body effect keeps its Vds above 3 UT.
+     - logresp prints M2's Vds at 10 pA (102 mV at the fast corner against 3 UT of 89 mV)
    * - 3
      - The nfet_01v8_lvt follower needs 0.53 to 0.65 V with body effect, which leaves the select switch
        70 mV of overdrive at the slow corner and 1 uA.
@@ -81,7 +84,7 @@ holds the current table of results.
      - moderate
      - The sequencer calibrates all rows in a burst, waits a recovery time, then reads many frames (see
        case 13).
-     - not built: the recovery bench and the model are open items
+     - recovery (project row recovery) at every corner; the model is an open item
    * - 11
      - The column bench with a 500 us preset through d_cosim would run for 10 to 20 minutes.
      - moderate
@@ -99,7 +102,7 @@ holds the current table of results.
      - moderate
      - The sequencer runs a calibration pass over all rows, then a recovery wait (5 ms by default), then
        a number of frames before the next pass.
-     - seqreset; the recovery bench that reads a row from that sequence is an open item
+     - seqreset; recovery reads a 10 pA and a 1 uA row from that sequence
    * - 14
      - With the hold switch closed the log bench hides the coupling of node b into the floating store
        through M1's gate, which raises a bright pixel's column.
@@ -121,3 +124,68 @@ holds the current table of results.
      - sel falls half a clock after the sample, leaving a half-clock gap. The step bench measures
        settling from the previous row's deselect edge and prints the margin to the sample.
      - step (buffer_settling, and project row sample_margin)
+   * - 17
+     - The photodiode's dark current and an off reference switch at zero Vgs each sink the lowest
+       decade at the fast corner: 10 um by 10 um of n+ leaks 15.8 pA there, and the switches 1.6 to
+       3.2 pA.
+     - serious
+     - The bench photodiode is 2 um by 2 um of n+ (the kit's diode, 1.2 pA at 70 C). The reference
+       switch is a pfet whose gate rests at vdd in read mode, so every off switch sees pd less vdd,
+       at least 0.37 V negative, and the line needs no parking. M2's junctions were found to leak as
+       much as the photodiode at 80/1, so M2 is 20/0.25 with pd on its inner diffusions (Design
+       failures).
+     - logresp prints the leakage out of pd at 10 pA (1.85 pA at the fast corner); log_response and
+       log_response_floating at the fast corner
+   * - 18
+     - A floating follower source falls about 0.35 V on select and pulls its gate charge out of pd,
+       so at the 8 MHz sample a dark pixel reads low. The first cut missed its sampled log response
+       at the slow corner on a 65 mV kick.
+     - serious
+     - Each pixel has its own 5 uA sink, the same device as the column sink on the same gate line,
+       and selb takes it off as the row joins the column. The follower carries 5 uA selected or not,
+       so its gate charge does not change on select.
+     - readout (project row log_response_sampled) at every corner, which prints pd's error at the
+       sample
+   * - 19
+     - Node b puts a second pole near the loop's crossover when M2's gate is large, and a readback
+       timed on pd alone sees only part of the hold switch's injection step.
+     - serious
+     - M2's gate is 5 um2, which puts b's pole above 250 kHz against a crossover near 20 kHz
+       (Headroom). The readback comes READBACK_CYCLES (20 us) after hold falls, with the row still on
+       the reference current. After 20 us the column is within 0.02 mV of its final value at every
+       corner (a run of the droop bench with the column saved, outside CI).
+     - calloop_ac (loop_stability) and calloop (loop_settling) at every corner; column (function)
+       and fpn read back at that sample
+   * - 20
+     - M1's drain keeps less than 4 UT at 10 pA at the slow corner.
+     - not a fault
+     - 92.5 mV against 94 mV leaves M1 at the edge of saturation at 10 pA, and the lowest decade at the
+       slow corner stays within the log response's limit.
+     - logresp prints M1's Vds at 10 pA; log_response at the slow corner
+   * - 21
+     - The first cut read a calibrated row back 16 ns after hold fell, before the pixel showed the
+       hold switch's injection, so the function and FPN figures missed most of it.
+     - moderate
+     - The sequencer waits READBACK_CYCLES after hold falls, as in row 19, and the column and fpn
+       benches take their figures at that sample.
+     - column (function), fpn
+   * - 22
+     - The calibration loop settled 2 to 6 mV below vref, because the OTA's plain mirror load gave a
+       loop gain of 34 to 90 and the output stood far from the level where both sides match.
+     - moderate
+     - The OTA's load is a cascoded mirror of stacked diodes, whose mirror node sits near the
+       correction. The loop now settles within 0.3 mV of vref.
+     - column (function) at every corner; calloop_ac prints the loop's DC gain
+   * - 23
+     - On a fresh machine ``make demo`` stopped at the plot, because matplotlib was not installed.
+     - moderate
+     - The Makefile builds build/venv from requirements.txt, and every Python step of the Makefile
+       and the sign-off's post scripts run there.
+     - .ci/run on a clean clone with an empty HOME, which calls ``make test``
+   * - 24
+     - A clone whose path has capitals stopped the column bench, because ngspice lowercases the path
+       of the co-simulation object.
+     - moderate
+     - ``make cosim`` reaches the object through a lowercase link in /tmp and stops with a clear
+       error if it cannot make it.
+     - seqreset and column run once outside CI from a clone under a folder with capitals

@@ -44,8 +44,10 @@ XMSELP follower selb col vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0
 
 * hold switch and store
 * The correction reaches 1.2 V at the slow corner, where the nfet half has no gate drive, and falls to
-* 0.65 V at the fast corner, where the pfet half is weak. Both halves are short of charge at the store.
-XMHOLDN store hold vcorr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.65 V at the fast corner, where the pfet half is weak. The nfet half is at minimum length because
+* its channel charge sets the injection at the fast corner: -5.5 mV on the store at L = 0.5 um, -2.0 mV
+* at 0.15 um (droop bench).
+XMHOLDN store hold vcorr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHOLDP store holdb vcorr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 8.5 um square of MIM, about 150 fF, drawn over the pixel's transistors
 XCHOLD store vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

@@ -1,25 +1,27 @@
 # SHOAL
 
 SHOAL is a self-calibrating logarithmic pixel column for a high-dynamic-range machine-vision imager on
-SKY130. Sixteen pixels turn photocurrent from 10 pA to 1 uA into a voltage that rises by a fixed step per
-decade. Any row can be switched from its photodiode to a 1 nA reference current, and a column amplifier
-then trims that pixel, through a correction voltage held on a MIM capacitor in the pixel, until it reads
-the reference voltage. The trim removes the threshold mismatch that makes untrimmed logarithmic pixels
-unusable. The column is read at 8 MHz through a flipped voltage follower into 2 pF, and a SystemVerilog
-sequencer drives the rows.
+SKY130. Sixteen pixels turn photocurrent from 10 pA to 1 uA into a voltage that falls by a fixed step per
+decade. Two NMOS loads carry the photocurrent from vdd into each photodiode's cathode: a native device
+whose gate sits on a correction voltage held on a MIM capacitor in the pixel, and a diode-connected
+low-threshold device. Any row can be switched from its photodiode to a 1 nA reference current, and a
+column amplifier then trims that pixel's correction until it reads the reference voltage. The trim
+removes the threshold mismatch that makes untrimmed logarithmic pixels unusable. The column is read at
+8 MHz through a flipped voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
 
 ```
- pd0..pd15 (photodiodes)                      preset, cal_en
+ pd0..pd15 (photodiode cathodes)              preset, cal_en
      |                                               |
  +---v--------------------------+  col   +-----------v-----------+        +------------+  out
  | pixel column                 |------->| cal_ota               |        | fvf_buffer |------> 2 pF
  |  16 pixels + reference pixel |------->| col or refcol vs vref |        +------------+
  |  sel, selb, cal, hold a row  | refcol +-----------------------+          ^ col   ^ vbn, vbp
  +------------------------------+<--------- vcorr      ^ tail4, tail16      |       |
-   ^ ref, refpix (1 nA each)                           |              +------------+
- +------------+----------------------------------------+              | col_source |<-- ibias
- | ref_mirror |<-- iref                                               +------------+
- +------------+                                                  5 uA sinks on col and refcol
+   ^ ref, refpix (1 nA sinks)                          |              +------------+
+   | ibias (follower sinks)                            |              | col_source |<-- ibias
+ +------------+----------------------------------------+              +------------+
+ | ref_mirror |<-- iref                                          5 uA sinks on col and refcol
+ +------------+
 ```
 
 ## Results
@@ -67,20 +69,26 @@ specification at the typical, slow and fast corners. Its last line is the verdic
 is signed off. While items stand in signoff/pending it ends SIGNOFF OPEN.
 
 It also needs ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog, the SKY130 kit
-under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt.
+under `$PDK_ROOT`, and Python 3 with venv. The first `make` installs the packages of requirements.txt in
+build/venv, and every Python step and the sign-off's post scripts run there. A checkout whose path has
+capitals reaches the co-simulation object through a link that `make cosim` makes in /tmp, because
+ngspice lowercases that path.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
-| pd0 to pd15 | analog in | photodiode anodes, 10 pA to 1 uA |
+| pd0 to pd15 | analog in | photodiode cathodes, 10 pA to 1 uA drawn out of the pin |
 | sel0 to sel15, selb0 to selb15, cal0 to cal15, hold0 to hold15 | digital in | row lines from the sequencer |
 | cal_en, preset | digital in | a row calibrates; every store is preset |
-| iref | analog in | 1 nA drawn out of the pin |
+| iref | analog in | 1 nA pushed into the pin |
 | ibias | analog in | 5 uA pushed into the pin |
-| vref | analog in | calibration target for the column, 0.45 V |
+| vref | analog in | calibration target for the column, a quarter of vdd |
 | out | analog out | buffered column into 2 pF |
+
+vref follows the supply so that the column's window moves with it: at a fixed 0.45 V a bright column
+sat near 0.07 V at the fast corner, under the column sinks' compliance (Headroom).
 
 ## Layout of the repository
 
