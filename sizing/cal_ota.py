@@ -5,9 +5,10 @@ import math
 
 from devices import CORNERS, block, body_bias, describe, mim_capacitance, point, supply
 from devices import corner_header, corner_row
-from headroom import (FOLLOWER, FOLLOWER_CURRENT, M1, M2, OTA_INPUT, OTA_LOAD,
-                      REFERENCE_CURRENT, ROWS, STORE, column_at, ota_range, ota_tail, poles,
-                      vref, wire_load)
+from headroom import (FOLLOWER, FOLLOWER_CURRENT, M1, M2, OTA_CASCODE, OTA_INPUT, OTA_LOAD,
+                      REFERENCE_CURRENT, ROWS, STORE, column_at, ota_mirror,
+                      ota_operating_point, ota_output_low, ota_range, ota_tail, poles, vref,
+                      wire_load)
 
 LINE_CAPACITANCE = wire_load("vcorr")
 START_ERROR = 30e-3
@@ -56,15 +57,31 @@ def pixel_loop(corner):
 
 
 def ota(corner, correction, side_current):
-    """Transconductance, gm/ID, inversion and DC gain of the pair at one bias."""
+    """Transconductance, gm/ID, inversion, DC gain and balance point of the OTA at one bias.
+
+    The error is the input that holds the output at the correction rather
+    than at the balance point, positive where the column settles above vref.
+    """
     vdd = supply(corner)
     tail, limit = ota_tail(corner, side_current)
+    balance = ota_mirror(corner, side_current)[1]
     gm, _, gds_input, here = conductances(OTA_INPUT, corner, side_current,
                                           max(tail - correction, 0.1),
                                           body_bias(OTA_INPUT, tail, {"vdd": vdd}))
-    _, _, gds_load, _ = conductances(OTA_LOAD, corner, side_current, correction, 0.0)
+
+    # cascode over the lower device
+    low, _ = ota_output_low(corner, correction, side_current)
+    gm_cascode, gmbs_cascode, gds_cascode, _ = conductances(
+        OTA_CASCODE, corner, side_current, max(correction - low, 0.1),
+        body_bias(OTA_CASCODE, low, {"vss": 0.0}))
+    _, _, gds_lower, _ = conductances(OTA_LOAD, corner, side_current, max(low, 0.1), 0.0)
+    gds_load = gds_lower * gds_cascode / (gm_cascode + gmbs_cascode + gds_cascode + gds_lower)
+
+    gain = gm / (gds_input + gds_load)
     return {"tail": tail, "tail_margin": limit - tail, "gm": gm, "gm_id": here.gm_id,
-            "inversion": here.inversion, "gain": gm / (gds_input + gds_load)}
+            "inversion": here.inversion, "balance": balance, "gain": gain,
+            "input_share": gds_input / (gds_input + gds_load),
+            "error": (balance - correction) / gain}
 
 
 def corner_figures(corner):
@@ -82,7 +99,8 @@ def corner_figures(corner):
     figures = {"vref": vref(corner), "correction": correction, "floor": floor,
                "ceiling": ceiling, "resistance": pixel_poles["pd"]["resistance"],
                "to_pd": to_pd, "follower": follower, "factor": factor,
-               "pd_pole": pixel_poles["pd"]["pole"], "b_pole": pixel_poles["b_source"]["pole"]}
+               "pd_pole": pixel_poles["pd"]["pole"], "b_pole": pixel_poles["b_source"]["pole"],
+               "operating_error": ota_operating_point(corner)["error"]}
     for mode, current, load in (
             ("calibration", tail / 2, store + LINE_CAPACITANCE),
             ("preset", preset_tail / 2, (ROWS + 1) * store + LINE_CAPACITANCE)):
@@ -101,9 +119,10 @@ def main():
     results = {corner: corner_figures(corner) for corner in CORNERS}
     tail = mirror_units("tail4")
     preset = tail + mirror_units("tail16")
-    print("Calibration OTA, pfet_01v8 pair with wells at vdd and an nfet_01v8 mirror load")
+    print("Calibration OTA, pfet_01v8 pair with wells at vdd and a cascoded nfet_01v8 mirror load")
     print(f"  input  {describe(OTA_INPUT)}, both inputs at vref, a quarter of vdd")
-    print(f"  load   {describe(OTA_LOAD)}")
+    print(f"  load   {describe(OTA_LOAD)} under {describe(OTA_CASCODE)}, stacked diodes on the "
+          "diode side")
     print(f"  tail   {tail} nA, {preset} nA while preset is high, from PMOS mirror units")
     print(f"  loop   pixel at {REFERENCE_CURRENT * 1e9:g} nA, store "
           f"{mim_capacitance(STORE) * 1e15:.0f} fF and line {LINE_CAPACITANCE * 1e15:.0f} fF, "
@@ -117,7 +136,13 @@ def main():
     corner_header(40)
     row("vref (V)", lambda r: r["vref"])
     row("correction at 1 nA (V)", lambda r: r["correction"])
-    row("output floor (V)", lambda r: r["floor"])
+    row("mirror node, the balance point (V)", lambda r: r["calibration"]["balance"])
+    row("correction less the balance point (mV)",
+        lambda r: (r["correction"] - r["calibration"]["balance"]) * 1e3, "{:10.0f}")
+    # The tables read gds of the pair linearly between Vds of 0.1 and 0.3 V, which overstates
+    # it where the pair keeps about 0.2 V (slow corner), so the operating point is listed too.
+    row("error, ngspice operating point (mV)", lambda r: r["operating_error"] * 1e3, "{:10.2f}")
+    row("output floor, cascode source + Vdsat (V)", lambda r: r["floor"])
     row("output ceiling (V)", lambda r: r["ceiling"])
     row("pd resistance (Mohm)", lambda r: r["resistance"] * 1e-6, "{:10.1f}")
     row("correction to pd", lambda r: r["to_pd"])
@@ -134,6 +159,8 @@ def main():
         row("  gm/ID (1/V)", lambda r: r[mode]["gm_id"], "{:10.1f}")
         row("  inversion coefficient", lambda r: r[mode]["inversion"])
         row("  DC gain", lambda r: r[mode]["gain"], "{:10.0f}")
+        row("  share of the input pair in gds", lambda r: r[mode]["input_share"], "{:10.2f}")
+        row("  error from the balance point (mV)", lambda r: r[mode]["error"] * 1e3, "{:10.2f}")
         row("  loop gain", lambda r: r[mode]["loop_gain"], "{:10.0f}")
         row("  load on the line (pF)", lambda r: r[mode]["load"] * 1e12)
         row("  unity-gain frequency (kHz)", lambda r: r[mode]["unity"] * 1e-3, "{:10.1f}")

@@ -49,6 +49,8 @@ PHOTODIODE = netlist.Subcircuit(ROOT / "benches" / "include" / "photodiode.sp",
 OTA = block("cal_ota")
 OTA_INPUT = matched(OTA.mosfet("XMINM"), OTA.mosfet("XMINP"))
 OTA_LOAD = matched(OTA.mosfet("XMLO"), OTA.mosfet("XMLD"))
+OTA_CASCODE = matched(OTA.mosfet("XMLOC"), OTA.mosfet("XMLDC"))
+OTA_DEVICES = ("XMINP", "XMINM", "XMLDC", "XMLD", "XMLO", "XMLOC")
 BUFFER_INPUT = block("fvf_buffer").mosfet("XMIN")
 
 # the stack that the figures assume
@@ -60,6 +62,17 @@ for device, nodes in ((M1, ("vdd", "store", "b")), (M2, ("b", "b", "pd")),
     if (device.drain, device.gate, device.source) != nodes:
         raise netlist.NetlistError(
             f"{PIXEL.path}: {device.name} is not wired drain, gate, source to {', '.join(nodes)}")
+
+# the pair and its cascoded mirror load, as the OTA's figures assume
+for name, nodes in (("XMINP", ("mirror", "vref", "tail4")), ("XMINM", ("vcorr", "inm", "tail4")),
+                    ("XMLDC", ("mirror", "mirror", "mirror_low")),
+                    ("XMLD", ("mirror_low", "mirror_low", "vss")),
+                    ("XMLO", ("output_low", "mirror_low", "vss")),
+                    ("XMLOC", ("vcorr", "mirror", "output_low"))):
+    device = OTA.mosfet(name)
+    if (device.drain, device.gate, device.source) != nodes:
+        raise netlist.NetlistError(
+            f"{OTA.path}: {name} is not wired drain, gate, source to {', '.join(nodes)}")
 
 
 def vref(corner):
@@ -175,8 +188,21 @@ def column_at(corner, reference_level=None):
     return Column(corner, reference_level)
 
 
-def diode_vgs(device, corner, current):
-    return solve(lambda vds: vgs(device, corner, current, vds), 0.5, low=0.1)
+def diode_vgs(device, corner, current, vsb=0.0):
+    return solve(lambda vds: vgs(device, corner, current, vds, vsb), 0.5, low=0.1)
+
+
+def ota_mirror(corner, side_current=OTA_INPUT_CURRENT):
+    """Lower diode and mirror node of the OTA's load, in volts above vss.
+
+    The upper diode's source sits on the lower diode, so it carries that
+    much body bias. With both inputs at vref the output balances both
+    sides at the mirror node's level.
+    """
+    low = diode_vgs(OTA_LOAD, corner, side_current)
+    upper = diode_vgs(OTA_CASCODE, corner, side_current,
+                      body_bias(OTA_CASCODE, low, {"vss": 0.0}))
+    return low, low + upper
 
 
 def ota_tail(corner, side_current=OTA_INPUT_CURRENT, reference_level=None):
@@ -186,28 +212,45 @@ def ota_tail(corner, side_current=OTA_INPUT_CURRENT, reference_level=None):
     """
     vdd = supply(corner)
     level = vref(corner) if reference_level is None else reference_level
-    mirror = diode_vgs(OTA_LOAD, corner, side_current)
+    mirror = ota_mirror(corner, side_current)[1]
 
     def update(tail):
         bias = body_bias(OTA_INPUT, tail, {"vdd": vdd})
-        return level + vgs(OTA_INPUT, corner, side_current, vds=tail - mirror, vsb=bias)
+        return level + vgs(OTA_INPUT, corner, side_current, vds=max(tail - mirror, 0.1),
+                           vsb=bias)
 
     return solve(update, level + 0.8, high=vdd), vdd - compliance(corner, SOURCE)
+
+
+def ota_output_low(corner, output, side_current=OTA_INPUT_CURRENT):
+    """Source of the output-side cascode with the output at a level, and the cascode there."""
+    mirror = ota_mirror(corner, side_current)[1]
+    nodes = {"vss": 0.0}
+
+    def update(low):
+        return mirror - vgs(OTA_CASCODE, corner, side_current, vds=max(output - low, 0.1),
+                            vsb=body_bias(OTA_CASCODE, low, nodes))
+
+    low = solve(update, mirror / 2, low=0.0, high=mirror)
+    cascode = point(OTA_CASCODE, corner, side_current, vds=max(output - low, 0.1),
+                    vsb=body_bias(OTA_CASCODE, low, nodes))
+    return low, cascode
 
 
 def ota_range(corner, correction, reference_level=None):
     """Floor and ceiling of the OTA output with both inputs at vref.
 
-    The ceiling keeps the output side of the pair saturated and the floor
-    keeps the load saturated.
+    The ceiling keeps the output side of the pair saturated. The floor keeps
+    the output-side cascode saturated over the lower device, so it is the
+    cascode's source plus its saturation voltage.
     """
     vdd = supply(corner)
     thermal = thermal_voltage(corner)
     tail = min(ota_tail(corner, reference_level=reference_level))
     output = point(OTA_INPUT, corner, OTA_INPUT_CURRENT, vds=max(tail - correction, 0.1),
                    vsb=body_bias(OTA_INPUT, tail, {"vdd": vdd}))
-    load = point(OTA_LOAD, corner, OTA_INPUT_CURRENT, vds=max(correction, 0.1))
-    return saturation_voltage(load, thermal), tail - saturation_voltage(output, thermal)
+    low, cascode = ota_output_low(corner, correction)
+    return low + saturation_voltage(cascode, thermal), tail - saturation_voltage(output, thermal)
 
 
 def buffer_ceiling(corner):
@@ -239,6 +282,16 @@ def _instance_line(instance, name, nets):
     nodes = " ".join(nets[node] for node in instance.nodes)
     parameters = " ".join(f"{key}={value}" for key, value in instance.parameters.items())
     return f"{name} {nodes} {instance.model} {parameters}"
+
+
+def _printed(log):
+    """Every "name = number" line of an ngspice log, by lowercase name."""
+    values = {}
+    for text in log.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
 
 
 def _mosfet_vector(name, instance, quantity):
@@ -304,11 +357,7 @@ def junctions(corner):
     log = kit.run(ROOT / "build" / "sizing" / "headroom" / corner / "junctions.sp",
                   "\n".join(lines))
 
-    values = {}
-    for text in log.splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+    values = _printed(log)
     missing = [vector for vector in vectors if vector.lower() not in values]
     if missing:
         raise RuntimeError(f"sizing: ngspice printed no {missing[0]} at {corner}")
@@ -356,6 +405,41 @@ def junctions(corner):
         "switch_leak": abs(value("calibration", PHOTO_SWITCH, "id")),
     }
     return leaks, calibration, difference
+
+
+@functools.lru_cache(maxsize=None)
+def ota_operating_point(corner):
+    """The OTA's pair and load from ngspice, inputs at vref and the output held at the correction.
+
+    An ideal source feeds the tail. The current into the held output over
+    the output-side input's gm is the input error that the loop needs to
+    hold the correction, positive where the column settles above vref.
+    """
+    column = column_at(corner)
+    _, _, correction = column.calibrate()
+    levels = {"vdd": column.vdd, "vref": column.vref, "inm": column.vref, "vcorr": correction}
+    nets = {"vss": "0", **{net: f"ota_{net}" for net in
+                           ("vdd", "vref", "inm", "vcorr", "tail4", "mirror", "mirror_low",
+                            "output_low")}}
+    lines = [f"Calibration OTA at {corner}", *kit.model_lines(corner), ""]
+    lines += [f"v{net} {nets[net]} 0 {volts:.6f}" for net, volts in levels.items()]
+    lines.append(f"itail {nets['vdd']} {nets['tail4']} {2 * OTA_INPUT_CURRENT:g}")
+    for name in OTA_DEVICES:
+        lines.append(_instance_line(OTA.instance(name), f"xota_{name[1:].lower()}", nets))
+    gm_vector = _mosfet_vector("xota_minm", OTA.instance("XMINM"), "gm")
+    vectors = [f"v({nets[net]})" for net in ("tail4", "mirror", "mirror_low", "output_low")]
+    vectors += ["i(vvcorr)", gm_vector]
+    lines += [".control", "op", *[f"print {vector}" for vector in vectors], ".endc", ".end", ""]
+    log = kit.run(ROOT / "build" / "sizing" / "headroom" / corner / "ota.sp", "\n".join(lines))
+
+    values = _printed(log)
+    missing = [vector for vector in vectors if vector.lower() not in values]
+    if missing:
+        raise RuntimeError(f"sizing: ngspice printed no {missing[0]} for the OTA at {corner}")
+    result = {net: values[f"v({nets[net]})"] for net in ("tail4", "mirror", "mirror_low",
+                                                         "output_low")}
+    result["error"] = values["i(vvcorr)"] / values[gm_vector.lower()]
+    return result
 
 
 # Poles at the reference current
@@ -411,7 +495,11 @@ def corner_rows(corner):
     b_dark, pd_dark, column_dark = column.read(DARK_CURRENT, correction)
     b_bright, pd_bright, column_bright = column.read(BRIGHT_CURRENT, correction)
     ota_floor, ota_ceiling = ota_range(corner, correction)
+    mirror = ota_mirror(corner)[1]
     tail, tail_limit = ota_tail(corner)
+    ota_run = ota_operating_point(corner)
+    ota_difference = max(abs(ota_run["tail4"] - tail), abs(ota_run["mirror"] - mirror),
+                         abs(ota_run["output_low"] - ota_output_low(corner, correction)[0]))
     ceiling = buffer_ceiling(corner)
     leaks, _, difference = junctions(corner)
 
@@ -426,6 +514,10 @@ def corner_rows(corner):
         "correction": correction,
         "ota": (ota_floor, ota_ceiling),
         "correction_margin": min(correction - ota_floor, ota_ceiling - correction),
+        "mirror": mirror,
+        "mirror_margin": min(mirror - ota_floor, ota_ceiling - mirror),
+        "ota_error": ota_run["error"],
+        "ota_difference": ota_difference,
         "tail": (tail, tail_limit),
         "drain": vdd - b_dark,
         "drain_limit": SATURATION_UT * column.thermal_voltage,
@@ -484,6 +576,13 @@ def write(results):
          "inside the OTA output range"),
         ("OTA output range", cells(lambda r: span(r["ota"])),
          "each end keeps its device saturated"),
+        ("OTA mirror node, where both sides balance", cells(lambda r: volts(r["mirror"])),
+         "inside the OTA output range, which keeps the diode side saturated"),
+        ("correction less the balance point",
+         cells(lambda r: f"{(r['correction'] - r['mirror']) * 1e3:+.0f} mV"),
+         "reported, the OTA's gain divides it into the loop's error"),
+        ("loop error at the column, OTA operating point",
+         cells(lambda r: f"{r['ota_error'] * 1e3:+.2f} mV"), "reported, calloop measures the loop"),
         ("OTA tail", cells(lambda r: volts(r["tail"][0])),
          "at most vdd less the tail source's compliance ("
          + joined(lambda r: f"{r['tail'][1]:.2f}") + " V)"),
@@ -512,6 +611,10 @@ def write(results):
                        "The correction leaves the OTA's output range by {amount} at {corners}.",
                        "The correction keeps only {amount} inside the OTA's output range at "
                        "{corners}."),
+        "mirror": (lambda r: r["mirror_margin"],
+                   "The mirror node leaves the OTA's output range by {amount} at {corners}.",
+                   "The mirror node keeps only {amount} inside the OTA's output range at "
+                   "{corners}."),
         "tail": (lambda r: r["tail"][1] - r["tail"][0],
                  "The OTA tail rises {amount} above its source's compliance at {corners}.",
                  "The OTA tail keeps only {amount} below its source's compliance at {corners}."),
@@ -592,6 +695,9 @@ def write(results):
     ]
 
     fixed_bright = fixed_reference("fast")
+    fixed_correction = column_at("fast", FIXED_VREF).calibrate()[2]
+    fixed_floor_margin = (fixed_correction
+                          - ota_range("fast", fixed_correction, FIXED_VREF)[0])
     slow = results["slow"]
     fast = results["fast"]
 
@@ -599,7 +705,8 @@ def write(results):
         ("M1", M1), ("M2", M2), ("follower", FOLLOWER), ("select, NMOS half", SELECT_N),
         ("select, PMOS half", SELECT_P), ("reference switch", REFERENCE),
         ("photodiode switch", PHOTO_SWITCH), ("cathode clamp", CLAMP),
-        ("OTA input pair", OTA_INPUT), ("OTA mirror load", OTA_LOAD),
+        ("OTA input pair", OTA_INPUT), ("OTA mirror, lower devices", OTA_LOAD),
+        ("OTA mirror, cascodes", OTA_CASCODE),
         ("FVF input", BUFFER_INPUT),
     ]
     device_rows = "\n".join(
@@ -608,7 +715,7 @@ def write(results):
 
     text = f"""# Headroom
 
-Generated by sizing/headroom.py from the gm/ID tables, the sizes in the netlists and one ngspice operating point per corner. Edit the script or the netlists, not this page.
+Generated by sizing/headroom.py from the gm/ID tables, the sizes in the netlists and two ngspice operating points per corner. Edit the script or the netlists, not this page.
 
 The pixel carries its photocurrent down from vdd through two NMOS devices with their bodies at vss. M1, a native device, has its drain at vdd, its gate on the store and its source at node b. M2 is diode-connected from b to pd. The follower reads pd onto the column through the select gate, and in calibration the OTA trims the store until the column reads vref at 1 nA. This page stacks those bias points at each corner and sets them against the limits of the blocks around the pixel.
 
@@ -616,13 +723,13 @@ The pixel carries its photocurrent down from vdd through two NMOS devices with t
 
 Each gate-source voltage is read from the kit's own ngspice sweep of that device at the corner's process and temperature, at its current density, finger width, length, Vds and body bias. The body bias follows the body net that the netlist gives each device, so M1, M2 and the follower take theirs from their source's height above vss. Where M1's drain or M2's diode has less than the tables' lowest Vds (0.1 V), the device is read there for the current that the weak-inversion factor 1 - exp(-Vds/UT) asks of it. In calibration the column sits at vref with 1 nA in the pixel, which fixes pd, node b and the correction. The reads at 10 pA and 1 uA keep that correction and restack M1, M2, the follower at {FOLLOWER_CURRENT * 1e6:g} uA and the select gate, whose drop is scaled from its current at {SELECT_VDS:g} V.
 
-The OTA's input pair has its wells at vdd. With both inputs at vref and {OTA_INPUT_CURRENT * 1e9:g} nA in each side, the tail rises to vref plus a Vsg that grows with the body bias. The ceiling is the tail less the saturation voltage of the output-side input device, and the floor is the saturation voltage of the mirror load, both from the EKV estimate 2 UT (IC + 0.25)^0.5 + 3 UT with the inversion coefficient from the tables. Compliances of the mirror units come from sizing/ref_mirror.py. The floating-store row weighs M1's gate-source capacitance against the store (its MIM area at 2 fF/um2) plus M1's whole gate, averaged between 10 pA and 1 uA, and restacks both reads with the store following b. Its cells give that share and the change of the column at 10 pA and at 1 uA.
+The OTA's input pair has its wells at vdd, and its load is a mirror of two stacked diodes with a cascode on the output side. With both inputs at vref and {OTA_INPUT_CURRENT * 1e9:g} nA in each side, the mirror node sits at the lower diode's Vgs plus the upper one's, which carries its source's height as body bias. The tail rises to vref plus a Vsg that grows with the body bias of the pair. Every device of the two sides matches its partner where the output stands at the mirror node, so that level is the balance point, and the correction's distance from it over the OTA's gain is the loop's systematic error. The ceiling is the tail less the saturation voltage of the output-side input device. The floor is the output-side cascode's source, one Vgs above vss, plus the cascode's saturation voltage. Both saturation voltages come from the EKV estimate 2 UT (IC + 0.25)^0.5 + 3 UT with the inversion coefficient from the tables. Compliances of the mirror units come from sizing/ref_mirror.py. The floating-store row weighs M1's gate-source capacitance against the store (its MIM area at 2 fF/um2) plus M1's whole gate, averaged between 10 pA and 1 uA, and restacks both reads with the store following b. Its cells give that share and the change of the column at 10 pA and at 1 uA.
 
 The tables hold no junctions. Junction currents and capacitances therefore come from one ngspice operating point per corner, with the devices on pd and b at their netlist sizes and every net held at its level from the stack. In read mode at 10 pA the cathode sits at pd through the on switch and the reference line is pulled to vss by its sink. In calibration the cathode is clamped to vdd and the line sits at pd less the on switch's drop. The photodiode is the bench's 2 um by 2 um n+ junction (benches/include/photodiode.sp).
 
 Node b's resistance is UT over 1 nA, the ideal source resistance of M1. The tables give M1's gm + gmbs nearer 0.8 of I/UT, so the pole is also listed at that resistance. b's capacitance is M2's gate to source and body, M1's gate to source, and the junctions of M1's source and M2's drain. pd's resistance is M2's diode over M1's source with both body effects, (1 + gm2 / (gm1 + gmbs1)) / (gm2 + gmbs2). Its capacitance is M2's gate to source, the follower's gate with its gate-source part reduced by the follower's gain, the reference line's wire estimate ({wire_load("ref") * 1e15:.0f} fF) with the line-side diffusions of all {ROWS} reference switches, and the junctions on pd. Each capacitance counts in full at its node, which places both poles a little low.
 
-The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 nA and 1 uA, with the store at the correction and an ideal {FOLLOWER_CURRENT * 1e6:g} uA sink on the column. Its b, pd and column agree with the stack within {max(r["difference"] for r in results.values()) * 1e3:.0f} mV at every corner. The stack leaves out the loop's own error (the OTA's offset and finite gain) and any error of the reference current. The benches measure the real figures: logresp the column across the photocurrent range, calloop the loop, and column the calibrated pixel.
+The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 nA and 1 uA, with the store at the correction and an ideal {FOLLOWER_CURRENT * 1e6:g} uA sink on the column. Its b, pd and column agree with the stack within {max(r["difference"] for r in results.values()) * 1e3:.0f} mV at every corner. A second operating point holds the OTA's pair and load with an ideal {2 * OTA_INPUT_CURRENT * 1e9:g} nA tail, both inputs at vref and the output at the correction. Its tail, mirror node and cascode source agree with the stack within {max(r["ota_difference"] for r in results.values()) * 1e3:.0f} mV, and the current into the held output over the output-side input's gm gives the loop error in the table. Rows from the stack are estimates, the loop error and the leakage come from the operating points, and no bench ran for this page. The stack leaves out the OTA's offset and any error of the reference current. The benches measure the real figures: logresp the column across the photocurrent range, calloop the loop, and column the calibrated pixel.
 
 | Device | Instance | Kind | W/L (um) | Body |
 |---|---|---|---|---|
@@ -642,7 +749,7 @@ The leakage counts with the photocurrent at the darkest pixel and lowers its low
 
 ## Why vref is a quarter of vdd
 
-At a fixed {FIXED_VREF:g} V the fast corner's bright column sat at {volts(fixed_bright)} at 1 uA, under the column sink's {SINK_VDS:g} V. At a quarter of vdd the window moves with the supply, and the same column sits at {volts(fast["column"][1])}. At the slow corner the lower vref lowers the OTA's tail and its ceiling with it, to {volts(slow["ota"][1])} here, which still clears the correction of {volts(slow["correction"])}. A quick OTA run at the slow corner put the ceiling near 1.32 V and the correction near 1.19 V, so the estimate here is the more cautious one.
+At a fixed {FIXED_VREF:g} V the fast corner's bright column sat at {volts(fixed_bright)} at 1 uA, under the column sink's {SINK_VDS:g} V. At a quarter of vdd the window moves with the supply, and the same column sits at {volts(fast["column"][1])}. At the slow corner the lower vref lowers the OTA's tail and its ceiling with it, to {volts(slow["ota"][1])} here, which still clears the correction of {volts(slow["correction"])}. A quick OTA run at the slow corner with the earlier plain mirror put the ceiling near 1.32 V and the correction near 1.19 V, so the estimate here is the more cautious one. At the fast corner the higher vref also keeps the correction {millivolts(fast["correction"] - fast["ota"][0])} above the cascoded load's floor, where the fixed level would leave it {millivolts(fixed_floor_margin)}.
 """
     (ROOT / "doc" / "headroom.md").write_text(text)
     return text
