@@ -160,6 +160,8 @@ let calibrated = v(xdut.vcorr)
 echo "calibrated_v = $&calibrated"
 alterparam vcal = $&calibrated
 
+* The time step is held to 1 ns. At 5 ns the sampled response read 6.1% at tt against 1.1% at 1 ns,
+* because each select edge trades charge between pd and the follower within a few nanoseconds.
 set wr_vecnames
 set wr_singlescale = false
 echo "* photocurrent and row 0's pd at the operating point" > readout_pd_dc.txt
@@ -181,7 +183,7 @@ echo "1e-6 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
-tran 5n 1.112u 0.49u 5n
+tran 1n 1.112u 0.49u 1n
 wrdata readout_1ua.txt v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
 destroy all
 
@@ -195,7 +197,7 @@ echo "1e-7 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
-tran 5n 1.112u 0.49u 5n
+tran 1n 1.112u 0.49u 1n
 wrdata readout_100na.txt v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
 destroy all
 
@@ -209,7 +211,7 @@ echo "1e-8 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
-tran 5n 4.112u 3.49u 5n
+tran 1n 4.112u 3.49u 1n
 wrdata readout_10na.txt v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
 destroy all
 
@@ -223,7 +225,7 @@ echo "1e-9 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(xdut.xpixels.xrow0.pd)
-tran 5n 1.112u 0 5n
+tran 1n 1.112u 0 1n
 meas tran pd_mean avg v(xdut.xpixels.xrow0.pd) from=0.75u to=1u
 let shifted = 2 * $pd_dc - pd_mean
 alterparam pdstart = $&shifted
@@ -231,7 +233,7 @@ let shift = 1000 * (shifted - $pd_dc)
 echo "start_shift_1na_mv = $&shift"
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
-tran 5n 24.112u 21.49u 5n
+tran 1n 24.112u 21.49u 1n
 wrdata readout_1na.txt v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
 destroy all
 
@@ -245,7 +247,7 @@ echo "1e-10 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(xdut.xpixels.xrow0.pd)
-tran 5n 1.112u 0 5n
+tran 1n 1.112u 0 1n
 meas tran pd_mean avg v(xdut.xpixels.xrow0.pd) from=0.75u to=1u
 let shifted = 2 * $pd_dc - pd_mean
 alterparam pdstart = $&shifted
@@ -253,7 +255,7 @@ let shift = 1000 * (shifted - $pd_dc)
 echo "start_shift_100pa_mv = $&shift"
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
-tran 5n 16.112u 14.24u 5n
+tran 1n 16.112u 14.24u 1n
 wrdata readout_100pa.txt v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
 destroy all
 
@@ -267,7 +269,7 @@ echo "1e-11 $pd_dc" >> readout_pd_dc.txt
 alterparam pdstart = $pd_dc
 reset
 save v(xdut.xpixels.xrow0.pd)
-tran 5n 1.112u 0 5n
+tran 1n 1.112u 0 1n
 meas tran pd_mean avg v(xdut.xpixels.xrow0.pd) from=0.75u to=1u
 let shifted = 2 * $pd_dc - pd_mean
 alterparam pdstart = $&shifted
@@ -275,7 +277,7 @@ let shift = 1000 * (shifted - $pd_dc)
 echo "start_shift_10pa_mv = $&shift"
 reset
 save v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
-tran 5n 16.112u 14.24u 5n
+tran 1n 16.112u 14.24u 1n
 wrdata readout_10pa.txt v(out) v(sel0) v(xdut.xpixels.xrow0.pd)
 destroy all
 
