@@ -43,9 +43,11 @@ benches named in the last column; the README holds the current table of results.
      - During calibration the photodiode anode floats above vdd, and the photodiode switch leaks part of
        a bright pixel's photocurrent into pd, so the trim depends on the scene.
      - serious
-     - Confirmed in simulation: a single 1/4 pfet switch leaked 3.9 nA at 1 uA. The switch is now a
-       T-switch of transmission gates whose middle node is pulled to vdd while cal is high.
-     - fpn (rows lit from 10 pA to 1 uA, slope step on the 1 uA row); calloop (row lit at 1 uA)
+     - Confirmed in simulation: a single 1/4 pfet switch leaked 3.9 nA at 1 uA. The first cut's switch
+       became a T-switch of transmission gates whose middle node is pulled to vdd while cal is high.
+       In the NMOS pixel a pfet clamps the isolated cathode to vdd while cal is high, so it never
+       forward-biases, and the off nfet switch to pd sees at least 0.37 V of negative Vgs.
+     - fpn (rows lit from 10 pA to 1 uA); calloop (row lit at 1 uA)
    * - 5
      - Preset loads the OTA with 17 stores from a 4 nA tail, so start-up misses 200 us by 2.5 times.
      - serious

@@ -5,11 +5,15 @@ and corner that showed them; all are schematic runs.
 
 ## Pixel
 
+The first cut's pixel had PMOS loads and a p+ photodiode in an n-well. The entries up to the log
+response's miss concern that pixel, and the NMOS pixel that replaced it follows them.
+
 **Kit photodiode loses current in ngspice.** With sky130_fd_pr__diode_pd2nw_05v5 across the anode, the
 anode sat at 0 V whatever the photocurrent. The kit's model gives the diode 0.6 nohm of series
 resistance, and at that conductance ngspice's rounding loses microamps at the node. The bench photodiode
-is now the drain junction of an off pfet_01v8 (benches/include/photodiode.sp), the same p+ to n-well
-junction with no series resistance.
+became the drain junction of an off pfet_01v8, the same p+ to n-well junction with no series
+resistance. The NMOS pixel's photodiode is the kit's n+ diode (pw2nd), which kept its current at the
+cathode in every bench but one (see the start-up stall below).
 
 **pd above vdd at the slow corner.** With vref at 0.55 V and 10/0.5 loads, pd reached 1.70 V at 1 uA
 against a 1.62 V supply. vref was lowered to 0.45 V and M2 moved to a short, wide pfet_01v8; pd is now
