@@ -13,7 +13,7 @@ CURRENTS = tuple(10.0 ** exponent for exponent in range(-11, -5))
 # the 1 nA to 10 nA decade, against which the top one is compared
 MIDDLE = 2
 
-# device, W/L and L (um), as in the architecture's table
+# device, W/L and L (um)
 DEVICES = (
     ("pfet_01v8", 400, 1.0),
     ("pfet_01v8_lvt", 800, 2.0),
