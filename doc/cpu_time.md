@@ -7,19 +7,20 @@ runs every bench at three corners in parallel.
 
 | Bench | CPU time at tt (s) | Run |
 |---|---|---|
-| column | 214 | ran |
-| fpn | 220 | ran |
-| logresp | 7 | ran, a row missed |
+| column | 437 | ran |
+| fpn | 419 | ran |
+| logresp | 7 | ran |
 | step | 17 | ran |
 | calloop | 20 | ran |
-| droop | 10 | ran |
-| calloop_ac | 8 | ran |
+| droop | 12 | ran |
+| calloop_ac | 7 | ran |
 | buffer_ac | 2 | ran |
-| startup | 16 | ran |
+| startup | 22 | ran |
 | ota | 4 | ran |
-| slopevar | 129 | ran |
+| slopevar | 143 | ran |
 | seqreset | 2 | ran |
-| logfloat | 24 | ran, a row missed |
-| readout | 96 | ran, a row missed |
+| logfloat | 28 | ran |
+| readout | 322 | ran |
+| recovery | 118 | ran |
 
-Total at tt: 769 s.
+Total at tt: 1560 s.
