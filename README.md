@@ -26,34 +26,38 @@ removes the threshold mismatch that makes untrimmed logarithmic pixels unusable.
 
 ## Results
 
-Figures from the whole sign-off (`signoff run signoff/shoal.toml`, run by `make test`), on the schematic
-with estimated wire loads: no block is drawn yet, so no figure is extracted. Mismatch rows give the worst
-of three fixed-seed samples.
+Figures from one whole sign-off (`signoff run signoff/shoal.toml`, run by `make test` through .ci/run
+on a clean clone), all on the schematic with estimated wire loads: no block is drawn yet, so no figure
+is extracted. The run column names the bench that made each figure. Mismatch rows give the worst of
+three fixed-seed samples at each corner.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| function, calibration error at the column | within 10 mV | -1.02 mV | 1.11 mV | -3.55 mV | met |
-| residual FPN at 1 nA (fpn) | 5% of a decade | 0.13% | 0.08% | 0.18% | met on the schematic |
-| uncalibrated spread (fpn) | reported | 8.8% | 7.9% | 9.1% | reported |
-| log response, worst decade (logresp) | 10% | 27.0% | 14.7% | 26.0% | missed |
-| buffer settling to 1 mV (step) | 125 ns | 82 ns | 88 ns | 80 ns | met on the schematic |
-| loop settling to 0.5 mV (calloop) | 40 us | 30.2 us | 31.2 us | 28.8 us | met |
-| droop over 20 us (droop) | 2 mV | 0.21 mV | 0.15 mV | 0.27 mV | met |
-| column power (column) | 0.5 mW | 0.18 mW | | | met |
-| loop phase margin (calloop_ac) | 45 deg | 65.7 | 68.4 | 62.0 | met |
-| buffer phase margin (buffer_ac) | 45 deg | 68.7 | 70.1 | 67.7 | met |
-| start-up (startup) | 200 us | 130 us | 128 us | 139 us | met |
-| OTA offset (ota) | reported | -4.9 to 3.6 mV | | | reported |
-| slope variation (slopevar) | 1% (stretch) | 0.04% | | | met |
-| sequencer outputs unknown after reset (seqreset) | 0 | 0 | | | met |
-| log response, store floating (logfloat, own row) | 10% | 28.9% | 15.0% | 28.3% | missed |
-| log response, 8 MHz samples (readout, own row) | 10% | 27.6% | 26.1% | 26.8% | missed |
-| sample margin after settling (step, own row) | above 0 | 34.7 ns | 29.2 ns | 37.2 ns | met |
+| Row | Limit | tt | slow | fast | Run | Status |
+|---|---|---|---|---|---|---|
+| function, calibration error at the column | within 10 mV | -0.03 mV | 0.21 mV | -1.30 mV | column | met |
+| residual FPN at 1 nA | 5% of a decade | 0.12% | 0.08% | 0.15% | fpn | met on the schematic |
+| uncalibrated spread | reported | 5.0% | 6.3% | 4.5% | fpn | reported |
+| log response, worst decade | 10% | 0.51% | 3.8% | 6.3% | logresp | met |
+| buffer settling to 1 mV | 125 ns | 79.7 ns | 80.2 ns | 78.8 ns | step | met on the schematic |
+| loop settling to 0.5 mV | 40 us | 27.0 us | 18.7 us | 26.8 us | calloop | met |
+| droop over 20 us | 2 mV | 0.001 mV | 0.005 mV | 0.028 mV | droop | met |
+| column power | 0.5 mW | 0.32 mW | | | column | met |
+| loop phase margin | 45 deg | 67.1 | 71.3 | 62.4 | calloop_ac | met |
+| buffer phase margin | 45 deg | 68.5 | 70.0 | 67.5 | buffer_ac | met |
+| start-up | 200 us | 136 us | 170 us | 117 us | startup | met |
+| OTA offset | reported | -2.3 to 1.5 mV | | | ota | reported |
+| residual FPN (stretch) | 3% of a decade | 0.12% | 0.08% | 0.15% | fpn | met on the schematic |
+| slope variation (stretch) | 1% | 0.11% | | | slopevar | met |
+| sequencer outputs unknown after reset | 0 | 0 | | | seqreset | met |
+| log response, store floating (own row) | 10% | 1.3% | 4.5% | 7.2% | logfloat | met |
+| log response, 8 MHz samples (own row) | 10% | 1.3% | 5.4% | 6.7% | readout | met |
+| sample margin after settling (own row) | above 0 | 37.5 ns | 37.0 ns | 38.4 ns | step | met |
+| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.03% | recovery | met |
 
-The log response misses its limit at every corner because both load transistors leave weak inversion
-near 1 uA and the top decade is steeper than the rest. Rows marked own row come from the design review
-and hold the same limit as the specification's row they extend. The open items stand in signoff/pending.
-The documents Design review, Design failures, Headroom, Crossings and CPU time per bench are in doc.
+Rows marked own row come from the design review and hold the same limit as the specification's row they
+extend. The model, the sequencer's self-checking bench and its flow, and the layout are not built yet,
+so their rows stand open in signoff/pending, as does the log response at the fast process and 1.62 V
+(30.1%), a crossing run outside CI (Crossings). The documents Design review, Design failures, Headroom,
+Crossings and CPU time per bench are in doc.
 
 ![Row 0 calibrates and reads back](doc/column_demo.png)
 
@@ -62,7 +66,7 @@ The documents Design review, Design failures, Headroom, Crossings and CPU time p
 | Command | What it does |
 |---|---|
 | `make demo` | runs the whole column at the typical corner: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient |
-| `make test` | builds the gm/ID tables and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off; CI runs exactly this, in about 10 minutes on 8 cores |
+| `make test` | builds the gm/ID tables and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off; CI runs exactly this, in about 26 minutes on 8 cores |
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the
 specification at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS
