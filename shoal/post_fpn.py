@@ -37,7 +37,7 @@ def read_points(path):
                     raise MeasureError(f"{path}:{number}: row {row} out of range or repeated")
                 rows[row] = finite(fields[2:])
             elif fields[0] == "slope" and len(fields) == 3 and slope is None:
-                # a decade more reference current lowers the output
+                # a decade more photocurrent lowers the output
                 before, after = finite(fields[1:])
                 slope = before - after
             else:
@@ -58,7 +58,7 @@ def read_points(path):
 def figures(path):
     stores, uncalibrated, calibrated, slope = read_points(path)
     if not slope > 0.02:
-        raise MeasureError(f"a decade of reference current moved out by {slope:.4f} V")
+        raise MeasureError(f"a decade of photocurrent moved out by {slope:.4f} V")
     return {
         "residual_pct": rms_in_decades(calibrated, slope),
         "uncal_pct": rms_in_decades(uncalibrated, slope),

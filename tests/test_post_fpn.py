@@ -28,7 +28,7 @@ def run(capsys, monkeypatch, folder):
 
 # Known answers for the case. The calibrated outputs sit 3 mV and 1 mV either side
 # of 0.864 V, four rows each, so their RMS is sqrt(5) mV. The uncalibrated ones are
-# 0.80 V and 0.88 V, eight rows each, 40 mV RMS. A decade more reference current lowers
+# 0.80 V and 0.88 V, eight rows each, 40 mV RMS. A decade more photocurrent lowers
 # the output by 110 mV, and the stores span 0.4850 V to 0.4862 V.
 
 EXPECTED = {
