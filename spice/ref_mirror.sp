@@ -1,6 +1,7 @@
 * SHOAL reference mirror
 * One self-cascoded unit carries 1 nA. The lower device is 19 times weaker than the upper one, so it
-* sits in its linear region at about 3 UT and acts as the cascode's source degeneration. The units are
+* sits in its linear region (about 1.4 UT in the NMOS sink) and acts as the cascode's source
+* degeneration. The units are
 * small because their gates load the nanoamp nodes, whose time constants set the start-up.
 .subckt ref_mirror_sink vss gate out
 XMB mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
