@@ -142,9 +142,6 @@ foreach current 1e-11 1e-10 1e-9 1e-8 1e-7 1e-6
     echo "vds_m2_10pa_mv = $&vds"
     let headroom = 1000 * (v(vdd) - v(xdut.xpixels.xrow0.b))
     echo "vds_m1_10pa_mv = $&headroom"
-    * M2 carries the photocurrent and whatever else leaves pd: dark current and junctions
-    let leakage = 1e12 * (@m.xdut.xpixels.xrow0.xm2.msky130_fd_pr__nfet_01v8_lvt[id] - 1e-11)
-    echo "pd_leakage_10pa_pa = $&leakage"
   end
 end
 .endc

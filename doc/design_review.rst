@@ -136,7 +136,8 @@ benches named in the last column; the README holds the current table of results.
        at least 0.37 V negative, and the line needs no parking. M2's junctions were found to leak as
        much as the photodiode at 80/1, so M2 is 20/0.25 with pd on its inner diffusions (Design
        failures).
-     - logresp prints the leakage out of pd at 10 pA (1.85 pA at the fast corner); log_response and
+     - the headroom page gives the leakage out of pd at 10 pA from the schematic (the benches
+       simulate the extracted pixel, whose devices carry no names to probe); log_response and
        log_response_floating at the fast corner
    * - 18
      - A floating follower source falls about 0.35 V on select and pulls its gate charge out of pd,

@@ -321,7 +321,48 @@ def recovery_deck():
     return text
 
 
-DECKS = {"fpn": fpn_deck, "recovery": recovery_deck}
+# core
+
+
+def core_deck():
+    counts = Counts(preset=PRESET_CYCLES, frames=0)
+    lines, samples = row_drive.schedule(counts)
+
+    # row 0 alone calibrates
+    pass_end = row_start(counts, 1)
+    for line in lines.values():
+        line.edges = [edge for edge in line.edges if edge[0] < pass_end]
+    check_lines(lines)
+    readback = sample_cycle(samples, "readback", 0)
+    stop = readback + MICROSECOND_CYCLES // 2
+
+    text = header("drawn core: row 0 calibrates at the reference current and reads back", "core")
+    text += [".include spice/col_source.sp", ".include spice/fvf_buffer.sp"]
+    text += supplies("1n")
+    text += photodiodes("photodiodes at the reference current", ["1n"] * ROWS)
+    text += ["", "* row lines as the sequencer drives row 0's calibration, each through 1 kohm"]
+    text += comment(f"Timed by scripts/row_drive.py {row_drive.options_text(counts)}, cut after "
+                    "row 0 is deselected.")
+    text += line_sources(lines)
+    text += instance()
+    text += [""]
+    text += comment("Every hold line is high at time zero, so the operating point finds the preset "
+                    "state with each store on the correction line, and the stores need no .ic.")
+    text += ["", ".control",
+             "save v(xdut.col) v(vref) v(out)",
+             f"tran 50n {time_text(stop)} 0 50n",
+             "",
+             "* column less vref at row 0's readback",
+             f"meas tran column_at_sample find v(xdut.col) at={time_text(readback)}",
+             f"meas tran reference_at_sample find v(vref) at={time_text(readback)}",
+             "let cal_error = 1000 * (column_at_sample - reference_at_sample)",
+             'echo "cal_error_mv = $&cal_error"',
+             ".endc",
+             ".end"]
+    return text
+
+
+DECKS = {"core": core_deck, "fpn": fpn_deck, "recovery": recovery_deck}
 
 
 def main(argv=None):
