@@ -7,9 +7,9 @@ RTL_BUILD := build/rtl
 # the environment's python3 first.
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all venv tables sizing unit signoff test demo
+.PHONY: all venv tables layout picture sizing unit signoff test demo
 
-all: venv tables cosim $(RTL_BUILD)/reset_tb.vvp
+all: venv tables layout cosim $(RTL_BUILD)/reset_tb.vvp
 
 # Python environment, made again whenever requirements.txt changes
 venv: $(VENV)/requirements.txt
@@ -22,6 +22,13 @@ $(VENV)/requirements.txt: requirements.txt
 
 tables: venv
 	$(PYTHON) scripts/gmid_tables.py --out build/gmid
+
+# Drawn core: pixel, cal_ota and ref_mirror into build/gds
+layout: venv
+	$(PYTHON) layout/draw.py --out build/gds
+
+picture: layout
+	$(PYTHON) scripts/plot_layout.py build/gds doc/core_layout.png
 
 sizing: tables
 	$(PYTHON) sizing/decade_steps.py
@@ -39,6 +46,7 @@ unit: venv
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	$(WITH_VENV) signoff run signoff/core.toml
 	$(WITH_VENV) signoff run signoff/shoal.toml
 
 test: all unit signoff

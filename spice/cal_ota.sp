@@ -18,17 +18,17 @@ XMSRP refcol cal_en inm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 * Long pfet_01v8 devices with body effect need about 0.9 V of Vsg at 2 nA, which lifts the tail node
 * and so the output ceiling above the highest correction (about 1.15 V at the slow corner). An lvt
 * pair would stop near 0.92 V there.
-XMINP mirror vref tail4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMINM vcorr inm tail4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMINP mirror vref tail4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=4 ad=0.28 as=0.49 pd=3.12 ps=5.47
+XMINM vcorr inm tail4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=4 ad=0.28 as=0.49 pd=3.12 ps=5.47
 
 * cascoded mirror load
 * The stacked diodes put the mirror node near the correction (0.78 to 1.04 V over the corners), so
 * the output sits close to the level where both sides match. With a plain mirror the output stood
 * 0.3 to 0.8 V off that level and the loop settled 2 to 6 mV below vref.
-XMLDC mirror mirror mirror_low vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLD mirror_low mirror_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLO output_low mirror_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLOC vcorr mirror output_low vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLDC mirror mirror mirror_low vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.285 as=0.14 pd=3.14 ps=1.56
+XMLD mirror_low mirror_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.14 as=0.14 pd=1.56 ps=1.56
+XMLO output_low mirror_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.14 as=0.14 pd=1.56 ps=1.56
+XMLOC vcorr mirror output_low vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.14 as=0.14 pd=1.56 ps=1.56
 
 * tail legs: 4x always, 16x while preset is high
 * The 16x leg is dumped to vss rather than left open, so it is already running when preset closes it onto the tail.

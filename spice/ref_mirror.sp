@@ -4,13 +4,13 @@
 * degeneration. The units are
 * small because their gates load the nanoamp nodes, whose time constants set the start-up.
 .subckt ref_mirror_sink vss gate out
-XMB mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMC out gate mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.2024 as=0.1197 pd=1.57 ps=1.41
+XMC out gate mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.285 as=0.2024 pd=2.57 ps=1.57
 .ends ref_mirror_sink
 
 .subckt ref_mirror_source vdd gate out
-XMB mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMC out gate mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.2024 as=0.1197 pd=1.57 ps=1.41
+XMC out gate mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.285 as=0.2024 pd=2.57 ps=1.57
 .ends ref_mirror_source
 
 .subckt ref_mirror vdd vss iref ref refpix tail4 tail16
