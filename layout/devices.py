@@ -224,7 +224,7 @@ def minimum_area(rect, area):
     """Stretch a box along its longer side until it has the area."""
     if rect.width * rect.height >= area - 1e-9:
         return rect
-    if rect.height >= rect.width:
+    if rect.height >= rect.width - 1e-6:
         extra = snap_up((area / rect.width - rect.height) / 2)
         return rect.grow(0, extra)
     extra = snap_up((area / rect.height - rect.width) / 2)

@@ -30,11 +30,13 @@ Xrow15 vdd vss pd15 sel15 selb15 cal15 hold15 vcorr ref col bias pixel
 * calibrates.
 Xreference vdd vss vdd vdd vss vdd hold_ref vcorr refpix refcol bias pixel
 
-* estimated wire loads
-* Plain capacitors stand for the metal of a 16-row column of about 20 um pitch until it is drawn.
-Cwire_col col vss 60f
+* estimated wire loads at the foot
+* The drawn pixel carries col, vcorr and ref over its pitch. These stand for the undrawn wires from the
+* column's foot to the amplifier, the mirror, the column source and the buffer, and for refcol and
+* refpix, which run only there.
+Cwire_col col vss 10f
 Cwire_refcol refcol vss 10f
-Cwire_vcorr vcorr vss 40f
-Cwire_ref ref vss 25f
+Cwire_vcorr vcorr vss 10f
+Cwire_ref ref vss 5f
 Cwire_refpix refpix vss 10f
 .ends pixel_column

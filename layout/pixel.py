@@ -1,0 +1,373 @@
+"""Layout of the SHOAL pixel, the cell that the column stacks 16 times in y and places once more
+as its reference pixel.
+
+The load pair, follower and follower sink sit in a band of 5 um fingers. The hold switch and the
+store's via to the MIM's top plate lie below the band. The row lines, the switches they drive and
+the photodiode's free area lie above it.
+"""
+
+from devices import MCON, Layout, Rect, centred, mim, tap, transistor, via_stack
+
+WIDTH = 13.4
+HEIGHT = 11.34
+
+# column tracks on metal2: centre and width
+TRACKS = {
+    "bias": (1.875, 0.14),
+    "col": (4.0, 0.14),
+    "vss": (5.715, 0.3),
+    "vdd": (6.275, 0.3),
+    "ref": (7.755, 0.14),
+    "vcorr": (9.6, 0.14),
+}
+
+# row lines on metal1: centre heights. sel and selb are in the same state while the hold switch
+# opens and while the row is read, so they run nearest M1's gate and cal farthest from it.
+LINE_WIDTH = 0.26
+LINES = {"hold": 0.28, "sel": 7.65, "selb": 8.07, "cal": 8.49}
+
+# lower diffusion edges of the rows of devices
+HOLD_ROW = 0.6
+BAND = 2.35
+LOWER_ROW = 8.81
+UPPER_ROW = LOWER_ROW + 1.33
+
+# free area for the photodiode, with no metal or device over it
+PHOTODIODE = Rect(10.85, 8.8, 13.35, 11.3)
+
+# hold capacitor
+CAPM_ORIGIN = (2.0, 1.75)
+CAPM_SIZE = 8.5
+PLATE_STRAP = (4.9, 6.0)
+ISLAND = (12.15, 2.2)
+
+
+def li(layout, x0, y0, x1, y1):
+    return layout.rect("li", x0, y0, x1, y1)
+
+
+def metal1(layout, x0, y0, x1, y1):
+    return layout.rect("met1", x0, y0, x1, y1)
+
+
+def contact(layout, cx, cy):
+    """mcon from li to metal1, with an upright li pad."""
+    layout.box("mcon", centred(cx, cy, MCON, MCON))
+    layout.box("li", centred(cx, cy, MCON, 0.33))
+    return layout.box("met1", centred(cx, cy, 0.29, 0.29))
+
+
+def bar_contact(layout, cx, cy):
+    """mcon from a gate's li bar to metal1; the bar alone encloses the cut."""
+    layout.box("mcon", centred(cx, cy, MCON, MCON))
+    return layout.box("met1", centred(cx, cy, 0.29, 0.29))
+
+
+def track(layout, name, y):
+    """via1 from metal1 to a column track."""
+    via_stack(layout, TRACKS[name][0], y, "met1", "met2")
+
+
+def line_contact(layout, name, x):
+    """mcon from an li bar to a row line, the line enclosing the cut."""
+    y = LINES[name]
+    layout.box("mcon", centred(x, y, MCON, MCON))
+    layout.box("li", centred(x, y, 0.33, MCON))
+
+
+def line_via(layout, name, x):
+    """via1 from metal2 to a row line, the line enclosing the cut."""
+    y = LINES[name]
+    layout.box("via1", centred(x, y, 0.15, 0.15))
+    layout.box("met2", centred(x, y, 0.32, 0.32))
+
+
+def column(layout, x, y0, y1):
+    """Vertical li strip of minimum width centred on x."""
+    return li(layout, x - 0.085, y0, x + 0.085, y1)
+
+
+def draw():
+    layout = Layout("pixel")
+
+    # column tracks
+    for name, (x, width) in TRACKS.items():
+        layout.port("met2", Rect(x - width / 2, 0, x + width / 2, HEIGHT), name)
+
+    # row lines
+    for name, y in LINES.items():
+        layout.port("met1", Rect(0, y - LINE_WIDTH / 2, WIDTH, y + LINE_WIDTH / 2), name)
+
+    band = draw_band(layout)
+    draw_hold(layout, band)
+    draw_switches(layout, band)
+    draw_capacitor(layout)
+    return layout
+
+
+def draw_band(layout):
+    """M1, M2, the follower and its sink, with the wiring inside the band."""
+    sink = transistor(layout, "XMSINK", "nfet_01v8", 0.45, BAND, 20, 1, fingers=4,
+                      gate_side="bottom")
+    follower = transistor(layout, "XMSF", "nfet_01v8_lvt", 6.13, BAND, 10, 0.5, fingers=2,
+                          gate_side="bottom")
+    load = transistor(layout, "XM2", "nfet_01v8_lvt", 8.25, BAND, 20, 0.25, fingers=4,
+                      gate_side="bottom")
+    native = transistor(layout, "XM1", "nfet_03v3_nvt", 11.02, BAND, 10, 0.5, fingers=2,
+                        gate_side="bottom")
+    layout.box("nsdm", sink.diff.union(native.diff).grow(0.125))
+
+    # sink sources to vss, gate to bias
+    supply_y = BAND + 0.9
+    for index in (0, 2, 4):
+        contact(layout, sink.sd[index].cx, supply_y)
+    metal1(layout, sink.sd[0].x0, supply_y - 0.145, sink.sd[4].cx + 0.16, supply_y + 0.145)
+    track(layout, "vss", supply_y)
+    bar_contact(layout, TRACKS["bias"][0], sink.gate.cy)
+    track(layout, "bias", sink.gate.cy)
+
+    # own: sink drains
+    own_y = BAND + 4.3
+    for index in (1, 3):
+        contact(layout, sink.sd[index].cx, own_y)
+    metal1(layout, sink.sd[1].cx - 0.145, own_y - 0.145, sink.sd[3].cx + 0.145, own_y + 0.145)
+
+    # follower and M1 drains to vdd
+    for device in (follower, native):
+        for index in (0, 2):
+            contact(layout, device.sd[index].cx, supply_y)
+    metal1(layout, follower.sd[0].cx - 0.16, supply_y - 0.145, native.sd[2].cx + 0.145,
+           supply_y + 0.145)
+    track(layout, "vdd", supply_y)
+
+    # pd: M2's inner regions to the follower's gate
+    low_y = BAND + 0.3
+    gate_x = 7.3
+    bar_contact(layout, gate_x, follower.gate.cy)
+    metal1(layout, gate_x - 0.145, follower.gate.cy, gate_x + 0.145, low_y)
+    for index in (1, 3):
+        contact(layout, load.sd[index].cx, low_y)
+    metal1(layout, gate_x - 0.145, low_y - 0.145, load.sd[3].cx + 0.145, low_y + 0.145)
+
+    # b: M2's outer regions to its gate and to M1's source
+    bar = load.gate
+    li(layout, load.sd[0].x0, bar.y0, load.sd[4].x1, bar.y1)
+    for index in (0, 2, 4):
+        strip = load.sd[index]
+        li(layout, strip.x0, bar.y0, strip.x1, strip.y0 + 0.01)
+    contact(layout, load.sd[4].cx, low_y)
+    contact(layout, native.sd[1].cx, low_y)
+    metal1(layout, load.sd[4].cx - 0.145, low_y - 0.145, native.sd[1].cx + 0.145, low_y + 0.145)
+
+    # follower output, brought out beside the sink
+    follower_y = BAND + 4.75
+    follower_x = 5.355
+    contact(layout, follower.sd[1].cx, follower_y)
+    contact(layout, follower_x, follower_y)
+    metal1(layout, follower_x - 0.145, follower_y - 0.145, follower.sd[1].cx + 0.145,
+           follower_y + 0.145)
+
+    return {"sink": sink, "load": load, "native": native, "own_y": own_y,
+            "follower": (follower_x, follower_y)}
+
+
+def draw_hold(layout, band):
+    """Hold switch, its inverter and the store's via up to the top plate."""
+    y = HOLD_ROW
+    row_y = y + 0.21
+    holdbn = transistor(layout, "XMHOLDBN", "nfet_01v8", 4.5, y, 0.42, 0.15, gate_side="bottom")
+    holdbp = transistor(layout, "XMHOLDBP", "pfet_01v8", 6.6, y, 0.42, 0.15, gate_side="bottom",
+                        well=False)
+    holdp = transistor(layout, "XMHOLDP", "pfet_01v8_lvt", 8.27, y, 0.42, 0.5, gate_side="top",
+                       well=False)
+    holdn = transistor(layout, "XMHOLDN", "nfet_01v8", 9.92, y, 0.42, 0.15, gate_side="bottom")
+    well_tap = tap(layout, "n", 7.59, y, 8.0, y + 0.42, well=False)
+    # the well reaches the cell's foot, where it merges with the upper well of the row below
+    layout.rect("nwell", 6.42, 0, 9.52, holdp.poly_bar.y1)
+
+    # hold line to three gates
+    for device in (holdbn, holdbp, holdn):
+        line_contact(layout, "hold", device.gate.cx)
+
+    # holdb: inverter drains to the pfet half's gate
+    bar = holdp.gate
+    for strip in (holdbn.sd[0], holdbp.sd[1]):
+        li(layout, strip.x0, strip.y1 - 0.01, strip.x1, bar.y1)
+    li(layout, holdbn.sd[0].x0, bar.y0, bar.x1, bar.y1)
+
+    # vss: inverter source and a substrate tap
+    substrate = tap(layout, "p", 3.6, y, 4.1, y + 0.42)
+    contact(layout, substrate.cx, row_y)
+    contact(layout, holdbn.sd[1].cx, row_y)
+    metal1(layout, substrate.cx - 0.145, row_y - 0.145, TRACKS["vss"][0] + 0.16, row_y + 0.145)
+    track(layout, "vss", row_y)
+
+    # vdd: inverter source and the well tap
+    contact(layout, holdbp.sd[0].cx, row_y)
+    contact(layout, well_tap.cx, row_y)
+    metal1(layout, TRACKS["vdd"][0] - 0.16, row_y - 0.145, well_tap.cx + 0.145, row_y + 0.145)
+    track(layout, "vdd", row_y)
+
+    # vcorr: the facing regions of the two halves
+    contact(layout, holdp.sd[1].cx, row_y)
+    contact(layout, holdn.sd[0].cx, row_y)
+    metal1(layout, holdp.sd[1].cx - 0.145, row_y - 0.145, holdn.sd[0].cx + 0.145, row_y + 0.145)
+    track(layout, "vcorr", row_y)
+
+    # store: outer regions, M1's gate and the via stack
+    store_y0, store_y1 = y + 0.95, y + 1.24
+    x_island, y_island = ISLAND
+    for strip in (holdp.sd[0], holdn.sd[1]):
+        contact(layout, strip.cx, row_y)
+        metal1(layout, strip.cx - 0.145, row_y, strip.cx + 0.145, store_y1)
+    metal1(layout, holdp.sd[0].cx - 0.145, store_y0, x_island + 0.16, store_y1)
+    gate = band["native"].gate
+    bar_contact(layout, gate.cx, gate.cy)
+    metal1(layout, gate.cx - 0.145, store_y0, gate.cx + 0.145, gate.cy)
+    via_stack(layout, x_island, y_island, "met1", "met4")
+    metal1(layout, x_island - 0.16, store_y0, x_island + 0.16, y_island)
+
+    # vss shield between the hold line and the store, tied to the plate's metal3 above
+    metal1(layout, holdn.diff.x1 + 0.21, y + 0.15, WIDTH - 0.1, y + 0.45)
+    via_stack(layout, WIDTH - 0.3, y + 0.3, "met1", "met3")
+
+
+def draw_switches(layout, band):
+    """Select, follower-bias and calibration switches above the band, beside the photodiode."""
+    y = LOWER_ROW
+    upper = UPPER_ROW
+
+    # lower row: nfets
+    own = transistor(layout, "XMOWN", "nfet_01v8", 1.73, y, 1, 0.15, fingers=2,
+                     gate_side="bottom")
+    seln = transistor(layout, "XMSELN", "nfet_01v8_lvt", 3.15, y, 2, 0.15, fingers=4,
+                      gate_side="bottom")
+    calbn = transistor(layout, "XMCALBN", "nfet_01v8", 5.57, y, 0.42, 0.15, gate_side="bottom")
+    photodiode_switch = transistor(layout, "XMPD", "nfet_01v8_lvt", 8.78, y, 0.42, 0.5,
+                                   gate_side="top")
+    layout.box("nsdm", own.diff.union(calbn.diff).grow(0.125))
+
+    # upper row: pfets and a tap in one well
+    selp = transistor(layout, "XMSELP", "pfet_01v8_lvt", 3.225, upper, 2, 0.35, fingers=2,
+                      gate_side="bottom", well=False)
+    calbp = transistor(layout, "XMCALBP", "pfet_01v8", 5.57, upper, 0.42, 0.15, gate_side="top",
+                       well=False)
+    well_tap = tap(layout, "n", 6.56, upper, 6.97, upper + 0.42, well=False)
+    reference = transistor(layout, "XMREF", "pfet_01v8", 7.61, upper, 0.42, 0.5, gate_side="top",
+                           well=False)
+    clamp = transistor(layout, "XMCLAMP", "pfet_01v8", 8.95, upper, 0.42, 1, gate_side="top",
+                       well=False)
+    layout.box("psdm", reference.diff.union(clamp.diff).grow(0.125))
+    # the well reaches the cell's top, where it merges with the hold switch's well of the row above
+    layout.rect("nwell", selp.diff.x0 - 0.18, selp.poly_bar.y0, clamp.diff.x1 + 0.18, HEIGHT)
+
+    # gates on the row lines
+    column(layout, own.gate.cx, LINES["selb"] - 0.085, own.gate.y1)
+    line_contact(layout, "selb", own.gate.cx)
+    column(layout, seln.gate.cx, LINES["sel"] - 0.085, seln.gate.y1)
+    line_contact(layout, "sel", seln.gate.cx)
+    line_contact(layout, "cal", calbn.gate.cx)
+
+    # selb to the select pfet through metal2
+    selb_x = 4.6
+    bar_y = selp.gate.cy
+    contact_x = selp.gate.x1 - 0.085
+    bar_contact(layout, contact_x, bar_y)
+    metal1(layout, contact_x, bar_y - 0.145, selb_x, bar_y + 0.145)
+    via_stack(layout, selb_x, bar_y, "met1", "met2")
+    layout.rect("met2", selb_x - 0.16, LINES["selb"], selb_x + 0.16, bar_y)
+    line_via(layout, "selb", selb_x)
+
+    # own: sink drains to the outer regions of the follower-bias switch
+    strip = band["sink"].sd[1]
+    li(layout, strip.x0, strip.y1 - 0.01, strip.x1, own.sd[0].y0 + 0.01)
+    contact(layout, own.sd[2].cx, band["own_y"])
+    column(layout, own.sd[2].cx, band["own_y"], own.sd[2].y0 + 0.01)
+
+    # follower: joined above the lower row, and up to the select pfet's outer regions
+    follower_x, follower_y = band["follower"]
+    joiner_y0, joiner_y1 = y + 0.585, y + 0.755
+    for strip in (own.sd[1], seln.sd[0], seln.sd[2], seln.sd[4]):
+        li(layout, strip.x0, strip.y1 - 0.01, strip.x1, joiner_y1)
+    li(layout, own.sd[1].x0, joiner_y0, follower_x + 0.085, joiner_y1)
+    column(layout, follower_x, follower_y, joiner_y1)
+    for strip in (selp.sd[0], selp.sd[2]):
+        li(layout, strip.x0, joiner_y0, strip.x1, strip.y0 + 0.01)
+
+    # col: inner regions of both select switches
+    for index in (1, 3):
+        contact(layout, seln.sd[index].cx, y + 0.25)
+    metal1(layout, seln.sd[1].cx - 0.145, y + 0.105, seln.sd[3].cx + 0.145, y + 0.395)
+    track(layout, "col", y + 0.25)
+    contact(layout, selp.sd[1].cx, upper + 0.84)
+    track(layout, "col", upper + 0.84)
+
+    # calibration inverter: one poly gate through both devices
+    layout.rect("poly", calbn.diff.x0 + 0.285, calbn.diff.y1, calbn.diff.x0 + 0.435, upper)
+    contact(layout, calbn.sd[0].cx, y + 0.21)
+    track(layout, "vss", y + 0.21)
+    contact(layout, calbp.sd[1].cx, upper + 0.21)
+    li(layout, calbp.sd[1].x0, upper + 0.125, well_tap.cx + 0.085, upper + 0.295)
+
+    # calb: inverter output to the three switches it drives
+    calb_y = y + 0.735
+    stub_x = 9.745
+    li(layout, calbn.sd[1].x0, calbn.sd[1].y1 - 0.01, calbn.sd[1].x1, calb_y + 0.085)
+    li(layout, calbp.sd[0].x0, calb_y - 0.085, calbn.sd[1].x1, calb_y + 0.085)
+    li(layout, calbp.sd[0].x0, calb_y - 0.085, calbp.sd[0].x1, calbp.sd[0].y0 + 0.01)
+    layout.box("mcon", centred(calbn.gate.cx, calb_y, MCON, MCON))
+    metal1(layout, calbn.gate.cx - 0.145, calb_y - 0.145, stub_x + 0.145, calb_y + 0.145)
+    bar_contact(layout, photodiode_switch.gate.cx, photodiode_switch.gate.cy)
+    bar_contact(layout, stub_x, clamp.gate.cy)
+    metal1(layout, stub_x - 0.145, calb_y, stub_x + 0.145, clamp.gate.cy)
+    li(layout, reference.gate.x0, reference.gate.y0, clamp.gate.x1, reference.gate.y1)
+
+    # ref
+    contact(layout, reference.sd[0].cx, upper + 0.21)
+    track(layout, "ref", upper + 0.21)
+
+    # pd: M2's inner region up to the photodiode switch and the reference switch
+    strip = band["load"].sd[1]
+    source = photodiode_switch.sd[0]
+    drain = reference.sd[1]
+    li(layout, strip.x0, strip.y1 - 0.01, strip.x1, source.y0 + 0.01)
+    li(layout, drain.x0, source.y0, source.x1, source.y0 + 0.17)
+    li(layout, drain.x0, source.y0, drain.x1, drain.y0 + 0.01)
+
+    # vdd to the inverter and the clamp over the reference switch
+    vdd_y = upper + 0.655
+    contact(layout, clamp.sd[0].cx, upper + 0.21)
+    metal1(layout, clamp.sd[0].cx - 0.145, upper + 0.21, clamp.sd[0].cx + 0.145, vdd_y)
+    metal1(layout, calbp.sd[1].cx - 0.145, vdd_y - 0.145, clamp.sd[0].cx + 0.145, vdd_y + 0.145)
+    metal1(layout, calbp.sd[1].cx - 0.145, upper + 0.21, calbp.sd[1].cx + 0.145, vdd_y)
+    track(layout, "vdd", vdd_y)
+
+    # cathode: switch and clamp, with the port at the photodiode's edge
+    cathode_y = y + 0.21
+    x = clamp.sd[1].cx
+    drain = photodiode_switch.sd[1]
+    contact(layout, drain.cx, cathode_y)
+    contact(layout, x, upper + 0.21)
+    metal1(layout, drain.cx - 0.145, cathode_y - 0.145, PHOTODIODE.x0, cathode_y + 0.145)
+    metal1(layout, x - 0.145, cathode_y, x + 0.145, upper + 0.21)
+    layout.port("met1", Rect(PHOTODIODE.x0 - 0.29, cathode_y - 0.145, PHOTODIODE.x0,
+                             cathode_y + 0.145), "cathode")
+
+
+def draw_capacitor(layout):
+    """CHOLD over the transistors, its bottom plate strapped to both cell edges and to vss."""
+    x0, y0 = CAPM_ORIGIN
+    bottom, top = mim(layout, x0, y0, CAPM_SIZE, CAPM_SIZE)
+    strap_x0, strap_x1 = PLATE_STRAP
+    layout.rect("met3", strap_x0, 0, strap_x1, bottom.y0)
+    layout.rect("met3", strap_x0, bottom.y1, strap_x1, HEIGHT)
+    via_stack(layout, TRACKS["vss"][0], bottom.y0 - 0.3, "met2", "met3")
+
+    # plate over the hold switch's corner, carrying the shield's vss. It stops short of the
+    # cell's foot, 1.34 um from the capm of the row below.
+    capm_top = y0 + CAPM_SIZE
+    layout.rect("met3", bottom.x1 - 0.64, capm_top + 1.34 - HEIGHT, WIDTH, ISLAND[1] - 0.55)
+
+    # top plate to the store's via
+    x_island, y_island = ISLAND
+    layout.wire("met4", [(x_island, y_island), (top.x1 - 0.25, y_island)], 0.5)
