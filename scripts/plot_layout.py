@@ -12,7 +12,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
 CELLS = ["pixel", "cal_ota", "ref_mirror"]
-GAP_UM = 4.0
 
 # drawn layers, bottom to top
 STYLES = [
@@ -43,8 +42,9 @@ def main():
     parser.add_argument("png")
     arguments = parser.parse_args()
 
-    figure, axes = plt.subplots(figsize=(9, 4.5), dpi=110)
-    offset = 0.0
+    figure = plt.figure(figsize=(10, 4.2), dpi=100)
+    grid = figure.add_gridspec(2, 2, width_ratios=[1, 3.2])
+    places = {"pixel": grid[:, 0], "cal_ota": grid[0, 1], "ref_mirror": grid[1, 1]}
     for name in CELLS:
         path = pathlib.Path(arguments.gds) / f"{name}.gds"
         if not path.exists():
@@ -52,29 +52,28 @@ def main():
         polygons = cell_polygons(path, name)
         if not polygons:
             raise SystemExit(f"{path}: cell {name} is empty")
-        low = min(point[0] for polygon in polygons for point in polygon.points)
-        high = max(point[0] for polygon in polygons for point in polygon.points)
-        bottom = min(point[1] for polygon in polygons for point in polygon.points)
-        top = max(point[1] for polygon in polygons for point in polygon.points)
+        axes = figure.add_subplot(places[name])
         for (layer, datatype), _, colour, alpha in STYLES:
-            shapes = [polygon.points - (low - offset, bottom) for polygon in polygons
+            shapes = [polygon.points for polygon in polygons
                       if (polygon.layer, polygon.datatype) == (layer, datatype)]
             if shapes:
                 axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                    alpha=alpha))
-        axes.text(offset + (high - low) / 2, top - bottom + 0.8,
-                  f"{name}  {high - low:.1f} x {top - bottom:.1f} um", ha="center", fontsize=9)
-        offset += high - low + GAP_UM
+        low = min(point[0] for polygon in polygons for point in polygon.points)
+        high = max(point[0] for polygon in polygons for point in polygon.points)
+        bottom = min(point[1] for polygon in polygons for point in polygon.points)
+        top = max(point[1] for polygon in polygons for point in polygon.points)
+        axes.set_xlim(low, high)
+        axes.set_ylim(bottom, top)
+        axes.set_aspect("equal")
+        axes.set_title(f"{name}, {high - low:.1f} um by {top - bottom:.1f} um", fontsize=9)
+        axes.tick_params(labelsize=7)
 
     handles = [plt.Rectangle((0, 0), 1, 1, color=colour, alpha=alpha)
                for _, _, colour, alpha in STYLES]
-    axes.legend(handles, [label for _, label, _, _ in STYLES], loc="upper left",
-                bbox_to_anchor=(1.0, 1.0), fontsize=8, frameon=False)
-    axes.autoscale()
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_ylabel("um")
-    figure.tight_layout()
+    figure.legend(handles, [label for _, label, _, _ in STYLES], loc="lower center", ncol=len(STYLES),
+                  fontsize=8, frameon=False)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(arguments.png)
 
 
