@@ -3,7 +3,8 @@ as its reference pixel.
 
 The load pair, follower and follower sink sit in a band of 5 um fingers. The hold switch and the
 store's via to the MIM's top plate lie below the band. The row lines, the switches they drive and
-the photodiode's free area lie above it.
+the photodiode's free area lie above it. The ref track runs between two col tracks, which take
+most of its capacitance.
 """
 
 from devices import MCON, Layout, Rect, centred, mim, tap, transistor, via_stack
@@ -11,15 +12,25 @@ from devices import MCON, Layout, Rect, centred, mim, tap, transistor, via_stack
 WIDTH = 13.4
 HEIGHT = 11.34
 
-# column tracks on metal2: centre and width
+# column tracks on metal2: centre and width. col runs on both sides of ref, so that the line's
+# capacitance goes to the calibrating pixel's follower output, which follows pd.
 TRACKS = {
     "bias": (1.875, 0.14),
-    "col": (4.0, 0.14),
     "vss": (5.715, 0.3),
     "vdd": (6.275, 0.3),
-    "ref": (7.755, 0.14),
+    "col": (7.165, 0.14),
+    "ref": (7.445, 0.14),
     "vcorr": (9.6, 0.14),
 }
+# col's second track, on ref's far side
+GUARD = (7.725, 0.14)
+# a via pad is too wide for a track at minimum spacing, so the col tracks step outward beside
+# ref's via and col's own vias sit outside its tracks
+STEP = 0.06
+
+# col from the select switches to its tracks: metal2 up from the nfet to the pfet, metal1 across
+COL_STUB = 4.0
+COL_BAR = 11.075
 
 # row lines on metal1: centre heights. sel and selb are in the same state while the hold switch
 # opens and while the row is read, so they run nearest M1's gate and cal farthest from it.
@@ -32,8 +43,19 @@ BAND = 2.35
 LOWER_ROW = 8.81
 UPPER_ROW = LOWER_ROW + 1.33
 
+# vdd contacts on the follower's and M1's drains, well above pd's wire at the band's foot
+DRAIN_Y = BAND + 2.5
+
 # free area for the photodiode, with no metal or device over it
 PHOTODIODE = Rect(10.85, 8.8, 13.35, 11.3)
+
+# vdd on metal2 beside the photodiode, from M1's drains up to the clamp, so that only one vdd
+# wire crosses the col and ref tracks
+VDD_RISER = 10.72
+
+# ref's via to the reference switch, low in its contact's pad, so that the col tracks are back
+# in line before col's vias above
+REF_VIA = UPPER_ROW + 0.15
 
 # hold capacitor
 CAPM_ORIGIN = (2.0, 1.75)
@@ -82,6 +104,29 @@ def line_via(layout, name, x):
     layout.box("met2", centred(x, y, 0.32, 0.32))
 
 
+def via(layout, cx, cy):
+    """via1 with pads 0.26 wide and 0.32 tall, the least that encloses it."""
+    layout.box("via1", centred(cx, cy, 0.15, 0.15))
+    layout.box("met1", centred(cx, cy, 0.26, 0.32))
+    layout.box("met2", centred(cx, cy, 0.26, 0.32))
+
+
+def col_track(layout, x, side, ref_via_y):
+    """A col track beside ref, stepped by STEP to side (-1 left, 1 right) beside ref's via.
+
+    A track of minimum width cannot step in one move, so it widens for 0.14 first.
+    """
+    low, high = ref_via_y - 0.3, ref_via_y + 0.3
+    home = (x - 0.07, x + 0.07)
+    moved = (home[0] + side * STEP, home[1] + side * STEP)
+    wide = (min(home[0], moved[0]), max(home[1], moved[1]))
+    layout.port("met2", Rect(home[0], 0, home[1], low - 0.14), "col")
+    layout.rect("met2", wide[0], low - 0.14, wide[1], low)
+    layout.rect("met2", moved[0], low, moved[1], high)
+    layout.rect("met2", wide[0], high, wide[1], high + 0.14)
+    layout.rect("met2", home[0], high + 0.14, home[1], HEIGHT)
+
+
 def column(layout, x, y0, y1):
     """Vertical li strip of minimum width centred on x."""
     return li(layout, x - 0.085, y0, x + 0.085, y1)
@@ -92,7 +137,10 @@ def draw():
 
     # column tracks
     for name, (x, width) in TRACKS.items():
-        layout.port("met2", Rect(x - width / 2, 0, x + width / 2, HEIGHT), name)
+        if name != "col":
+            layout.port("met2", Rect(x - width / 2, 0, x + width / 2, HEIGHT), name)
+    col_track(layout, TRACKS["col"][0], -1, REF_VIA)
+    col_track(layout, GUARD[0], 1, REF_VIA)
 
     # row lines
     for name, y in LINES.items():
@@ -132,18 +180,23 @@ def draw_band(layout):
         contact(layout, sink.sd[index].cx, own_y)
     metal1(layout, sink.sd[1].cx - 0.145, own_y - 0.145, sink.sd[3].cx + 0.145, own_y + 0.145)
 
-    # follower and M1 drains to vdd
+    # follower and M1 drains to vdd. The follower's outer drain joins M1's and the riser, on the
+    # far side of the col and ref tracks from the vdd track.
     for device in (follower, native):
         for index in (0, 2):
-            contact(layout, device.sd[index].cx, supply_y)
-    metal1(layout, follower.sd[0].cx - 0.16, supply_y - 0.145, native.sd[2].cx + 0.145,
-           supply_y + 0.145)
-    track(layout, "vdd", supply_y)
+            contact(layout, device.sd[index].cx, DRAIN_Y)
+    metal1(layout, follower.sd[0].cx - 0.145, DRAIN_Y - 0.07, TRACKS["vdd"][0] + 0.16,
+           DRAIN_Y + 0.07)
+    track(layout, "vdd", DRAIN_Y)
+    metal1(layout, follower.sd[2].cx, DRAIN_Y - 0.07, native.sd[2].cx, DRAIN_Y + 0.07)
+    via(layout, VDD_RISER, DRAIN_Y)
 
-    # pd: M2's inner regions to the follower's gate
+    # pd: M2's inner regions to the follower's gate, contacted beyond the col and ref tracks
     low_y = BAND + 0.3
-    gate_x = 7.3
-    bar_contact(layout, gate_x, follower.gate.cy)
+    gate_x = 7.97
+    bar = follower.gate
+    li(layout, bar.x1 - 0.01, bar.y0, gate_x + 0.165, bar.y1)
+    bar_contact(layout, gate_x, bar.cy)
     metal1(layout, gate_x - 0.145, follower.gate.cy, gate_x + 0.145, low_y)
     for index in (1, 3):
         contact(layout, load.sd[index].cx, low_y)
@@ -176,14 +229,15 @@ def draw_hold(layout, band):
     y = HOLD_ROW
     row_y = y + 0.21
     holdbn = transistor(layout, "XMHOLDBN", "nfet_01v8", 4.5, y, 0.42, 0.15, gate_side="bottom")
-    holdbp = transistor(layout, "XMHOLDBP", "pfet_01v8", 6.6, y, 0.42, 0.15, gate_side="bottom",
+    holdbp = transistor(layout, "XMHOLDBP", "pfet_01v8", 6.67, y, 0.42, 0.15, gate_side="bottom",
                         well=False)
     holdp = transistor(layout, "XMHOLDP", "pfet_01v8_lvt", 8.27, y, 0.42, 0.5, gate_side="top",
                        well=False)
     holdn = transistor(layout, "XMHOLDN", "nfet_01v8", 9.92, y, 0.42, 0.15, gate_side="bottom")
-    well_tap = tap(layout, "n", 7.59, y, 8.0, y + 0.42, well=False)
+    # the tap sits left of the inverter so that no vdd wire crosses the col and ref tracks
+    well_tap = tap(layout, "n", 5.99, y, 6.4, y + 0.42, well=False)
     # the well reaches the cell's foot, where it merges with the upper well of the row below
-    layout.rect("nwell", 6.42, 0, 9.52, holdp.poly_bar.y1)
+    layout.rect("nwell", 5.81, 0, 9.52, holdp.poly_bar.y1)
 
     # hold line to three gates
     for device in (holdbn, holdbp, holdn):
@@ -205,7 +259,7 @@ def draw_hold(layout, band):
     # vdd: inverter source and the well tap
     contact(layout, holdbp.sd[0].cx, row_y)
     contact(layout, well_tap.cx, row_y)
-    metal1(layout, TRACKS["vdd"][0] - 0.16, row_y - 0.145, well_tap.cx + 0.145, row_y + 0.145)
+    metal1(layout, well_tap.cx - 0.145, row_y - 0.145, holdbp.sd[0].cx + 0.145, row_y + 0.145)
     track(layout, "vdd", row_y)
 
     # vcorr: the facing regions of the two halves
@@ -253,8 +307,8 @@ def draw_switches(layout, band):
     calbp = transistor(layout, "XMCALBP", "pfet_01v8", 5.57, upper, 0.42, 0.15, gate_side="top",
                        well=False)
     well_tap = tap(layout, "n", 6.56, upper, 6.97, upper + 0.42, well=False)
-    reference = transistor(layout, "XMREF", "pfet_01v8", 7.61, upper, 0.42, 0.5, gate_side="top",
-                           well=False)
+    reference = transistor(layout, "XMREF", "pfet_01v8", 7.3, upper, 0.42, 0.5,
+                           gate_side="bottom", well=False)
     clamp = transistor(layout, "XMCLAMP", "pfet_01v8", 8.95, upper, 0.42, 1, gate_side="top",
                        well=False)
     layout.box("psdm", reference.diff.union(clamp.diff).grow(0.125))
@@ -294,13 +348,19 @@ def draw_switches(layout, band):
     for strip in (selp.sd[0], selp.sd[2]):
         li(layout, strip.x0, joiner_y0, strip.x1, strip.y0 + 0.01)
 
-    # col: inner regions of both select switches
+    # col: inner regions of both select switches, across the cell's top to both tracks
     for index in (1, 3):
         contact(layout, seln.sd[index].cx, y + 0.25)
     metal1(layout, seln.sd[1].cx - 0.145, y + 0.105, seln.sd[3].cx + 0.145, y + 0.395)
-    track(layout, "col", y + 0.25)
-    contact(layout, selp.sd[1].cx, upper + 0.84)
-    track(layout, "col", upper + 0.84)
+    via_stack(layout, COL_STUB, y + 0.25, "met1", "met2")
+    pfet_y = upper + 0.84
+    contact(layout, selp.sd[1].cx, pfet_y)
+    via_stack(layout, COL_STUB, pfet_y, "met1", "met2")
+    layout.rect("met2", COL_STUB - 0.07, y + 0.25, COL_STUB + 0.07, pfet_y)
+    metal1(layout, selp.sd[1].cx - 0.145, COL_BAR - 0.07, GUARD[0] + 0.06, COL_BAR + 0.07)
+    metal1(layout, selp.sd[1].cx - 0.145, pfet_y, COL_STUB + 0.16, COL_BAR + 0.07)
+    via(layout, TRACKS["col"][0] - 0.06, COL_BAR)
+    via(layout, GUARD[0] + 0.06, COL_BAR)
 
     # calibration inverter: one poly gate through both devices
     layout.rect("poly", calbn.diff.x0 + 0.285, calbn.diff.y1, calbn.diff.x0 + 0.435, upper)
@@ -309,38 +369,57 @@ def draw_switches(layout, band):
     contact(layout, calbp.sd[1].cx, upper + 0.21)
     li(layout, calbp.sd[1].x0, upper + 0.125, well_tap.cx + 0.085, upper + 0.295)
 
-    # calb: inverter output to the three switches it drives
+    # calb: inverter output under the col and ref tracks in li to the reference switch's gate,
+    # and on in metal1 to the other two switches
     calb_y = y + 0.735
     stub_x = 9.745
+    bar = reference.gate
     li(layout, calbn.sd[1].x0, calbn.sd[1].y1 - 0.01, calbn.sd[1].x1, calb_y + 0.085)
-    li(layout, calbp.sd[0].x0, calb_y - 0.085, calbn.sd[1].x1, calb_y + 0.085)
+    li(layout, calbp.sd[0].x0, calb_y - 0.085, bar.x1, calb_y + 0.085)
     li(layout, calbp.sd[0].x0, calb_y - 0.085, calbp.sd[0].x1, calbp.sd[0].y0 + 0.01)
-    layout.box("mcon", centred(calbn.gate.cx, calb_y, MCON, MCON))
-    metal1(layout, calbn.gate.cx - 0.145, calb_y - 0.145, stub_x + 0.145, calb_y + 0.145)
+    li(layout, bar.x0, calb_y - 0.085, bar.x1, bar.y1)
+    bar_contact(layout, bar.cx, bar.cy)
+    metal1(layout, bar.cx - 0.145, calb_y - 0.145, stub_x + 0.145, calb_y + 0.145)
+    metal1(layout, bar.cx - 0.145, calb_y, bar.cx + 0.145, bar.cy)
     bar_contact(layout, photodiode_switch.gate.cx, photodiode_switch.gate.cy)
     bar_contact(layout, stub_x, clamp.gate.cy)
     metal1(layout, stub_x - 0.145, calb_y, stub_x + 0.145, clamp.gate.cy)
-    li(layout, reference.gate.x0, reference.gate.y0, clamp.gate.x1, reference.gate.y1)
 
     # ref
     contact(layout, reference.sd[0].cx, upper + 0.21)
-    track(layout, "ref", upper + 0.21)
+    via(layout, TRACKS["ref"][0], REF_VIA)
 
     # pd: M2's inner region up to the photodiode switch and the reference switch
     strip = band["load"].sd[1]
     source = photodiode_switch.sd[0]
     drain = reference.sd[1]
     li(layout, strip.x0, strip.y1 - 0.01, strip.x1, source.y0 + 0.01)
-    li(layout, drain.x0, source.y0, source.x1, source.y0 + 0.17)
-    li(layout, drain.x0, source.y0, drain.x1, drain.y0 + 0.01)
+    # the strip up to the reference switch keeps li spacing from its gate
+    strip_x = drain.x0 + 0.03
+    li(layout, strip_x, source.y0, source.x1, source.y0 + 0.17)
+    li(layout, strip_x, source.y0, strip_x + 0.17, drain.y1)
 
-    # vdd to the inverter and the clamp over the reference switch
-    vdd_y = upper + 0.655
-    contact(layout, clamp.sd[0].cx, upper + 0.21)
-    metal1(layout, clamp.sd[0].cx - 0.145, upper + 0.21, clamp.sd[0].cx + 0.145, vdd_y)
-    metal1(layout, calbp.sd[1].cx - 0.145, vdd_y - 0.145, clamp.sd[0].cx + 0.145, vdd_y + 0.145)
+    # vdd to the inverter, and from the well tap in li over the reference switch to the clamp
+    vdd_y = upper + 0.565
+    metal1(layout, calbp.sd[1].cx - 0.145, vdd_y - 0.07, TRACKS["vdd"][0] + 0.16, vdd_y + 0.07)
     metal1(layout, calbp.sd[1].cx - 0.145, upper + 0.21, calbp.sd[1].cx + 0.145, vdd_y)
     track(layout, "vdd", vdd_y)
+    # the crossing runs under col's metal1 at the cell's top, away from ref's contact
+    crossing_y0 = COL_BAR - 0.085
+    landing_x = reference.diff.x1 + 0.23
+    li(layout, well_tap.x0, well_tap.y1 - 0.01, well_tap.x1, crossing_y0 + 0.17)
+    li(layout, well_tap.x0, crossing_y0, landing_x + 0.165, crossing_y0 + 0.17)
+    layout.box("mcon", centred(landing_x, crossing_y0 + 0.085, MCON, MCON))
+    contact(layout, clamp.sd[0].cx, upper + 0.21)
+    metal1(layout, landing_x - 0.145, crossing_y0 - 0.06, clamp.sd[0].cx + 0.145,
+           crossing_y0 + 0.23)
+    metal1(layout, clamp.sd[0].cx - 0.145, upper + 0.21, clamp.sd[0].cx + 0.145, crossing_y0)
+
+    # the riser, reached over the clamp's gate contact
+    riser_y = HEIGHT - 0.18
+    metal1(layout, clamp.sd[0].cx - 0.145, HEIGHT - 0.175, VDD_RISER + 0.13, HEIGHT - 0.035)
+    via(layout, VDD_RISER, riser_y)
+    layout.rect("met2", VDD_RISER - 0.07, DRAIN_Y, VDD_RISER + 0.07, riser_y)
 
     # cathode: switch and clamp, with the port at the photodiode's edge
     cathode_y = y + 0.21
