@@ -192,3 +192,18 @@ benches named in the last column; the README holds the current table of results.
      - ``make cosim`` reaches the object through a lowercase link in /tmp and stops with a clear
        error if it cannot make it.
      - seqreset and column run once outside CI from a clone under a folder with capitals
+   * - 25
+     - Drawn, the ref line carried 2.28 fF a pitch, 41 fF with the foot, and while a row calibrates
+       all of it sits on pd through the reference switch. The loop's second pole fell, and the loop
+       settled in 45 us at the fast corner.
+     - serious
+     - The ref track runs between two col tracks, so most of its capacitance goes to the calibrating
+       pixel's follower output, which moves with pd (Design failures).
+     - calloop (loop_settling) and calloop_ac (loop_stability) at every corner, extracted
+   * - 26
+     - The drawn store couples to the vcorr track by 0.26 fF, so after the hold switch opens the
+       store follows the line by 0.2% of its later swing as other rows calibrate.
+     - not a fault
+     - The droop bench moves the line after the hold switch opens and reads 0.2 to 0.3 mV, against
+       2 mV. The vcorr track is not moved, since the store's wiring must cross the column lines.
+     - droop at every corner, extracted

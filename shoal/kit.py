@@ -54,7 +54,7 @@ def model_lines(corner, kit=None, extra=()):
         f".include {models}/models_fet.spice",
     ]
     lines += [f".include {models}/models_{name}.spice" for name in extra]
-    lines += [".option gmin=1e-15", f".temp {temp:g}"]
+    lines += [".option gmin=1e-15 wnflag=1", f".temp {temp:g}"]
     return lines
 
 

@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while building the column, with its cause and the fix. Figures name the bench
-and corner that showed them; all are schematic runs.
+and corner that showed them. They are schematic runs, except under Layout and extraction, where the
+drawn core is simulated extracted.
 
 ## Pixel
 
@@ -91,6 +92,33 @@ slew back into the column, which overshot by 60 mV. The input is now 30/1.
 
 **Buffer gain collapses at a dark column.** At a 0.18 V column at the fast corner a 60/0.5 input had
 65 mV of Vsd and the gain fell to 0.51. The input is 30/1 with 0.39 V of Vsg, and the gain is 0.91 there.
+
+## Layout and extraction
+
+**Calibration loop too slow on the extracted core.** With the first drawn pixel the loop settled in 34.1,
+34.3 and 45.1 us at tt, slow and fast (calloop), against 40 us, and its margin at the fast corner fell
+from 70 to 58 degrees (calloop_ac). While a row calibrates, its reference switch joins pd to the ref
+line, and the drawn line carried 2.28 fF a pitch, 41 fF with the foot, mostly to vss and vdd. That sits
+on pd and pulls the loop's second pole down. Schematic runs at the fast corner with the line's load as a
+plain capacitor gave 19.6, 22.2, 34.5 and 38.9 us for 5, 21, 29 and 41 fF, and 21.3 us with 31 fF of it
+to col instead. col is the calibrating pixel's follower output, a low-impedance copy of pd, so what ref
+sees toward col is bootstrapped. The ref track now runs between two col tracks: 2.61 fF a pitch to col
+and 0.59 fF to everything else. The loop settles in 29.6, 20.6 and 29.0 us (calloop, extracted).
+
+**Schematic fingers on the wrong model bin.** Once the OTA's pair was drawn as four fingers of 0.5 um,
+its schematic line (w=2 nf=4) stopped every schematic run with "Pclm = -0.538 is not positive". ngspice
+picks a binned model by the instance's total W, a bin for 1 to 3 um, and then evaluates it at the
+finger's width, far outside that bin. The extracted netlist, one device a finger, was not affected. Every
+simulation now sets `.option wnflag=1`, which makes ngspice pick the bin by W/nf, so a schematic device
+with fingers gives exactly nf times one finger.
+
+**Via pad turned by rounding.** The li pad of a square mcon in the via stack was stretched upright or
+sideways to its minimum area depending on floating-point rounding of its sides, which broke spacing in
+the pixel. The stack now stretches a square pad upright always.
+
+**Plate extension near the next row's MIM.** In a stack of abutted pixels, Magic flagged the vss metal3
+that carries the hold shield up to the plate as unrelated metal3 within 1.34 um of the capm of the row
+below. The extension now stops short of the cell's foot, 1.34 um from that capm.
 
 ## Sequencer and co-simulation
 
