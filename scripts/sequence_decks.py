@@ -19,6 +19,10 @@ MICROSECOND_CYCLES = 64
 SLOPE_DELAY_CYCLES = MICROSECOND_CYCLES
 SLOPE_LOW_CYCLES = 30 * MICROSECOND_CYCLES
 SLOPE_WAIT_CYCLES = 10 * MICROSECOND_CYCLES
+# The stores and the column settle over microseconds and every PWL corner is a breakpoint, so the
+# fpn run steps up to 200 ns. Against 50 ns this moved the residual by under 0.002% of a decade and
+# the uncalibrated spread by under 0.04% (fpn at tt, three samples, extracted core).
+FPN_MAX_STEP = "200n"
 
 # recovery
 DARK_ROW = 14
@@ -167,7 +171,7 @@ def fpn_deck():
                     "state with each store on the correction line, and the stores need no .ic.")
     text += ["", ".control"]
     text += wrap(["save", "v(out)", *(f"v(xdut.xpixels.xrow{row}.store)" for row in range(ROWS))])
-    text += [f"tran 50n {time_text(stop)} 0 50n",
+    text += [f"tran 50n {time_text(stop)} 0 {FPN_MAX_STEP}",
              "",
              "* each row's store at its select, out at its first sample and at its readback",
              'echo "* row, store before calibration, out before and after calibration (V)" '
