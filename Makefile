@@ -52,7 +52,7 @@ signoff: all
 test: all unit signoff
 
 # Whole column at typical: one row calibrates and reads back.
-demo: venv cosim
+demo: venv layout cosim
 	$(WITH_VENV) signoff sim signoff/shoal.toml column --corner tt --out build/demo
 	PYTHONPATH=. $(PYTHON) scripts/plot_column.py build/demo/spec/column/tt/column_waveforms.txt doc/column_demo.png
 

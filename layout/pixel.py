@@ -28,8 +28,7 @@ GUARD = (7.725, 0.14)
 # ref's via and col's own vias sit outside its tracks
 STEP = 0.06
 
-# col from the select switches to its tracks: metal2 up from the nfet to the pfet, metal1 across
-COL_STUB = 4.0
+# col from the select switches across the cell's top to its tracks, on metal1
 COL_BAR = 11.075
 
 # row lines on metal1: centre heights. sel and selb are in the same state while the hold switch
@@ -42,6 +41,12 @@ HOLD_ROW = 0.6
 BAND = 2.35
 LOWER_ROW = 8.81
 UPPER_ROW = LOWER_ROW + 1.33
+
+# follower-bias switch, and the select pfet's diffusion foot. The select switches are one finger
+# each, the pfet in the lower row beside its nfet. Its top stays 0.23 below the cell's so that its
+# poly keeps 0.21 from the hold gates of the row above.
+OWN_X = 1.8
+SELECT_P_Y = HEIGHT - 0.23 - 2
 
 # vdd contacts on the follower's and M1's drains, well above pd's wire at the band's foot
 DRAIN_Y = BAND + 2.5
@@ -95,13 +100,6 @@ def line_contact(layout, name, x):
     y = LINES[name]
     layout.box("mcon", centred(x, y, MCON, MCON))
     layout.box("li", centred(x, y, 0.33, MCON))
-
-
-def line_via(layout, name, x):
-    """via1 from metal2 to a row line, the line enclosing the cut."""
-    y = LINES[name]
-    layout.box("via1", centred(x, y, 0.15, 0.15))
-    layout.box("met2", centred(x, y, 0.32, 0.32))
 
 
 def via(layout, cx, cy):
@@ -220,8 +218,7 @@ def draw_band(layout):
     metal1(layout, follower_x - 0.145, follower_y - 0.145, follower.sd[1].cx + 0.145,
            follower_y + 0.145)
 
-    return {"sink": sink, "load": load, "native": native, "own_y": own_y,
-            "follower": (follower_x, follower_y)}
+    return {"sink": sink, "load": load, "native": native, "follower": (follower_x, follower_y)}
 
 
 def draw_hold(layout, band):
@@ -292,18 +289,21 @@ def draw_switches(layout, band):
     upper = UPPER_ROW
 
     # lower row: nfets
-    own = transistor(layout, "XMOWN", "nfet_01v8", 1.73, y, 1, 0.15, fingers=2,
-                     gate_side="bottom")
-    seln = transistor(layout, "XMSELN", "nfet_01v8_lvt", 3.15, y, 2, 0.15, fingers=4,
+    own = transistor(layout, "XMOWN", "nfet_01v8", OWN_X, y, 1, 0.15, gate_side="bottom")
+    seln = transistor(layout, "XMSELN", "nfet_01v8_lvt", own.diff.x1 + 0.27, y, 2, 0.15,
                       gate_side="bottom")
     calbn = transistor(layout, "XMCALBN", "nfet_01v8", 5.57, y, 0.42, 0.15, gate_side="bottom")
     photodiode_switch = transistor(layout, "XMPD", "nfet_01v8_lvt", 8.78, y, 0.42, 0.5,
                                    gate_side="top")
-    layout.box("nsdm", own.diff.union(calbn.diff).grow(0.125))
+    layout.box("nsdm", own.diff.union(seln.diff).grow(0.125))
+
+    # select pfet beside its nfet, its well 0.34 from the nfet's diffusion. Both are low-threshold,
+    # under one lvtn.
+    selp = transistor(layout, "XMSELP", "pfet_01v8_lvt", seln.diff.x1 + 0.52, SELECT_P_Y, 2, 0.35,
+                      gate_side="bottom", well=False)
+    layout.box("lvtn", seln.diff.union(selp.diff).grow(0.18))
 
     # upper row: pfets and a tap in one well
-    selp = transistor(layout, "XMSELP", "pfet_01v8_lvt", 3.225, upper, 2, 0.35, fingers=2,
-                      gate_side="bottom", well=False)
     calbp = transistor(layout, "XMCALBP", "pfet_01v8", 5.57, upper, 0.42, 0.15, gate_side="top",
                        well=False)
     well_tap = tap(layout, "n", 6.56, upper, 6.97, upper + 0.42, well=False)
@@ -312,53 +312,44 @@ def draw_switches(layout, band):
     clamp = transistor(layout, "XMCLAMP", "pfet_01v8", 8.95, upper, 0.42, 1, gate_side="top",
                        well=False)
     layout.box("psdm", reference.diff.union(clamp.diff).grow(0.125))
+    # the select pfet's implant would end 0.37 from the inverter's, so the gap is filled
+    layout.box("psdm", Rect(selp.diff.x1, calbp.diff.y0, calbp.diff.x0, calbp.diff.y1).grow(0.125))
     # the well reaches the cell's top, where it merges with the hold switch's well of the row above
-    layout.rect("nwell", selp.diff.x0 - 0.18, selp.poly_bar.y0, clamp.diff.x1 + 0.18, HEIGHT)
+    layout.rect("nwell", selp.diff.x0 - 0.18, reference.poly_bar.y0, clamp.diff.x1 + 0.18, HEIGHT)
+    layout.rect("nwell", selp.diff.x0 - 0.18, selp.diff.y0 - 0.18, selp.diff.x1 + 0.18, HEIGHT)
 
     # gates on the row lines
-    column(layout, own.gate.cx, LINES["selb"] - 0.085, own.gate.y1)
-    line_contact(layout, "selb", own.gate.cx)
-    column(layout, seln.gate.cx, LINES["sel"] - 0.085, seln.gate.y1)
-    line_contact(layout, "sel", seln.gate.cx)
+    for device, name in ((own, "selb"), (seln, "sel"), (selp, "selb")):
+        column(layout, device.gate.cx, LINES[name] - 0.085, device.gate.y1)
+        line_contact(layout, name, device.gate.cx)
     line_contact(layout, "cal", calbn.gate.cx)
 
-    # selb to the select pfet through metal2
-    selb_x = 4.6
-    bar_y = selp.gate.cy
-    contact_x = selp.gate.x1 - 0.085
-    bar_contact(layout, contact_x, bar_y)
-    metal1(layout, contact_x, bar_y - 0.145, selb_x, bar_y + 0.145)
-    via_stack(layout, selb_x, bar_y, "met1", "met2")
-    layout.rect("met2", selb_x - 0.16, LINES["selb"], selb_x + 0.16, bar_y)
-    line_via(layout, "selb", selb_x)
-
-    # own: sink drains to the outer regions of the follower-bias switch
+    # own: a sink drain into the switch's left region, up a lane left of its gate contact
     strip = band["sink"].sd[1]
-    li(layout, strip.x0, strip.y1 - 0.01, strip.x1, own.sd[0].y0 + 0.01)
-    contact(layout, own.sd[2].cx, band["own_y"])
-    column(layout, own.sd[2].cx, band["own_y"], own.sd[2].y0 + 0.01)
+    lane = own.gate.x0 - 0.17
+    li(layout, lane - 0.17, strip.y1 - 0.17, strip.x1, strip.y1)
+    li(layout, lane - 0.17, strip.y1 - 0.17, lane, own.sd[0].y0 + 0.17)
+    li(layout, lane - 0.17, own.sd[0].y0, own.sd[0].x1, own.sd[0].y0 + 0.17)
 
-    # follower: joined above the lower row, and up to the select pfet's outer regions
+    # follower: the switches' follower regions joined in metal1 over col, and the band's output
+    # up to the pfet in li
     follower_x, follower_y = band["follower"]
-    joiner_y0, joiner_y1 = y + 0.585, y + 0.755
-    for strip in (own.sd[1], seln.sd[0], seln.sd[2], seln.sd[4]):
-        li(layout, strip.x0, strip.y1 - 0.01, strip.x1, joiner_y1)
-    li(layout, own.sd[1].x0, joiner_y0, follower_x + 0.085, joiner_y1)
-    column(layout, follower_x, follower_y, joiner_y1)
-    for strip in (selp.sd[0], selp.sd[2]):
-        li(layout, strip.x0, joiner_y0, strip.x1, strip.y0 + 0.01)
+    joiner_y = y + 0.79
+    for strip in (own.sd[1], seln.sd[0], selp.sd[1]):
+        contact(layout, strip.cx, joiner_y)
+    metal1(layout, own.sd[1].cx - 0.145, joiner_y - 0.145, selp.sd[1].cx + 0.145,
+           joiner_y + 0.145)
+    strip = selp.sd[1]
+    li(layout, strip.x0, strip.y0, follower_x + 0.085, strip.y0 + 0.17)
+    column(layout, follower_x, follower_y, strip.y0 + 0.17)
 
-    # col: inner regions of both select switches, across the cell's top to both tracks
-    for index in (1, 3):
-        contact(layout, seln.sd[index].cx, y + 0.25)
-    metal1(layout, seln.sd[1].cx - 0.145, y + 0.105, seln.sd[3].cx + 0.145, y + 0.395)
-    via_stack(layout, COL_STUB, y + 0.25, "met1", "met2")
-    pfet_y = upper + 0.84
-    contact(layout, selp.sd[1].cx, pfet_y)
-    via_stack(layout, COL_STUB, pfet_y, "met1", "met2")
-    layout.rect("met2", COL_STUB - 0.07, y + 0.25, COL_STUB + 0.07, pfet_y)
-    metal1(layout, selp.sd[1].cx - 0.145, COL_BAR - 0.07, GUARD[0] + 0.06, COL_BAR + 0.07)
-    metal1(layout, selp.sd[1].cx - 0.145, pfet_y, COL_STUB + 0.16, COL_BAR + 0.07)
+    # col: the facing regions of the select switches, across the cell's top to both tracks
+    strip = seln.sd[1]
+    li(layout, strip.x0, strip.y1 - 0.17, selp.sd[0].x1, strip.y1)
+    col_x, col_y = selp.sd[0].cx, selp.sd[0].y1 - 0.145
+    contact(layout, col_x, col_y)
+    metal1(layout, col_x - 0.145, COL_BAR - 0.07, GUARD[0] + 0.06, COL_BAR + 0.07)
+    metal1(layout, col_x - 0.145, col_y, col_x + 0.145, COL_BAR + 0.07)
     via(layout, TRACKS["col"][0] - 0.06, COL_BAR)
     via(layout, GUARD[0] + 0.06, COL_BAR)
 

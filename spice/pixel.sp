@@ -35,12 +35,12 @@ XMSF vdd pd follower vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.85 as=
 * follower bias while deselected
 * The sink copies the column sink, and selb takes it off as the row joins the column, so the
 * follower carries 5 uA selected or not and its gate charge, pulled out of pd, does not change.
-XMOWN follower selb own vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.14 as=0.285 pd=1.56 ps=3.14
+XMOWN follower selb own vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XMSINK own bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.8 as=4.25 pd=21.12 ps=31.7
 
 * row select
-XMSELN follower sel col vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.425 as=0.28 pd=4.7 ps=3.12
-XMSELP follower selb col vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.57 as=0.28 pd=5.14 ps=2.56
+XMSELN follower sel col vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XMSELP follower selb col vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.57 as=0.57 pd=4.57 ps=4.57
 
 * hold switch and store
 * The correction reaches 1.2 V at the slow corner, where the nfet half has no gate drive, and falls to

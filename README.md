@@ -24,6 +24,32 @@ removes the threshold mismatch that makes untrimmed logarithmic pixels unusable.
  +------------+
 ```
 
+## Layout
+
+The pixel, the calibration amplifier and the reference mirror are drawn by layout/draw.py, a gdstk script
+that places every device and wire from the kit's layer rules (`make layout` writes build/gds). The pixel
+is one cell that the column stacks 16 times by translation, so M1 and M2 keep one orientation in every
+row, and places once more at the foot as the reference pixel. Column lines (vdd, vss, col, ref, vcorr and
+bias) run in metal2 over the cell's full height and join by abutment, and the row lines (sel, selb, cal
+and hold) run in metal1 across it. The hold capacitor's metal3 bottom plate is vss and lies between the
+store, on its metal4 top plate, and the lines below. The ref line runs between two col tracks: while a
+row calibrates, col follows pd, so the line's capacitance hardly loads pd (Design failures). The
+photodiode is a bench part, and a 2.5 um square at the pixel's corner is kept free for it, with the
+cathode port at its edge. The reference pixel sits beside the column lines at the foot, so its col and
+ref ports reach refcol and refpix there.
+
+The amplifier's input pair is one common-centroid row (dummy, A A B B B B A A, dummy) and its load an
+interdigitated row with dummies at both ends. The mirror's units stand in rows of one orientation, the
+input and diode units central and a shorted dummy at each end.
+
+| Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
+|---|---|---|---|
+| pixel | 13.4 by 11.34 | 152.0 | 51.0 |
+| cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |
+| ref_mirror | 55.4 by 10.7 | 594.7 | 107.5 |
+
+![The drawn pixel, calibration amplifier and reference mirror](doc/core_layout.png)
+
 ## Results
 
 Figures from one whole sign-off (`signoff run signoff/shoal.toml`, run by `make test` through .ci/run
