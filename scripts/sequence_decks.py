@@ -341,7 +341,6 @@ def core_deck():
     stop = readback + MICROSECOND_CYCLES // 2
 
     text = header("drawn core: row 0 calibrates at the reference current and reads back", "core")
-    text += [".include spice/col_source.sp", ".include spice/fvf_buffer.sp"]
     text += supplies("1n")
     text += photodiodes("photodiodes at the reference current", ["1n"] * ROWS)
     text += ["", "* row lines as the sequencer drives row 0's calibration, each through 1 kohm"]

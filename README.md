@@ -91,18 +91,20 @@ Crossings and CPU time per bench are in doc.
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs the whole column at the typical corner: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient |
-| `make test` | builds the gm/ID tables and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off; CI runs exactly this, in about 26 minutes on 8 cores |
+| `make demo` | draws the core, then runs the whole column at the typical corner with the drawn blocks extracted: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient (about 15 minutes) |
+| `make test` | builds the gm/ID tables, the core's GDS and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in about MINUTES minutes on 8 cores |
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the
-specification at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS
-is signed off. While items stand in signoff/pending it ends SIGNOFF OPEN.
+specification at the typical, slow and fast corners. signoff/core.toml holds the drawn core to DRC (the
+kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and its own row, and
+signoff/shoal.toml holds the whole column to the specification. Each run's last line is the verdict, and
+only SIGNOFF PASS is signed off. While items stand in signoff/pending the column's run ends SIGNOFF OPEN.
 
-It also needs ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog, the SKY130 kit
-under `$PDK_ROOT`, and Python 3 with venv. The first `make` installs the packages of requirements.txt in
-build/venv, and every Python step and the sign-off's post scripts run there. A checkout whose path has
-capitals reaches the co-simulation object through a link that `make cosim` makes in /tmp, because
-ngspice lowercases that path.
+It also needs ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog, Magic, netgen and
+KLayout (which signoff runs), the SKY130 kit under `$PDK_ROOT`, and Python 3 with venv. The first `make`
+installs the packages of requirements.txt in build/venv, and every Python step and the sign-off's post
+scripts run there. A checkout whose path has capitals reaches the co-simulation object through a link
+that `make cosim` makes in /tmp, because ngspice lowercases that path.
 
 ## Ports
 
@@ -125,10 +127,11 @@ sat near 0.07 V at the fast corner, under the column sinks' compliance (Headroom
 | Folder | Contents |
 |---|---|
 | spice | one subcircuit a block, with the reason for each size beside the device |
+| layout | the gdstk script that draws the pixel, the calibration amplifier and the reference mirror |
 | benches | ngspice decks, one a row of the specification, and the bench photodiode and sequencer drive |
 | rtl | the sequencer and its co-simulation wrapper |
 | shoal | measurements on the benches' output, and the gm/ID table reader |
 | sizing | sizing scripts that read the gm/ID tables and the netlists |
-| signoff | the configuration, its copy of the specification's limits, and the open items |
-| doc | headroom table, design review, design failures, CPU time per bench |
+| signoff | the column's configuration with its copy of the specification's limits, the drawn core's configuration with its own limits, and the open items |
+| doc | headroom table, design review, design failures, crossings, CPU time per bench, and the pictures |
 | tests | unit tests, test inputs and planted faults |
