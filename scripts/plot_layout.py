@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the core's three cells side by side from their GDS files, as a PNG."""
+"""Draw the column's drawn cells from their GDS files, as one PNG."""
 
 import argparse
 import pathlib
@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-CELLS = ["pixel", "cal_ota", "ref_mirror"]
+CELLS = ["pixel", "col_source", "fvf_buffer", "cal_ota", "ref_mirror"]
 
 # drawn layers, bottom to top
 STYLES = [
@@ -42,9 +42,10 @@ def main():
     parser.add_argument("png")
     arguments = parser.parse_args()
 
-    figure = plt.figure(figsize=(10, 4.2), dpi=100)
-    grid = figure.add_gridspec(2, 2, width_ratios=[1, 3.2])
-    places = {"pixel": grid[:, 0], "cal_ota": grid[0, 1], "ref_mirror": grid[1, 1]}
+    figure = plt.figure(figsize=(10, 7.5), dpi=100)
+    grid = figure.add_gridspec(3, 3, height_ratios=[2.2, 1, 1])
+    places = {"pixel": grid[0, 0], "col_source": grid[0, 1], "fvf_buffer": grid[0, 2],
+              "cal_ota": grid[1, :], "ref_mirror": grid[2, :]}
     for name in CELLS:
         path = pathlib.Path(arguments.gds) / f"{name}.gds"
         if not path.exists():
@@ -73,7 +74,7 @@ def main():
                for _, _, colour, alpha in STYLES]
     figure.legend(handles, [label for _, label, _, _ in STYLES], loc="lower center", ncol=len(STYLES),
                   fontsize=8, frameon=False)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(arguments.png)
 
 
