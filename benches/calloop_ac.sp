@@ -134,7 +134,7 @@ Xpixels vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14
 Xota vdd vss vref col refcol cal_en preset tail4 tail16 amplifier hold_ref cal_ota
 Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
 Xsource vdd vss ibias col refcol vbn vbp col_source
-Xbuffer vdd vss col out vbn vbp fvf_buffer
+Xbuffer vdd vss col out vbn vbp buffer_x buffer_x fvf_buffer
 
 * Tian probe
 * Both sources are zero at DC, so the operating point has the loop closed.

@@ -207,3 +207,10 @@ benches named in the last column; the README holds the current table of results.
      - The droop bench moves the line after the hold switch opens and reads 0.2 to 0.3 mV, against
        2 mV. The vcorr track is not moved, since the store's wiring must cross the column lines.
      - droop at every corner, extracted
+   * - 27
+     - Drawn, the buffer's output carries 94.5 fF of wiring and its x node 48 fF, which the
+       schematic's margin left out.
+     - not a fault
+     - The margin falls from 68 to about 60 degrees and the settling stays near 85 ns, against 45
+       degrees and 125 ns.
+     - buffer_ac (buffer_stability) and step (buffer_settling) at every corner, extracted

@@ -164,9 +164,12 @@ def draw():
     for strip in sink.sd[1::2] + follower.sd[1::2]:
         to_line(layout, strip, X_LINE_Y)
         x_ends.append(strip.cx)
+    # The shunt's gate is a port of its own under the x line, so that a bench can break the loop
+    # there; the column's top level joins it to x.
     shunt_via = shunt.diff.x0 - GATE_VIA
     gate_reach(layout, shunt, shunt_via)
-    via_stack(layout, shunt_via, X_LINE_Y, "li", "met2")
+    pads = via_stack(layout, shunt_via, X_LINE_Y, "li", "met1")
+    layout.port("met1", pads["met1"], "shunt_gate")
     x_ends.append(shunt_via)
 
     # output sheet over the drains and across the channel
@@ -209,4 +212,6 @@ def draw():
     layout.wire("met4", [(island_x, X_LINE_Y), (top.x0 + 0.5, X_LINE_Y)], ISLAND)
     x_ends.append(island_x)
     layout.wire("met2", [(min(x_ends), X_LINE_Y), (max(x_ends), X_LINE_Y)], X_LINE)
+    layout.port("met2", Rect(min(x_ends), X_LINE_Y - X_LINE / 2, min(x_ends) + 0.5,
+                             X_LINE_Y + X_LINE / 2), "x")
     return layout

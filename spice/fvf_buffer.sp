@@ -1,5 +1,7 @@
 * SHOAL flipped-voltage-follower column buffer
-.subckt fvf_buffer vdd vss in out vbn vbp
+.subckt fvf_buffer vdd vss in out vbn vbp x shunt_gate
+* The shunt's gate is its own port, joined to x by the column's top level, so that a bench can break
+* the loop there with a probe.
 
 * input follower, well tied to out
 * 30/1 sits at 0.68 V of Vsg at slow and 0.39 V at fast for 10 uA. The first leaves the source 0.13 V
@@ -9,7 +11,7 @@ XMIN x in out out sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=5.65 as=5.65 pd=4
 
 * shunt device
 * Wide and short: x sits at 0.39 V at fast, while Cgs stays near 0.12 pF so that Cc can be small.
-XMSH out x vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=33.6 as=36.5 pd=246.72 ps=267.3
+XMSH out shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=33.6 as=36.5 pd=246.72 ps=267.3
 
 * 10 uA sink at x, twice the vbn diode
 XMSK x vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.2 as=14.1 pd=82.24 ps=102.82

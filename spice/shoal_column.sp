@@ -24,5 +24,6 @@ Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
 Xsource vdd vss ibias col refcol vbn vbp col_source
 
 * output buffer
-Xbuffer vdd vss col out vbn vbp fvf_buffer
+* the buffer's loop closes here, shunt gate to x
+Xbuffer vdd vss col out vbn vbp buffer_x buffer_x fvf_buffer
 .ends shoal_column

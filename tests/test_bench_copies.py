@@ -1,4 +1,4 @@
-"""Two stability benches carry a copy of a netlist with a loop-break probe; the copies must match."""
+"""The calibration loop's stability bench copies the column's top level with a probe; the copy must match."""
 
 from pathlib import Path
 
@@ -29,15 +29,6 @@ def subcircuit_body(text, name):
     except StopIteration:
         raise AssertionError(f"no subcircuit {name}") from None
     return lines[start + 1:end]
-
-
-def test_buffer_ac_copy_matches_cell():
-    cell = subcircuit_body((ROOT / "spice/fvf_buffer.sp").read_text(), "fvf_buffer")
-    copy = subcircuit_body((ROOT / "benches/buffer_ac.sp").read_text(), "fvf_buffer_probed")
-    probe = [line for line in copy if line.split()[0].lower() == "vloop"]
-    assert probe == ["Vloop x gate 0"]
-    restored = [line.replace("XMSH out gate ", "XMSH out x ") for line in copy if line not in probe]
-    assert restored == cell
 
 
 def test_calloop_ac_copy_matches_top():

@@ -24,31 +24,9 @@ removes the threshold mismatch that makes untrimmed logarithmic pixels unusable.
  +------------+
 ```
 
-## Layout
+The five blocks as drawn, with their sizes under Layout:
 
-The pixel, the calibration amplifier and the reference mirror are drawn by layout/draw.py, a gdstk script
-that places every device and wire from the kit's layer rules (`make layout` writes build/gds). The pixel
-is one cell that the column stacks 16 times by translation, so M1 and M2 keep one orientation in every
-row, and places once more at the foot as the reference pixel. Column lines (vdd, vss, col, ref, vcorr and
-bias) run in metal2 over the cell's full height and join by abutment, and the row lines (sel, selb, cal
-and hold) run in metal1 across it. The hold capacitor's metal3 bottom plate is vss and lies between the
-store, on its metal4 top plate, and the lines below. The ref line runs between two col tracks: while a
-row calibrates, col follows pd, so the line's capacitance hardly loads pd (Design failures). The
-photodiode is a bench part, and a 2.5 um square at the pixel's corner is kept free for it, with the
-cathode port at its edge. The reference pixel sits beside the column lines at the foot, so its col and
-ref ports reach refcol and refpix there.
-
-The amplifier's input pair is one common-centroid row (dummy, A A B B B B A A, dummy) and its load an
-interdigitated row with dummies at both ends. The mirror's units stand in rows of one orientation, the
-input and diode units central and a shorted dummy at each end.
-
-| Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
-|---|---|---|---|
-| pixel | 13.4 by 11.34 | 152.0 | 51.0 |
-| cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |
-| ref_mirror | 55.4 by 10.7 | 594.7 | 107.5 |
-
-![The drawn pixel, calibration amplifier and reference mirror](doc/core_layout.png)
+![The drawn blocks](doc/core_layout.png)
 
 ## Results
 
@@ -86,6 +64,39 @@ so their rows stand open in signoff/pending, as does the log response at the fas
 Crossings and CPU time per bench are in doc.
 
 ![Row 0 calibrates and reads back](doc/column_demo.png)
+
+## Layout
+
+Every block of the column is drawn by layout/draw.py, a gdstk script that places each device and wire from
+the kit's layer rules (`make layout` writes build/gds, and `make picture` draws doc/core_layout.png from
+it). The pixel is one cell that the column stacks 16 times by translation, so M1 and M2 keep one
+orientation in every row, and places once more at the foot as the reference pixel. Column lines (vdd,
+vss, col, ref, vcorr and bias) run in metal2 over the cell's full height and join by abutment, and the row
+lines (sel, selb, cal and hold) run in metal1 across it. The hold capacitor's metal3 bottom plate is vss
+and lies between the store, on its metal4 top plate, and the lines below. The ref line runs between two
+col tracks: while a row calibrates, col follows pd, so the line's capacitance hardly loads pd (Design
+failures). The photodiode is a bench part, and a 2.5 um square at the pixel's corner is kept free for it,
+with the cathode port at its edge. The reference pixel sits beside the column lines at the foot, so its
+col and ref ports reach refcol and refpix there.
+
+The amplifier's input pair is one common-centroid row (dummy, A A B B B B A A, dummy) and its load an
+interdigitated row with dummies at both ends. The mirror's units, the column source's sinks and its two
+pfets each stand in rows of one orientation, with the diodes central and a shorted dummy at each end. The
+buffer's shunt and source are 24 fingers of 10 um each, its output a metal2 sheet, and its Miller
+capacitor a MIM over the transistors.
+
+| Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
+|---|---|---|---|
+| pixel | 13.4 by 11.34 | 152.0 | 49.4 |
+| col_source | 34.5 by 15.0 | 517.9 | 49.7 |
+| fvf_buffer | 31.7 by 23.5 | 744.7 | 159.1 |
+| cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |
+| ref_mirror | 55.4 by 10.7 | 594.7 | 107.5 |
+
+Areas and wiring capacitance are the figures of `signoff run signoff/core.toml`. Magic's extraction also
+gives metal4-to-metal3 capacitance over each MIM's own area, besides the MIM device (8.8 fF on the pixel's
+store, about 6% of its MIM), so the store and the buffer's Miller capacitor are simulated that much larger
+than drawn.
 
 ## Use
 

@@ -112,6 +112,12 @@ finger's width, far outside that bin. The extracted netlist, one device a finger
 simulation now sets `.option wnflag=1`, which makes ngspice pick the bin by W/nf, so a schematic device
 with fingers gives exactly nf times one finger.
 
+**Column source and buffer left as schematics.** With only the pixel, the amplifier and the mirror drawn,
+signoff labelled every figure schematic, since each bench also held the column source and the buffer as
+schematics, and the buffer's settling, a row judged extracted, came from an undrawn buffer. Both blocks
+were drawn. The buffer's drawn output node carries 94.5 fF of wiring and x 48 fF, which took its margin
+from 68 to 60 degrees and its settling from 80 to 85 ns (buffer_ac and step at tt, extracted).
+
 **Via pad turned by rounding.** The li pad of a square mcon in the via stack was stretched upright or
 sideways to its minimum area depending on floating-point rounding of its sides, which broke spacing in
 the pixel. The stack now stretches a square pad upright always.
