@@ -211,6 +211,7 @@ benches named in the last column; the README holds the current table of results.
      - Drawn, the buffer's output carries 94.5 fF of wiring and its x node 48 fF, which the
        schematic's margin left out.
      - not a fault
-     - The margin falls from 68 to about 60 degrees and the settling stays near 85 ns, against 45
-       degrees and 125 ns.
+     - The margin falls to 65 to 67 degrees and the settling rises to 85 to 87 ns, against 45 degrees
+       and 125 ns. The shunt's gate is a port of the buffer, joined to x at the top level, so that
+       buffer_ac breaks the drawn buffer's loop.
      - buffer_ac (buffer_stability) and step (buffer_settling) at every corner, extracted

@@ -31,7 +31,7 @@ def main(source, target):
         digital.text(t[0], offset * 2.2 + 0.3, name, fontsize=7)
     digital.set_yticks([])
     digital.set_xlabel("time (us)")
-    analog.set_title("Row 0 calibrates at 1 nA and reads back (column bench, tt, schematic)", fontsize=9)
+    analog.set_title("Row 0 calibrates at 1 nA and reads back (column bench, tt, extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

@@ -30,38 +30,43 @@ The five blocks as drawn, with their sizes under Layout:
 
 ## Results
 
-Figures from one whole sign-off (`signoff run signoff/shoal.toml`, run by `make test` through .ci/run
-on a clean clone), all on the schematic with estimated wire loads: no block is drawn yet, so no figure
-is extracted. The run column names the bench that made each figure. Mismatch rows give the worst of
-three fixed-seed samples at each corner.
+Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone, in 29.9 minutes
+on 8 cores. Every block of the column is drawn and every bench simulates its extracted netlist (Magic's
+capacitance, no resistance), so every analog figure is extracted; seqreset is a logic simulation. The run
+column names the bench. Mismatch rows give the worst of three fixed-seed samples at each corner, and the
+OTA offset the range of three samples at tt.
 
-| Row | Limit | tt | slow | fast | Run | Status |
-|---|---|---|---|---|---|---|
-| function, calibration error at the column | within 10 mV | -0.03 mV | 0.21 mV | -1.30 mV | column | met |
-| residual FPN at 1 nA | 5% of a decade | 0.12% | 0.08% | 0.15% | fpn | met on the schematic |
-| uncalibrated spread | reported | 5.0% | 6.3% | 4.5% | fpn | reported |
-| log response, worst decade | 10% | 0.51% | 3.8% | 6.3% | logresp | met |
-| buffer settling to 1 mV | 125 ns | 79.7 ns | 80.2 ns | 78.8 ns | step | met on the schematic |
-| loop settling to 0.5 mV | 40 us | 27.0 us | 18.7 us | 26.8 us | calloop | met |
-| droop over 20 us | 2 mV | 0.001 mV | 0.005 mV | 0.028 mV | droop | met |
-| column power | 0.5 mW | 0.32 mW | | | column | met |
-| loop phase margin | 45 deg | 67.1 | 71.3 | 62.4 | calloop_ac | met |
-| buffer phase margin | 45 deg | 68.5 | 70.0 | 67.5 | buffer_ac | met |
-| start-up | 200 us | 136 us | 170 us | 117 us | startup | met |
-| OTA offset | reported | -2.3 to 1.5 mV | | | ota | reported |
-| residual FPN (stretch) | 3% of a decade | 0.12% | 0.08% | 0.15% | fpn | met on the schematic |
-| slope variation (stretch) | 1% | 0.11% | | | slopevar | met |
-| sequencer outputs unknown after reset | 0 | 0 | | | seqreset | met |
-| log response, store floating (own row) | 10% | 1.3% | 4.5% | 7.2% | logfloat | met |
-| log response, 8 MHz samples (own row) | 10% | 1.3% | 5.4% | 6.7% | readout | met |
-| sample margin after settling (own row) | above 0 | 37.5 ns | 37.0 ns | 38.4 ns | step | met |
-| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.03% | recovery | met |
+| Row | Limit | tt | slow | fast | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| function, calibration error at the column | within 10 mV | -0.23 mV | -0.59 mV | -1.40 mV | column | extracted | met |
+| residual FPN at 1 nA | 5% of a decade | 0.09% | 0.29% | 0.10% | fpn | extracted | met |
+| uncalibrated spread | reported | 5.1% | 8.0% | 4.4% | fpn | extracted | reported |
+| log response, worst decade | 10% | 0.70% | 3.95% | 6.53% | logresp | extracted | met |
+| buffer settling to 1 mV | 125 ns | 84.7 ns | 86.8 ns | 85.3 ns | step | extracted | met |
+| loop settling to 0.5 mV | 40 us | 29.6 us | 20.6 us | 29.0 us | calloop | extracted | met |
+| droop over 20 us | 2 mV | 0.24 mV | 0.20 mV | 0.31 mV | droop | extracted | met |
+| column power | 0.5 mW | 0.30 mW | | | column | extracted | met |
+| loop phase margin | 45 deg | 67.2 | 73.1 | 62.1 | calloop_ac | extracted | met |
+| buffer phase margin | 45 deg | 65.9 | 67.3 | 65.0 | buffer_ac | extracted | met |
+| start-up | 200 us | 153 us | 189 us | 133 us | startup | extracted | met |
+| OTA offset | reported | -2.6 to 4.8 mV | | | ota | extracted | reported |
+| residual FPN (stretch) | 3% of a decade | 0.09% | 0.29% | 0.10% | fpn | extracted | met |
+| slope variation (stretch) | 1% | 0.07% | | | slopevar | extracted | met |
+| sequencer outputs unknown after reset | 0 | 0 | | | seqreset | logic | met |
+| log response, store floating (own row) | 10% | 1.6% | 4.7% | 7.6% | logfloat | extracted | met |
+| log response, 8 MHz samples (own row) | 10% | 0.8% | 5.9% | 7.1% | readout | extracted | met |
+| sample margin after settling (own row) | above 0 | 32.5 ns | 30.4 ns | 31.9 ns | step | extracted | met |
+| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.03% | recovery | extracted | met |
+| drawn column calibrates row 0 (core's row) | within 10 mV | -0.21 mV | -0.57 mV | -1.37 mV | core | extracted | met |
 
 Rows marked own row come from the design review and hold the same limit as the specification's row they
-extend. The model, the sequencer's self-checking bench and its flow, and the layout are not built yet,
-so their rows stand open in signoff/pending, as does the log response at the fast process and 1.62 V
-(30.1%), a crossing run outside CI (Crossings). The documents Design review, Design failures, Headroom,
-Crossings and CPU time per bench are in doc.
+extend. The core's row is the one row of signoff/core.toml, which also passes DRC (KLayout and Magic),
+LVS and extraction on every block and catches its two planted faults (the amplifier's inputs swapped in
+schematic and layout, and the store's via to its MIM left out). The model and the sequencer's
+self-checking bench and flow are not built yet, so their rows stand open in signoff/pending, as does the
+log response at the fast process and 1.62 V (30.1% on the schematic), a crossing run outside CI
+(Crossings). The documents Design review, Design failures, Headroom, Crossings and CPU time per bench are
+in doc.
 
 ![Row 0 calibrates and reads back](doc/column_demo.png)
 
@@ -83,7 +88,8 @@ The amplifier's input pair is one common-centroid row (dummy, A A B B B B A A, d
 interdigitated row with dummies at both ends. The mirror's units, the column source's sinks and its two
 pfets each stand in rows of one orientation, with the diodes central and a shorted dummy at each end. The
 buffer's shunt and source are 24 fingers of 10 um each, its output a metal2 sheet, and its Miller
-capacitor a MIM over the transistors.
+capacitor a MIM over the transistors. The shunt's gate is a port of its own, which the column's top level
+joins to x, so that the stability bench can break the drawn buffer's loop there.
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
@@ -103,7 +109,7 @@ than drawn.
 | Command | What it does |
 |---|---|
 | `make demo` | draws the core, then runs the whole column at the typical corner with the drawn blocks extracted: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient (about 15 minutes) |
-| `make test` | builds the gm/ID tables, the core's GDS and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in about MINUTES minutes on 8 cores |
+| `make test` | builds the gm/ID tables, the core's GDS and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in under 30 minutes on 8 cores |
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the
 specification at the typical, slow and fast corners. signoff/core.toml holds the drawn core to DRC (the

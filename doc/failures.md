@@ -116,7 +116,12 @@ with fingers gives exactly nf times one finger.
 signoff labelled every figure schematic, since each bench also held the column source and the buffer as
 schematics, and the buffer's settling, a row judged extracted, came from an undrawn buffer. Both blocks
 were drawn. The buffer's drawn output node carries 94.5 fF of wiring and x 48 fF, which took its margin
-from 68 to 60 degrees and its settling from 80 to 85 ns (buffer_ac and step at tt, extracted).
+from 68.5 to 65.9 degrees and its settling from 79.7 to 84.7 ns at tt (buffer_ac and step, extracted).
+
+**Buffer's stability judged on a copy.** The buffer's loop has no node outside the cell, so buffer_ac
+simulated its own copy of the schematic with a probe between x and the shunt's gate, even after the
+buffer was drawn. The shunt's gate is now a port of the cell, which the column's top level joins to x,
+and buffer_ac breaks the drawn buffer's loop between the two ports.
 
 **Via pad turned by rounding.** The li pad of a square mcon in the via stack was stretched upright or
 sideways to its minimum area depending on floating-point rounding of its sides, which broke spacing in
