@@ -23,7 +23,7 @@ $(VENV)/requirements.txt: requirements.txt
 tables: venv
 	$(PYTHON) scripts/gmid_tables.py --out build/gmid
 
-# Drawn core: pixel, cal_ota and ref_mirror into build/gds
+# Drawn blocks into build/gds
 layout: venv
 	$(PYTHON) layout/draw.py --out build/gds
 

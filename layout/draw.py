@@ -1,4 +1,4 @@
-"""Draw the core's leaf blocks into build/gds/{cell}.gds."""
+"""Draw the column's blocks into build/gds/{cell}.gds."""
 
 import argparse
 import importlib

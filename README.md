@@ -108,11 +108,11 @@ than drawn.
 
 | Command | What it does |
 |---|---|
-| `make demo` | draws the core, then runs the whole column at the typical corner with the drawn blocks extracted: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient (about 15 minutes) |
-| `make test` | builds the gm/ID tables, the core's GDS and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in under 30 minutes on 8 cores |
+| `make demo` | draws the blocks, then runs the whole column at the typical corner with the drawn blocks extracted: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient (about 15 minutes) |
+| `make test` | builds the gm/ID tables, the blocks' GDS and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in under 30 minutes on 8 cores |
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the
-specification at the typical, slow and fast corners. signoff/core.toml holds the drawn core to DRC (the
+specification at the typical, slow and fast corners. signoff/core.toml holds the drawn blocks to DRC (the
 kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and its own row, and
 signoff/shoal.toml holds the whole column to the specification. Each run's last line is the verdict, and
 only SIGNOFF PASS is signed off. While items stand in signoff/pending the column's run ends SIGNOFF OPEN.
@@ -144,11 +144,11 @@ sat near 0.07 V at the fast corner, under the column sinks' compliance (Headroom
 | Folder | Contents |
 |---|---|
 | spice | one subcircuit a block, with the reason for each size beside the device |
-| layout | the gdstk script that draws the pixel, the calibration amplifier and the reference mirror |
+| layout | the gdstk script that draws every block, and its device drawing |
 | benches | ngspice decks, one a row of the specification, and the bench photodiode and sequencer drive |
 | rtl | the sequencer and its co-simulation wrapper |
 | shoal | measurements on the benches' output, and the gm/ID table reader |
 | sizing | sizing scripts that read the gm/ID tables and the netlists |
-| signoff | the column's configuration with its copy of the specification's limits, the drawn core's configuration with its own limits, and the open items |
+| signoff | the column's configuration with its copy of the specification's limits, the drawn blocks' configuration with its own limits, and the open items |
 | doc | headroom table, design review, design failures, crossings, CPU time per bench, and the pictures |
 | tests | unit tests, test inputs and planted faults |
