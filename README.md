@@ -30,7 +30,7 @@ The five blocks as drawn, with their sizes under Layout:
 
 ## Results
 
-Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone, in 29.9 minutes
+Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone, in 29.5 minutes
 on 8 cores. Every block of the column is drawn and every bench simulates its extracted netlist (Magic's
 capacitance, no resistance), so every analog figure is extracted; seqreset is a logic simulation. The run
 column names the bench. Mismatch rows give the worst of three fixed-seed samples at each corner, and the
@@ -109,7 +109,7 @@ than drawn.
 | Command | What it does |
 |---|---|
 | `make demo` | draws the blocks, then runs the whole column at the typical corner with the drawn blocks extracted: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient (about 15 minutes) |
-| `make test` | builds the gm/ID tables, the blocks' GDS and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in under 30 minutes on 8 cores |
+| `make test` | builds the gm/ID tables, the blocks' GDS and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in 29.5 minutes on 8 cores at the last run |
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the
 specification at the typical, slow and fast corners. signoff/core.toml holds the drawn blocks to DRC (the

@@ -123,6 +123,15 @@ simulated its own copy of the schematic with a probe between x and the shunt's g
 buffer was drawn. The shunt's gate is now a port of the cell, which the column's top level joins to x,
 and buffer_ac breaks the drawn buffer's loop between the two ports.
 
+**Sign-off over 30 minutes on the extracted netlists.** The first whole sign-off with the drawn blocks
+took 41 minutes: the extracted column is about twice as slow as the schematic (the step bench at tt, 34.5
+against 17.9 s of ngspice), and with 8 runs at once each run is slower again. fpn now steps up to 200 ns
+(its residual moved by under 0.002% of a decade against 50 ns), the pixel's select and bias switches are
+single fingers (29 transistors a pixel down to 24), and the project's rows are ordered so that the
+readout bench starts early, since signoff starts benches in the order of its rows. CI took 29.9 and then
+29.5 minutes. The readout bench, at a 1 ns step, is now the longest path, about 18 minutes a corner with
+the other runs beside it.
+
 **Via pad turned by rounding.** The li pad of a square mcon in the via stack was stretched upright or
 sideways to its minimum area depending on floating-point rounding of its sides, which broke spacing in
 the pixel. The stack now stretches a square pad upright always.
