@@ -7,20 +7,20 @@ runs every bench at three corners in parallel.
 
 | Bench | CPU time at tt (s) | Run |
 |---|---|---|
-| column | 437 | ran |
-| fpn | 419 | ran |
-| logresp | 7 | ran |
-| step | 17 | ran |
-| calloop | 20 | ran |
-| droop | 12 | ran |
-| calloop_ac | 7 | ran |
-| buffer_ac | 2 | ran |
-| startup | 22 | ran |
-| ota | 4 | ran |
-| slopevar | 143 | ran |
+| column | 816 | ran |
+| fpn | 329 | ran |
+| readout | 580 | ran |
+| recovery | 216 | ran |
+| slopevar | 482 | ran |
+| logfloat | 58 | ran |
+| step | 31 | ran |
+| calloop | 45 | ran |
+| startup | 31 | ran |
+| droop | 25 | ran |
+| logresp | 14 | ran |
+| calloop_ac | 14 | ran |
+| buffer_ac | 4 | ran |
+| ota | 5 | ran |
 | seqreset | 2 | ran |
-| logfloat | 28 | ran |
-| readout | 322 | ran |
-| recovery | 118 | ran |
 
-Total at tt: 1560 s.
+Total at tt: 2650 s.
