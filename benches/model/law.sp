@@ -1,0 +1,76 @@
+model fit: log law of row 0 on its store
+
+.include benches/model/column.sp
+.include benches/model/row_lines.sp
+
+* row 0 selected with its hold open and its store forced
+.param sel0_first=1
+Vforce force 0 0.9
+Rforce force xdut.xpixels.xrow0.store 1
+
+.control
+* Each op makes a new plot, so results are kept in variables.
+* calibration level: row 0 on the reference current reads vref
+alterparam cal0_first=1
+reset
+alter vforce = 0.8
+op
+let value = v(xdut.col)
+set column_low = $&value
+let value = v(vref)
+set reference = $&value
+alter vforce = 1.0
+op
+let value = v(xdut.col)
+set column_high = $&value
+let value = 0.8 + 0.2 * ($reference - $column_low) / ($column_high - $column_low)
+set level = $&value
+alter vforce = $level
+op
+let value = $level + 0.2 * ($reference - v(xdut.col)) / ($column_high - $column_low)
+set level = $&value
+alter vforce = $level
+op
+echo "reference_v = $reference"
+echo "store_reference = $level"
+let value = v(xdut.xpixels.xrow0.pd)
+echo "calibrating_pd = $&value"
+let value = v(xdut.col)
+echo "calibrating_column = $&value"
+
+* store step, calibrating
+let value = $level + 0.01
+set stepped = $&value
+alter vforce = $stepped
+op
+let value = v(xdut.xpixels.xrow0.pd)
+echo "calibrating_pd_stepped = $&value"
+
+* photodiode currents, read mode
+alterparam cal0_first=0
+reset
+alter vforce = $level
+foreach current 1e-11 1e-10 1e-9 1e-8 1e-7 1e-6
+  alter iph0 = $current
+  op
+  let pd_now = v(xdut.xpixels.xrow0.pd)
+  let column_now = v(xdut.col)
+  let out_now = v(out)
+  echo "law $current $&pd_now $&column_now $&out_now"
+end
+
+* store step, read mode at the reference current
+alter iph0 = 1e-9
+alter vforce = $stepped
+op
+let value = v(xdut.xpixels.xrow0.pd)
+echo "read_pd_stepped = $&value"
+
+* dark, read mode
+alter vforce = $level
+alter iph0 = 0
+op
+let value = v(xdut.xpixels.xrow0.pd)
+echo "dark_pd = $&value"
+.endc
+.end
