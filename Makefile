@@ -9,7 +9,7 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 .PHONY: all venv tables layout picture sizing unit signoff test demo
 
-all: venv tables layout cosim $(RTL_BUILD)/reset_tb.vvp
+all: venv tables layout cosim $(RTL_BUILD)/reset_tb.vvp model
 
 # Python environment, made again whenever requirements.txt changes
 venv: $(VENV)/requirements.txt
@@ -111,3 +111,60 @@ $(RTL_BUILD)/sequencer_cosim.sp: FORCE
 
 .PHONY: FORCE
 FORCE:
+
+# Datasheet curves
+DATASHEET := build/datasheet
+DATASHEET_CORES ?= 2
+
+.PHONY: datasheet-plots
+
+# signoff sim draws two mismatch samples at least, so fpn runs two and its picture shows the first.
+# --samples reaches every bench of a call, so fpn runs on its own.
+datasheet-plots: venv layout
+	$(WITH_VENV) signoff sim signoff/shoal.toml logresp --corner tt,slow,fast -j $(DATASHEET_CORES) --out $(DATASHEET)/logresp
+	$(WITH_VENV) signoff sim signoff/shoal.toml fpn --corner tt --samples 2 -j $(DATASHEET_CORES) --out $(DATASHEET)/fpn
+	$(WITH_VENV) signoff sim signoff/shoal.toml calloop step --corner tt -j $(DATASHEET_CORES) --out $(DATASHEET)/tt
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(DATASHEET) doc
+
+# Sequencer flow
+.PHONY: seqflow
+
+# Stock OpenROAD flow on sky130hd, then the final layout timed at each corner alone
+seqflow:
+	@bash scripts/seqflow.sh
+
+# Column model
+VERILATOR ?= verilator
+MODEL_BUILD := build/model
+MODEL_SOURCES := rtl/sequencer.sv model/column_model.sv model/column_tb.sv
+
+.PHONY: model
+
+model: $(MODEL_BUILD)/column/Vcolumn
+
+# Built once in `make all`, before signoff runs the model bench at three corners at once.
+$(MODEL_BUILD)/column/Vcolumn: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	$(VERILATOR) --binary --timing -Wno-fatal --top-module column_tb -o Vcolumn \
+		-Mdir $(MODEL_BUILD)/column $(MODEL_SOURCES) >&2
+
+# Sequencer bench
+SEQBENCH_BUILD := build/seqbench
+SEQBENCH_SOURCES := rtl/sequencer.sv model/column_model.sv tests/seq/sequence_tb.sv tests/seq/quiet_finish.cpp
+SEQBENCH_ARGS := tests/cases/model_typical.args
+VERILATOR ?= verilator
+
+.PHONY: seqbench
+
+seqbench: $(SEQBENCH_BUILD)/Vsequence_tb $(SEQBENCH_ARGS)
+	$(SEQBENCH_BUILD)/Vsequence_tb +verilator+quiet $$(cat $(SEQBENCH_ARGS))
+
+# Every build compiles in an object folder of its own and renames the finished binary into place,
+# so two builds at once share no file and a running binary is never written over.
+$(SEQBENCH_BUILD)/Vsequence_tb: $(SEQBENCH_SOURCES)
+	@mkdir -p $(@D)
+	@objects=$$(mktemp -d $(@D)/objects.XXXXXX) || exit 1; \
+	if $(VERILATOR) --binary --timing --build-jobs 2 -Wno-fatal -CFLAGS -DVL_USER_FINISH \
+		--top-module sequence_tb -o Vsequence_tb -Mdir $$objects $(SEQBENCH_SOURCES) >&2; \
+	then mv $$objects/Vsequence_tb $@; status=$$?; else status=1; fi; \
+	rm -rf $$objects; exit $$status
