@@ -168,3 +168,9 @@ $(SEQBENCH_BUILD)/Vsequence_tb: $(SEQBENCH_SOURCES)
 		--top-module sequence_tb -o Vsequence_tb -Mdir $$objects $(SEQBENCH_SOURCES) >&2; \
 	then mv $$objects/Vsequence_tb $@; status=$$?; else status=1; fi; \
 	rm -rf $$objects; exit $$status
+
+# Model sweeps too long for the sign-off, written to doc/model_sweeps.md
+.PHONY: model-sweeps
+
+model-sweeps: venv layout model
+	$(WITH_VENV) $(PYTHON) scripts/model_sweeps.py --out build/model_sweeps --doc doc/model_sweeps.md

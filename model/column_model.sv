@@ -35,6 +35,7 @@ module column_model #(
     real pd_capacitance;      // pd node with the photodiode (F)
     real calibration_shift;   // pd with cal high less pd on the photodiode at iref (V)
     real dark_current;        // photodiode dark current at the fit temperature (A)
+    real dark_octaves_per_kelvin;   // doublings of the dark current per kelvin
     real column_reference;    // column at pd_reference (V)
     real column_per_pd;       // follower gain
     real column_tau;          // column settling through the follower (s)
@@ -48,7 +49,7 @@ module column_model #(
     real injection;           // store step as its hold switch opens (V)
     real droop_rate;          // store slope after the hold opens, line at the store's level (V/s)
     real droop_per_volt;      // added store slope per volt of line above the store (1/s)
-    real droop_doubling;      // temperature rise that doubles the droop (K)
+    real droop_octaves_per_kelvin;  // doublings of the droop per kelvin
     real kick_rise;           // pd step as the row's select rises (V)
     real kick_fall;           // pd step as the row's select falls (V)
     real buffer_offset;       // buffer output less column, at column_reference (V)
@@ -94,6 +95,7 @@ module column_model #(
         pd_capacitance    = plusarg("pd_capacitance");
         calibration_shift = plusarg("calibration_shift");
         dark_current      = plusarg("dark_current");
+        dark_octaves_per_kelvin  = plusarg("dark_octaves_per_kelvin");
         column_reference  = plusarg("column_reference");
         column_per_pd     = plusarg("column_per_pd");
         column_tau        = plusarg("column_tau");
@@ -107,7 +109,7 @@ module column_model #(
         injection         = plusarg("injection");
         droop_rate        = plusarg("droop_rate");
         droop_per_volt    = plusarg("droop_per_volt");
-        droop_doubling    = plusarg("droop_doubling");
+        droop_octaves_per_kelvin = plusarg("droop_octaves_per_kelvin");
         kick_rise         = plusarg("kick_rise");
         kick_fall         = plusarg("kick_fall");
         buffer_offset     = plusarg("buffer_offset");
@@ -148,7 +150,8 @@ module column_model #(
     function automatic real pixel_current(input int row);
         if (cal[row])
             return iref;
-        return photocurrent[row] + dark_current * $pow(2.0, (temperature - fit_temperature) / droop_doubling);
+        return photocurrent[row]
+             + dark_current * $pow(2.0, dark_octaves_per_kelvin * (temperature - fit_temperature));
     endfunction
 
     // Log law
@@ -252,7 +255,7 @@ module column_model #(
             vcorr = line_after(vref + amplifier_offset - reference_column(), step, 1.0);
 
         // Stores, closed or drooping
-        droop = $pow(2.0, (temperature - fit_temperature) / droop_doubling);
+        droop = $pow(2.0, droop_octaves_per_kelvin * (temperature - fit_temperature));
         for (int row = 0; row < 16; row++) begin
             if (hold[row])
                 store[row] = vcorr;

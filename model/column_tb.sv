@@ -42,7 +42,7 @@ module column_tb #(
     int  samples_of_row   [16];
     real readback_error   [16];
     real store_at_release [16];
-    real first_frame      [16];
+    real early_frame      [16];
     real last_frame       [16];
     real pd_gap_at_read   [16];
     real worst_reading;
@@ -54,6 +54,11 @@ module column_tb #(
     // uncalibrated spread of the fpn bench at tt, 5.07% of a decade RMS. Row 0 stays
     // nominal, so its readback compares with the drawn core's.
     localparam real SPREAD_OF_DECADE = 0.0507;
+    // A column of an array draws its own offsets, and its amplifier's at the ota bench's
+    // spread at tt, 3.7 mV RMS.
+    localparam real AMPLIFIER_SPREAD = 3.7e-3;
+    int unsigned generator;
+    int column;
     real draws [16] = '{0.0, 1.2882, 1.4494, 0.0663, -0.7645, -1.0922, 0.0313, -1.0221,
                         -1.4368, 0.1993, 0.1334, 0.5465, -0.9140, 0.0050, -0.0647, -1.5058};
 
@@ -70,6 +75,11 @@ module column_tb #(
         #1;
         if ($value$plusargs("temperature=%f", temperature))
             model.temperature = temperature;
+        if ($value$plusargs("column=%d", column)) begin
+            generator = 32'd12345 + 32'd7919 * column;
+            for (int row = 0; row < 16; row++) draws[row] = normal();
+            model.amplifier_offset = model.amplifier_offset + AMPLIFIER_SPREAD * normal();
+        end
         // Mixed rows alternate 10 pA and 1 uA, as the recovery bench lights them. Uniform
         // rows sit at the reference current with their offsets drawn.
         for (int row = 0; row < 16; row++)
@@ -79,6 +89,16 @@ module column_tb #(
                 model.pixel_offset[row] = draws[row] * SPREAD_OF_DECADE * model.pd_per_decade;
         #(CLOCK_NS / 4.0) rst_n = 1'b1;
     end
+
+    // Standard normal draws, Box and Muller on a linear congruential generator
+    function automatic real uniform();
+        generator = generator * 32'd1664525 + 32'd1013904223;
+        return (real'(generator) + 1.0) / 4294967297.0;
+    endfunction
+
+    function automatic real normal();
+        return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+    endfunction
 
     // Largest reading error against the settled reading, in volts
     task automatic reading_error(input real error);
@@ -118,8 +138,10 @@ module column_tb #(
         end else begin
             if (row == 0) frames_read++;
             reading_error(out - model.settled_out[row]);
-            if (frames_read == 1) begin
-                first_frame[row] = out;
+            // The first row after the wait reads from a column that sat at the rail, so the
+            // spread right after calibration is taken in the second frame.
+            if (frames_read == 2) begin
+                early_frame[row] = out;
             end
             last_frame[row] = out;
         end
@@ -165,7 +187,7 @@ module column_tb #(
             value = 100.0 * pd_gap_at_read[row] / model.pd_per_decade;
             if (value < 0) value = -value;
             if (value > worst_recovery) worst_recovery = value;
-            value = 100.0 * 1000.0 * (last_frame[row] - first_frame[row]) / decade;
+            value = 100.0 * 1000.0 * (last_frame[row] - early_frame[row]) / decade;
             if (value < 0) value = -value;
             if (value > worst_drift) worst_drift = value;
             value = 1000.0 * (model.store[row] - store_at_release[row]);
@@ -174,8 +196,8 @@ module column_tb #(
         end
         if ($test$plusargs("rows"))
             for (int row = 0; row < 16; row++)
-                $display("row %0d readback %.4f mV first %.5f last %.5f store %.5f", row,
-                         1000.0 * readback_error[row], first_frame[row], last_frame[row], model.store[row]);
+                $display("row %0d readback %.4f mV early %.6f last %.6f store %.6f", row,
+                         1000.0 * readback_error[row], early_frame[row], last_frame[row], model.store[row]);
         $display("model_cal_error_mv = %.6f", 1000.0 * readback_error[0]);
         $display("model_burst_error_mv = %.6f", worst_error);
         if (mixed) begin
@@ -183,7 +205,7 @@ module column_tb #(
             $display("model_frames_error_pct = %.6f", 100.0 * 1000.0 * worst_reading / decade);
         end
         else begin
-            $display("model_fpn_first_pct = %.6f", spread(first_frame, decade));
+            $display("model_fpn_early_pct = %.6f", spread(early_frame, decade));
             $display("model_fpn_interval_pct = %.6f", spread(last_frame, decade));
         end
         $display("model_interval_drift_pct = %.6f", worst_drift);

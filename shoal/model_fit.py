@@ -102,11 +102,14 @@ def law_parameters(text):
 
 
 def warm_parameters(law, warm_text):
-    """Drift of pd at the reference current."""
-    warm = {round(math.log10(row[0])): row for row in tagged(warm_text, "law", 4)}
-    if -9 not in warm:
-        raise FitError("warm law has no point at 1e-9 A")
-    return {"pd_per_kelvin": (warm[-9][1] - law["pd_reference"]) / WARMER_BY}
+    """Drift of pd at the reference current, and of the dark current."""
+    warm_law = law_parameters(warm_text)
+    if warm_law["dark_current"] <= 0 or law["dark_current"] <= 0:
+        raise FitError("no dark current")
+    return {
+        "pd_per_kelvin": (warm_law["pd_reference"] - law["pd_reference"]) / WARMER_BY,
+        "dark_octaves_per_kelvin": math.log2(warm_law["dark_current"] / law["dark_current"]) / WARMER_BY,
+    }
 
 
 def amplifier_parameters(text, law):
@@ -131,40 +134,81 @@ def amplifier_parameters(text, law):
     }
 
 
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise FitError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [value - factor * top for value, top in zip(rows[row], rows[column])]
+    answer = [0.0] * size
+    for row in reversed(range(size)):
+        answer[row] = (rows[row][size] - sum(rows[row][index] * answer[index]
+                                             for index in range(row + 1, size))) / rows[row][row]
+    return answer
+
+
+def least_squares(columns, values):
+    """Coefficients of values against the given columns."""
+    normal = [[sum(a * b for a, b in zip(first, second)) for second in columns] for first in columns]
+    right = [sum(a * b for a, b in zip(first, values)) for first in columns]
+    return solve(normal, right)
+
+
 def droop_terms(text):
-    """Injection, and droop at two line levels, from the hold deck."""
+    """Injection, coupling and droop of the store in the hold deck's two runs."""
     runs = {}
-    for tag in ("readback", "idle"):
-        before, early, late, line = tagged(text, tag, 4)[0]
-        rate = (late - early) / 19e-6
-        runs[tag] = {
-            "injection": early - before - rate * 1.01e-6,
+    for tag in ("moved", "idle"):
+        before, early, _, _ = tagged(text, tag, 4)[0]
+        samples = [[time, early + 1e-6 * microvolts, line]
+                   for time, microvolts, line in tagged(text, f"{tag}_sample", 3)]
+        if len(samples) < 4:
+            raise FitError(f"too few {tag} samples")
+        runs[tag] = {"before": before, "early": early, "samples": samples}
+    # The moved line couples into the store as it settles: store = a + k line + rate t
+    moved = runs["moved"]["samples"]
+    ones = [1.0] * len(moved)
+    _, coupling, moved_rate = least_squares(
+        [ones, [row[2] for row in moved], [row[0] for row in moved]], [row[1] for row in moved])
+    result = {"coupling": coupling}
+    for tag in ("moved", "idle"):
+        samples = runs[tag]["samples"]
+        if tag == "moved":
+            rate = moved_rate
+        else:
+            rate = slope([row[0] for row in samples], [row[1] - coupling * row[2] for row in samples])
+        result[tag] = {
             "rate": rate,
-            "line": line - 0.5 * (early + late),
+            "line": sum(row[2] - row[1] for row in samples) / len(samples),
+            "injection": runs[tag]["early"] - runs[tag]["before"] - rate * 1.01e-6,
         }
-    return runs
+    return result
 
 
 def hold_parameters(text, warm_text):
     """Injection, droop and its doubling from the hold decks."""
     runs = droop_terms(text)
-    readback, idle = runs["readback"], runs["idle"]
-    if abs(readback["line"] - idle["line"]) < 1e-4:
-        per_volt = 0.0
-    else:
-        per_volt = (readback["rate"] - idle["rate"]) / (readback["line"] - idle["line"])
-    # The switch conducts both ways; a fitted slope below zero is leakage noise.
-    per_volt = max(per_volt, 0.0)
+    moved, idle = runs["moved"], runs["idle"]
+    if abs(moved["line"] - idle["line"]) < 0.01:
+        raise FitError("the line did not move away from the store")
+    per_volt = (moved["rate"] - idle["rate"]) / (moved["line"] - idle["line"])
     rate = idle["rate"] - per_volt * idle["line"]
     warm = droop_terms(warm_text)["idle"]
     warm_rate = warm["rate"] - per_volt * warm["line"]
-    if rate == 0 or warm_rate / rate <= 1.0:
-        raise FitError(f"droop does not grow with temperature ({rate:.3g} to {warm_rate:.3g} V/s)")
+    # Gate-induced leakage of the off switch can barely change with temperature, so the droop may
+    # grow or shrink a little, but it may not change sign.
+    if rate == 0 or warm_rate / rate <= 0:
+        raise FitError(f"droop changes sign with temperature ({rate:.3g} to {warm_rate:.3g} V/s)")
     return {
-        "injection": 0.5 * (readback["injection"] + idle["injection"]),
+        "injection": idle["injection"],
         "droop_rate": rate,
         "droop_per_volt": per_volt,
-        "droop_doubling": WARMER_BY / math.log2(warm_rate / rate),
+        "droop_octaves_per_kelvin": math.log2(warm_rate / rate) / WARMER_BY,
     }
 
 
@@ -281,7 +325,7 @@ def main():
         shown = {
             "model_cal_error_mv": model_error,
             "model_burst_error_mv": need(uniform, "model_burst_error_mv"),
-            "model_fpn_first_pct": need(uniform, "model_fpn_first_pct"),
+            "model_fpn_early_pct": need(uniform, "model_fpn_early_pct"),
             "model_fpn_interval_pct": need(uniform, "model_fpn_interval_pct"),
             "model_recovery_pct": need(mixed, "model_recovery_pct"),
             "model_frames_error_pct": need(mixed, "model_frames_error_pct"),

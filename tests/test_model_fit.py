@@ -43,34 +43,61 @@ def test_law_garbled_and_missing():
         model_fit.law_parameters("reference_v = 0.45")
 
 
-def hold_text(injection, rate, line_readback, line_idle, per_volt=0.0):
-    """Two hold runs: store falls by `injection` at 1 us, then slopes."""
+def hold_text(injection, rate, line_moved, line_idle, per_volt=0.0, coupling=0.0, settle=0.02):
+    """Two hold runs: the store steps by `injection` at 1 us, then slopes; the moved line settles
+    with 9 us and couples into the store."""
     lines = []
-    for tag, line in (("readback", line_readback), ("idle", line_idle)):
-        slope = rate + per_volt * line
+    for tag, gap in (("moved", line_moved), ("idle", line_idle)):
+        slope = rate + per_volt * gap
         before = 0.9
         early = before + injection + slope * 1.01e-6
-        late = early + slope * 19e-6
-        lines.append(f"{tag} {before} {early} {late} {0.5 * (early + late) + line}")
+        samples = []
+        for time in (2e-6, 5e-6, 8e-6, 11e-6, 14e-6, 17e-6, 20e-6):
+            settled = (1 - math.exp(-time / 9e-6)) if tag == "moved" else 0.0
+            line = early + gap + settle * settled
+            store = slope * (time - 2e-6) + coupling * (line - early - gap)
+            samples.append(f"{tag}_sample {time} {1e6 * store} {line}")
+        lines.append(f"{tag} {before} {early} {early + slope * 19e-6} {early + gap}")
+        lines.extend(samples)
     return "\n".join(lines)
 
 
 def test_hold_known_answer():
-    text = hold_text(-2e-3, -1.0, -0.1, 0.01, per_volt=20.0)
-    warm = hold_text(-2e-3, -2.0, -0.1, 0.01, per_volt=20.0)
+    text = hold_text(-2e-3, -1.0, 0.15, 0.001, per_volt=20.0, coupling=2e-3)
+    warm = hold_text(-2e-3, -2.0, 0.15, 0.001, per_volt=20.0, coupling=2e-3)
     hold = model_fit.hold_parameters(text, warm)
     assert hold["injection"] == pytest.approx(-2e-3, abs=1e-7)
-    assert hold["droop_rate"] == pytest.approx(-1.0, rel=1e-3)
-    assert hold["droop_per_volt"] == pytest.approx(20.0, rel=1e-3)
-    # Twice the droop 20 K warmer doubles it every 20 K
-    assert hold["droop_doubling"] == pytest.approx(20.0, rel=1e-3)
+    assert hold["droop_rate"] == pytest.approx(-1.0, rel=1e-2)
+    # The line settles 20 mV further over the window, so the mean gap is a little wider.
+    assert hold["droop_per_volt"] == pytest.approx(20.0, rel=0.1)
+    # Twice the droop 20 K warmer is one doubling in 20 K
+    assert hold["droop_octaves_per_kelvin"] == pytest.approx(1 / 20.0, rel=2e-2)
 
 
-def test_hold_rejects_droop_falling_with_temperature():
-    text = hold_text(-2e-3, -2.0, -0.1, 0.01)
-    warm = hold_text(-2e-3, -1.0, -0.1, 0.01)
+def test_hold_tells_coupling_from_leakage():
+    hold = model_fit.hold_parameters(hold_text(-2e-3, -1.0, 0.15, 0.001, coupling=5e-3),
+                                     hold_text(-2e-3, -2.0, 0.15, 0.001, coupling=5e-3))
+    assert abs(hold["droop_per_volt"]) < 0.5
+
+
+def test_hold_droop_falling_with_temperature():
+    text = hold_text(-2e-3, -2.0, 0.15, 0.001)
+    warm = hold_text(-2e-3, -1.0, 0.15, 0.001)
+    hold = model_fit.hold_parameters(text, warm)
+    assert hold["droop_octaves_per_kelvin"] == pytest.approx(-1 / 20.0, rel=2e-2)
+
+
+def test_hold_rejects_droop_changing_sign():
+    text = hold_text(-2e-3, -2.0, 0.15, 0.001)
+    warm = hold_text(-2e-3, 1.0, 0.15, 0.001)
     with pytest.raises(model_fit.FitError):
         model_fit.hold_parameters(text, warm)
+
+
+def test_hold_rejects_a_line_that_did_not_move():
+    text = hold_text(-2e-3, -1.0, 0.002, 0.001, settle=0.0)
+    with pytest.raises(model_fit.FitError):
+        model_fit.hold_parameters(text, text)
 
 
 def select_text(falling, rising, step=-0.04):

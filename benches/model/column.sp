@@ -13,8 +13,10 @@ Vground vss 0 0
 * 1 nA pushed into iref, 5 uA pushed into ibias
 Iref vdd iref 1n
 Ibias vdd ibias 5u
-* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 {vdd / 4}
+* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling, moved by
+* vstep at 1.3 us where a deck asks
+.param vstep=0
+Vreference vrefsource 0 pwl(0 {vdd / 4} 1.3u {vdd / 4} 1.4u {vdd / 4 + vstep})
 Rreference vrefsource vref 10k
 Creference vref vss 1p
 * buffer load

@@ -22,19 +22,34 @@ echo "calibrated_v = $&value"
 alterparam vcal = $&value
 save v(xdut.xpixels.xrow0.store) v(xdut.vcorr)
 
-* readback: cal_en stays high and the open loop drives the line
+* cal_en falls two clocks after the hold and the reference pixel takes the line
+alterparam cal_en_second=0
+alterparam cal_en_third=0
+alterparam cal_en_edge1=1.031u
+
+* line moved up by the reference pixel's loop as vref steps 0.1 V
+* The line settles with the loop over the whole window and couples into the store through the
+* switch's overlap, so the samples let the fit tell coupling from leakage. Samples give the store
+* in microvolts from its level at 2 us, since its droop over the window is a few microvolts at
+* the slow corner.
+alterparam vstep=0.1
 reset
 tran 20n 22u
 meas tran before find v(xdut.xpixels.xrow0.store) at=0.99u
 meas tran early find v(xdut.xpixels.xrow0.store) at=2u
 meas tran late find v(xdut.xpixels.xrow0.store) at=21u
 meas tran line avg v(xdut.vcorr) from=2u to=21u
-echo "readback $&before $&early $&late $&line"
+echo "moved $&before $&early $&late $&line"
+foreach time 2u 5u 8u 11u 14u 17u 20u
+  meas tran store_now find v(xdut.xpixels.xrow0.store) at=$time
+  meas tran line_now find v(xdut.vcorr) at=$time
+  let time_now = $time
+  let store_microvolts = 1e6 * (store_now - early)
+  echo "moved_sample $&time_now $&store_microvolts $&line_now"
+end
 
-* idle: cal_en falls two clocks after the hold and the reference pixel takes the line
-alterparam cal_en_second=0
-alterparam cal_en_third=0
-alterparam cal_en_edge1=1.031u
+* line where the row left it
+alterparam vstep=0
 reset
 tran 20n 22u
 meas tran before find v(xdut.xpixels.xrow0.store) at=0.99u
@@ -42,5 +57,12 @@ meas tran early find v(xdut.xpixels.xrow0.store) at=2u
 meas tran late find v(xdut.xpixels.xrow0.store) at=21u
 meas tran line avg v(xdut.vcorr) from=2u to=21u
 echo "idle $&before $&early $&late $&line"
+foreach time 2u 5u 8u 11u 14u 17u 20u
+  meas tran store_now find v(xdut.xpixels.xrow0.store) at=$time
+  meas tran line_now find v(xdut.vcorr) at=$time
+  let time_now = $time
+  let store_microvolts = 1e6 * (store_now - early)
+  echo "idle_sample $&time_now $&store_microvolts $&line_now"
+end
 .endc
 .end

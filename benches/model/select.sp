@@ -17,8 +17,8 @@ model fit: select kick, pd capacitance, column and buffer settling
 .param hold6_first=1 hold7_first=1 hold8_first=1 hold9_first=1 hold10_first=1 hold11_first=1
 .param hold12_first=1 hold13_first=1 hold14_first=1 hold15_first=1
 
-* 1 fC into row 0's pd from 2.6 to 2.7 us, after its kicks
-Icharge pd0 vss pwl(0 0 2.6u 0 2.601u 10n 2.7u 10n 2.701u 0)
+* 1 fC out of row 0's pd node, behind the photodiode switch, from 2.6 to 2.7 us, after its kicks
+Icharge xdut.xpixels.xrow0.pd vss pwl(0 0 2.6u 0 2.601u 10n 2.7u 10n 2.701u 0)
 
 .control
 save v(xdut.xpixels.xrow0.pd) v(xdut.col) v(out)
