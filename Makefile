@@ -9,7 +9,7 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 .PHONY: all venv tables layout picture sizing unit signoff test demo
 
-all: venv tables layout cosim $(RTL_BUILD)/reset_tb.vvp model
+all: venv tables layout cosim $(RTL_BUILD)/reset_tb.vvp model build/seqbench/Vsequence_tb
 
 # Python environment, made again whenever requirements.txt changes
 venv: $(VENV)/requirements.txt
@@ -151,8 +151,8 @@ $(MODEL_BUILD)/column/Vcolumn: $(MODEL_SOURCES)
 # Sequencer bench
 SEQBENCH_BUILD := build/seqbench
 SEQBENCH_SOURCES := rtl/sequencer.sv model/column_model.sv tests/seq/sequence_tb.sv tests/seq/quiet_finish.cpp
+# The column model's parameters as the model bench fits them at tt, copied from its parameters.args
 SEQBENCH_ARGS := tests/cases/model_typical.args
-VERILATOR ?= verilator
 
 .PHONY: seqbench
 

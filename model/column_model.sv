@@ -32,7 +32,7 @@ module column_model #(
     real pd_per_store;        // pd gain from the store
     real pd_per_decade;       // pd step per decade of current at the fit temperature (V)
     real pd_per_kelvin;       // pd drift at iref (V/K)
-    real pd_capacitance;      // pd node with the photodiode (F)
+    real pd_capacitance;      // pd node behind the photodiode switch (F)
     real calibration_shift;   // pd with cal high less pd on the photodiode at iref (V)
     real dark_current;        // photodiode dark current at the fit temperature (A)
     real dark_octaves_per_kelvin;   // doublings of the dark current per kelvin

@@ -2,8 +2,8 @@
 // then calibrates rows 0 to 15 one after another, waits for the pixel nodes
 // to recover, reads all rows at 8 MHz for a number of frames, and returns to
 // calibration. A calibrated row is read back on the reference current once its
-// output has settled on the held correction. Every output comes straight from
-// registers, so no decode glitch reaches a switch.
+// output has settled on the held correction. Every output is a register or, for
+// sel, two registers that never change on the same edge, so no glitch escapes.
 
 `timescale 1ns / 1ps
 
