@@ -5,6 +5,10 @@ whole column with the sequencer: row 0 calibrates and reads back
 .include benches/include/photodiode.sp
 .include benches/include/sequencer_drive.sp
 
+* KLU solves the column in about half the time of the default solver, with the same figures at
+* tt.
+.options klu
+
 * supply and bias
 Vsupply vdd 0 {vdd}
 Vground vss 0 0

@@ -3,6 +3,10 @@ row 0 read at 8 MHz in turn with a dark row, hold closed, sampled as the convert
 .include spice/shoal_column.sp
 .include spice/pixel_column.sp
 .include benches/include/photodiode.sp
+
+* KLU solves the column in about half the time of the default solver, with the same figures at
+* tt.
+.options klu
 .param light=1n
 .param vcal=0.9
 .param pdstart=1

@@ -3,6 +3,10 @@ log slope of each of the 16 pixels at the buffer output, DC, under mismatch
 .include spice/shoal_column.sp
 .include spice/pixel_column.sp
 .include benches/include/photodiode.sp
+
+* KLU solves the column in about half the time of the default solver, with the same figures at
+* tt.
+.options klu
 .csparam supply={vdd}
 
 * supply and bias

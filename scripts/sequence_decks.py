@@ -60,7 +60,11 @@ def header(title, deck):
             "",
             ".include spice/shoal_column.sp",
             ".include spice/pixel_column.sp",
-            ".include benches/include/photodiode.sp"]
+            ".include benches/include/photodiode.sp",
+            "",
+            *comment("KLU solves the column in about half the time of the default solver, with the "
+                     "same figures at tt."),
+            ".options klu"]
 
 
 def supplies(iref):

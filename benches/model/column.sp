@@ -6,6 +6,8 @@
 .include benches/include/photodiode.sp
 
 .option noinit
+* KLU solves the column in about half the time of the default solver.
+.options klu
 
 * supply and bias
 Vsupply vdd 0 {vdd}

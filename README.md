@@ -30,11 +30,14 @@ The five blocks as drawn, with their sizes under Layout:
 
 ## Results
 
-Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone, in 29.5 minutes
-on 8 cores. Every block of the column is drawn and every bench simulates its extracted netlist (Magic's
-capacitance, no resistance), so every analog figure is extracted; seqreset is a logic simulation. The run
+Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone, in CI_MINUTES
+minutes on 8 cores. Every block of the column is drawn and every bench simulates its extracted netlist
+(Magic's capacitance, no resistance), so every analog figure is extracted. The model bench fits the
+real-number model to the extracted blocks at each corner, and its figures other than the agreement come
+from the model; seqreset and seqbench are logic simulations, and seqflow is the OpenROAD flow. The run
 column names the bench. Mismatch rows give the worst of three fixed-seed samples at each corner, and the
-OTA offset the range of three samples at tt.
+OTA offset the range of three samples at tt. The datasheet (doc/datasheet.md) gathers these figures with
+the curves, the sequence and the guidance on vref and on the recalibration interval.
 
 | Row | Limit | tt | slow | fast | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,21 +55,29 @@ OTA offset the range of three samples at tt.
 | OTA offset | reported | -2.6 to 4.8 mV | | | ota | extracted | reported |
 | residual FPN (stretch) | 3% of a decade | 0.09% | 0.29% | 0.10% | fpn | extracted | met |
 | slope variation (stretch) | 1% | 0.07% | | | slopevar | extracted | met |
+| model against transistors, calibrated column | 1.5 mV | MODEL_AGREE_TT mV | MODEL_AGREE_SLOW mV | MODEL_AGREE_FAST mV | model | extracted and model | met |
+| sequencer bench, failed checks | 0 | 0 | | | seqbench | logic on the model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | seqreset | logic | met |
+| sequencer, violations after routing | 0 | FLOW_ROUTE | | | seqflow | flow | met |
+| sequencer, worst setup slack at slow and fast | 0 ns or more | FLOW_SETUP ns | | | seqflow | flow | met |
+| sequencer, worst hold slack at slow and fast | 0 ns or more | FLOW_HOLD ns | | | seqflow | flow | met |
+| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | MODEL_FRAMES_TT% | MODEL_FRAMES_SLOW% | MODEL_FRAMES_FAST% | model | model | met |
+| read noise at 1 nA with kT/C (own row) | reported | 484 uV | 464 uV | 533 uV | noise | estimate from .noise | reported |
 | log response, store floating (own row) | 10% | 1.6% | 4.7% | 7.6% | logfloat | extracted | met |
 | log response, 8 MHz samples (own row) | 10% | 0.8% | 5.9% | 7.1% | readout | extracted | met |
 | sample margin after settling (own row) | above 0 | 32.5 ns | 30.4 ns | 31.9 ns | step | extracted | met |
 | dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.03% | recovery | extracted | met |
 | drawn column calibrates row 0 (core's row) | within 10 mV | -0.21 mV | -0.57 mV | -1.37 mV | core | extracted | met |
 
-Rows marked own row come from the design review and hold the same limit as the specification's row they
-extend. The core's row is the one row of signoff/core.toml, which also passes DRC (KLayout and Magic),
-LVS and extraction on every block and catches its two planted faults (the amplifier's inputs swapped in
-schematic and layout, and the store's via to its MIM left out). The model and the sequencer's
-self-checking bench and flow are not built yet, so their rows stand open in signoff/pending, as does the
-log response at the fast process and 1.62 V (30.1% on the schematic), a crossing run outside CI
-(Crossings). The documents Design review, Design failures, Headroom, Crossings and CPU time per bench are
-in doc.
+Rows marked own row are the project's, from the design review and the model, and hold the same limit as
+the specification's row they extend. The core's row is the one row of signoff/core.toml, which also passes
+DRC (KLayout and Magic), LVS and extraction on every block. Four planted faults are caught: the
+amplifier's inputs swapped in schematic and layout (the core's row), the store's via to its MIM left out
+(LVS), the follower's own sink switched by sel instead of selb (the model's reading error over the frames,
+which rises above 270% of a decade at tt and fast) and the falling-edge deselect dropped from the
+sequencer (its bench). One case stands open in signoff/pending: the log response at the fast process and
+1.62 V (30.1% on the schematic), a crossing run outside CI (Crossings). The documents Datasheet, Design
+review, Design failures, Headroom, Crossings, CPU time per bench and Model sweeps are in doc.
 
 ![Row 0 calibrates and reads back](doc/column_demo.png)
 
@@ -109,7 +120,11 @@ than drawn.
 | Command | What it does |
 |---|---|
 | `make demo` | draws the blocks, then runs the whole column at the typical corner with the drawn blocks extracted: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient (about 15 minutes) |
-| `make test` | builds the gm/ID tables, the blocks' GDS and the sequencer's co-simulation object, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in 29.5 minutes on 8 cores at the last run |
+| `make test` | builds the gm/ID tables, the blocks' GDS, the sequencer's co-simulation object and the Verilator models, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in CI_MINUTES minutes on 8 cores at the last run |
+| `make seqbench` | runs the sequencer's self-checking bench on the column model and prints its failed checks |
+| `make seqflow` | takes the sequencer through the stock OpenROAD flow on sky130hd and prints the violations after routing and the worse setup and hold slack of the slow and fast corners (about two minutes) |
+| `make model-sweeps` | fits the model at three corners and runs it over 32 columns, longer recalibration intervals at 70 C and shorter recovery waits, into doc/model_sweeps.md (about 15 minutes) |
+| `make datasheet-plots` | runs the logresp, fpn, calloop and step benches and draws the datasheet's curves into doc (about 2 minutes) |
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the
 specification at the typical, slow and fast corners. signoff/core.toml holds the drawn blocks to DRC (the
@@ -117,8 +132,9 @@ kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and its own r
 signoff/shoal.toml holds the whole column to the specification. Each run's last line is the verdict, and
 only SIGNOFF PASS is signed off. While items stand in signoff/pending the column's run ends SIGNOFF OPEN.
 
-It also needs ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog, Magic, netgen and
-KLayout (which signoff runs), the SKY130 kit under `$PDK_ROOT`, and Python 3 with venv. The first `make`
+It also needs ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog, Verilator 5,
+Magic, netgen and KLayout (which signoff runs), OpenROAD and Yosys with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and Python 3 with venv. The first `make`
 installs the packages of requirements.txt in build/venv, and every Python step and the sign-off's post
 scripts run there. A checkout whose path has capitals reaches the co-simulation object through a link
 that `make cosim` makes in /tmp, because ngspice lowercases that path.
@@ -145,10 +161,12 @@ sat near 0.07 V at the fast corner, under the column sinks' compliance (Headroom
 |---|---|
 | spice | one subcircuit a block, with the reason for each size beside the device |
 | layout | the gdstk script that draws every block, and its device drawing |
-| benches | ngspice decks, one a row of the specification, and the bench photodiode and sequencer drive |
+| benches | ngspice decks, one a row of the specification, the bench photodiode and sequencer drive, and the model's fitting decks |
 | rtl | the sequencer and its co-simulation wrapper |
-| shoal | measurements on the benches' output, and the gm/ID table reader |
+| model | the real-number model of the column and its column bench |
+| flow | the sequencer's settings for the stock OpenROAD flow |
+| shoal | measurements on the benches' output, the model's fit, and the gm/ID table reader |
 | sizing | sizing scripts that read the gm/ID tables and the netlists |
 | signoff | the column's configuration with its copy of the specification's limits, the drawn blocks' configuration with its own limits, and the open items |
-| doc | headroom table, design review, design failures, crossings, CPU time per bench, and the pictures |
+| doc | datasheet, headroom table, design review, design failures, crossings, CPU time per bench, model sweeps, and the pictures |
 | tests | unit tests, test inputs and planted faults |

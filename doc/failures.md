@@ -167,3 +167,39 @@ a binary rawfile, and it fails when the drain current does not rise along the sw
 
 **Tables off at narrow widths.** The kit's models are binned by finger width, so a 5 um table read the
 mirror's 0.5 um device 120 mV off. The tables now include each drawn finger width.
+
+## Model
+
+Figures are the model bench's at tt on the extracted blocks unless another corner is named.
+
+**Correction line stuck at a slow ramp.** The first amplifier law clamped its target, the line level
+that the gain asks for, at the rails. With 7.5 mV at the column the target sat at 0 V, and the line
+moved at 0.3 mV/us where the transistors move it at 1.2 mV/us, so rows with offsets ended their 40 us
+hold 1 mV off. The line now moves at the input pair's current, slew-limited by a hyperbolic tangent,
+less its output conductance, and only the line itself is clamped at the rails.
+
+**Select kick folded with the column's jump.** The first select deck measured the kick on pd as a dark
+row followed a bright one, and 100 ns after each edge. The column's 0.56 V jump and pd's own settling
+gave +9.8 and -8.6 mV, whose sum, accumulated over 256 frames at 10 pA, read as 120% of a decade. The
+kick is now measured between rows at the same level, at the converter's sample 109 ns after the select
+edge, and the rest of the cycle is the deselect's part: +4.5 and -4.4 mV.
+
+**Coupling read as leakage.** The hold deck first fitted the store's slope against the line's level from
+two runs in which the reference pixel's loop was still settling. The line's 0.13 V rise coupled into
+the store through the off switch and read as 130 /s of conductance. The fit now regresses the store on
+the line and on time over seven samples, which gives 55 /s.
+
+**pd's capacitance at the cathode.** Charge drawn from the photodiode's pin read 109 fF at the slow
+corner, where the photodiode switch works as a cascode and the cathode's own capacitance gives the
+charge. It is now drawn from pd behind the switch, 21 fF.
+
+**Droop that does not double.** At 0 C the store's droop, -0.6 V/s, grew by 1.7% over 20 K, and the
+fit stopped on a droop that did not double with temperature. The droop comes mostly from the off nfet's
+gate-induced drain leakage with its gate 1 V below the store, which hardly depends on temperature. The
+model takes the droop's and the dark current's temperature laws as doublings per kelvin of either sign.
+
+**Faults that moved no figure.** Two slips were tried as the model's planted fault before the one kept.
+The hold switch's nfet drawn as a low-threshold device left the droop within 4% at fast, since its gate
+stays 0.65 V or more below its source and drain. The same nfet drawn ten times too long gave -15.8 mV of
+injection on the store at fast and a model calibration error of -9.0 mV, within the 10 mV of the
+function limit, while the transistors read -10.8 mV, 1.8 mV from the model.

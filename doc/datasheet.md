@@ -1,0 +1,206 @@
+# SHOAL logarithmic pixel column
+
+SHOAL is a column of 16 self-calibrating logarithmic pixels for a high-dynamic-range machine-vision
+imager on SKY130. Each pixel turns a photocurrent from 10 pA to 1 uA into a voltage that falls by about
+110 mV a decade. Two NMOS loads carry the photocurrent from vdd into the photodiode's cathode: a native
+device whose gate sits on a correction voltage held on a MIM capacitor in the pixel, and a
+diode-connected low-threshold device. To calibrate a row, the pixel is switched from its photodiode to a
+mirrored 1 nA reference current, and a five-transistor amplifier trims the row's correction until its
+column reads vref. The trim removes the threshold mismatch that leaves untrimmed logarithmic pixels with
+5 to 8% of a decade of fixed pattern noise. The column is read at 8 MHz through a PMOS-input flipped
+voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
+
+```
+ pd0..pd15 (photodiode cathodes)              preset, cal_en
+     |                                               |
+ +---v--------------------------+  col   +-----------v-----------+        +------------+  out
+ | pixel column                 |------->| cal_ota               |        | fvf_buffer |------> 2 pF
+ |  16 pixels + reference pixel |------->| col or refcol vs vref |        +------------+
+ |  sel, selb, cal, hold a row  | refcol +-----------------------+          ^ col   ^ vbn, vbp
+ +------------------------------+<--------- vcorr      ^ tail4, tail16      |       |
+   ^ ref, refpix (1 nA sinks)                          |              +------------+
+   | ibias (follower sinks)                            |              | col_source |<-- ibias
+ +------------+----------------------------------------+              +------------+
+ | ref_mirror |<-- iref                                          5 uA sinks on col and refcol
+ +------------+
+```
+
+Every block is drawn by layout/draw.py. The pixel is 13.4 by 11.34 um and the column's five blocks
+cover about 0.0046 mm2 with 16 pixels. Areas are the figures of the drawn blocks' sign-off.
+
+![The drawn blocks](core_layout.png)
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| pixel (one of 17) | 13.4 by 11.34 | 152.0 |
+| cal_ota | 56.4 by 9.3 | 524.7 |
+| ref_mirror | 55.4 by 10.7 | 594.7 |
+| col_source | 34.5 by 15.0 | 517.9 |
+| fvf_buffer | 31.7 by 23.5 | 744.7 |
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | |
+| pd0 to pd15 | analog in | 10 pA to 1 uA | photodiode cathodes, current drawn out of the pin |
+| sel0 to sel15 | digital in | vdd, active high | joins the row's follower to col |
+| selb0 to selb15 | digital in | vdd, active low | complement of sel, keeps a deselected follower biased |
+| cal0 to cal15 | digital in | vdd, active high | switches the row from its photodiode to the reference current |
+| hold0 to hold15 | digital in | vdd, active high | joins the row's store to the correction line |
+| cal_en | digital in | vdd, active high | the amplifier compares col with vref |
+| preset | digital in | vdd, active high | the amplifier drives every closed store to the preset level |
+| iref | analog in | 1 nA | pushed into the pin |
+| ibias | analog in | 5 uA | pushed into the pin |
+| vref | analog in | vdd / 4 | calibration target of the column |
+| out | analog out | 0.5 to 1.3 V | buffered column, into 2 pF |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Photocurrent | 0.01 | | 1000 | nA |
+| Reference current iref | | 1 | | nA |
+| Bias current ibias | | 5 | | uA |
+| vref | | vdd / 4 | | V |
+| Load on out | | 2 | | pF |
+| Sequencer clock | | 64 | | MHz |
+
+The corners of every figure below are tt (typical process, 1.8 V, 27 C), slow (slow process, 1.62 V,
+0 C, high resistance and capacitance) and fast (fast process, 1.98 V, 70 C, low resistance and
+capacitance).
+
+## Electrical characteristics
+
+Min and max are over the three corners and typical is tt. The run is the bench of the sign-off
+configuration signoff/shoal.toml that made the figure, or the model sweep (`make model-sweeps`,
+doc/model_sweeps.md). Extracted figures simulate every drawn block with Magic's capacitance. Mismatch
+figures are the worst of three fixed-seed samples at each corner.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Run | Source |
+|---|---|---|---|---|---|---|---|
+| Calibration error at the column, one row | -1.40 | -0.23 | -0.23 | mV | within 10 | column | extracted |
+| Residual FPN at 1 nA, after calibration | 0.09 | 0.09 | 0.29 | % of a decade | 5 | fpn | extracted |
+| Spread at 1 nA before calibration | 4.4 | 5.1 | 8.0 | % of a decade | reported | fpn | extracted |
+| Log slope at out | 97.5 | 110.1 | 123.9 | mV a decade | | logresp | extracted |
+| Log response, worst decade, 10 pA to 1 uA | 0.70 | 0.70 | 6.53 | % | 10 | logresp | extracted |
+| Log response on 8 MHz samples | 0.8 | 0.8 | 7.1 | % | 10 | readout | extracted |
+| Log response with the store floating | 1.6 | 1.6 | 7.6 | % | 10 | logfloat | extracted |
+| Slope variation, pixel to pixel | | 0.07 | | % RMS | 1 | slopevar | extracted |
+| 500 mV step settled to 1 mV at out | 84.7 | 84.7 | 86.8 | ns | 125 | step | extracted |
+| Sample margin after settling | 30.4 | 32.5 | 32.5 | ns | above 0 | step | extracted |
+| Loop settled to 0.5 mV | 20.6 | 29.6 | 29.6 | us | 40 | calloop | extracted |
+| Loop phase margin | 62.1 | 67.2 | 73.1 | deg | 45 | calloop_ac | extracted |
+| Buffer phase margin | 65.0 | 65.9 | 67.3 | deg | 45 | buffer_ac | extracted |
+| Droop over 20 us, line moved 0.1 V | 0.20 | 0.24 | 0.31 | mV | 2 | droop | extracted |
+| Start-up from the supply ramp | 133 | 153 | 189 | us | 200 | startup | extracted |
+| Column power | | 0.30 | | mW | 0.5 | column | extracted |
+| Amplifier offset, three samples at tt | -2.6 | | 4.8 | mV | reported | ota | extracted |
+| Dark and bright rows after the recovery wait | 0.00 | 0.00 | 0.03 | % of a decade | 5 | recovery | extracted |
+| Read noise at out with kT/C, 1 nA | 464 | 484 | 533 | uV RMS | reported | noise | estimate from .noise |
+| Model against transistors, calibrated column | MODEL_AGREE | | | mV | 1.5 | model | model |
+| Worst row of a burst, calibration error | MODEL_BURST | | | mV | | model | model |
+| Reading error over 256 frames, 10 pA and 1 uA rows | MODEL_FRAMES | | | % of a decade | 10 | model | model |
+| Residual FPN in the second frame after the wait | MODEL_FPN_EARLY | | | % of a decade | | model | model |
+| Store droop over the recalibration interval | MODEL_DROOP | | | mV | | model | model |
+
+The loop settling's typical figure is also its worst. The model's offsets in the last rows are drawn at
+the fpn bench's uncalibrated spread at tt, 5.07% of a decade RMS.
+
+## Curves
+
+![Log response at three corners](log_response.png)
+
+Buffer output of row 0 against photocurrent from 10 pA to 1 uA, with the hold closed and the correction
+line held by the reference pixel's loop (logresp bench, extracted, tt, slow and fast). The output falls
+by 110.1 mV a decade at tt, 97.5 at slow and 123.9 at fast.
+
+![FPN before and after calibration](fpn.png)
+
+The 16 pixels' outputs at 1 nA before and after each calibrates, less the column mean (fpn bench,
+extracted, tt, mismatch sample 1). The spread falls from 5.07% of a decade RMS to 0.088%. The transient
+is noiseless, so the store's kT/C is not in it.
+
+![Loop settling](loop_settling.png)
+
+Row 0's store while the row calibrates, started 30 mV below and above its final 0.948 V (calloop bench,
+extracted, tt). It stays within 0.5 mV after 29.2 us from below and 29.6 us from above.
+
+![Buffer step](buffer_step.png)
+
+Buffer output into 2 pF while a dark row at 10 pA and a bright row at 1 uA are read in turn at the
+sequencer's pixel rate (step bench, extracted, tt). The 551 mV rising step settles within 1 mV in
+84.7 ns and the falling one in 52.9 ns, so the sample at 109.4 ns has 32.5 ns to spare.
+
+## Sequence
+
+The sequencer (rtl/sequencer.sv) runs from a 64 MHz clock. Every output comes from a register, and a
+read row's deselect comes from the one falling-edge register, half a clock after its sample. The flow
+script takes it through the kit's stock OpenROAD flow on sky130hd (`make seqflow`), and its
+self-checking bench runs it on the column model (`make seqbench`).
+
+| Step | Cycles | Time | What happens |
+|---|---|---|---|
+| Preset | 6400 | 100 us | preset high, every hold closed, the amplifier drives every store to the preset level |
+| Row settle | 640 | 10 us | sel, selb and cal of the row switch, pd settles on 1 nA, the row is sampled uncalibrated |
+| Enable | 2 | 31 ns | cal_en rises one clock before the row's hold |
+| Hold | 2560 | 40 us | the row's loop closes through its hold switch |
+| Readback | 1280 | 20 us | hold open, pd settles on the held correction, the row is sampled again |
+| Row | 4484 | 70.06 us | one row's calibration |
+| Burst | 71744 | 1.121 ms | rows 0 to 15 |
+| Recovery wait | 320000 | 5.0 ms | no row selected, each pd relaxes from 1 nA to its own photocurrent |
+| Read frame | 128 | 2.0 us | rows 0 to 15 at 8 MHz, each sampled 109 ns after its select edge |
+| Read frames | 32768 | 512 us | 256 frames |
+| Recalibration interval | 424512 | 6.63 ms | burst, wait and frames |
+
+| Flow figure | Value | Limit | Run |
+|---|---|---|---|
+| Violations after detailed routing | FLOW_ROUTE | 0 | seqflow |
+| Worst setup slack, slow and fast with 5% derate | FLOW_SETUP ns | 0 or more | seqflow |
+| Worst hold slack, slow and fast with 5% derate | FLOW_HOLD ns | 0 or more | seqflow |
+| Failed checks of the self-checking bench | SEQ_FAILURES | 0 | seqbench |
+| Unknown outputs after reset | 0 | 0 | seqreset |
+
+## Application notes
+
+**vref.** Keep vref at a quarter of vdd, from a divider with about 1 pF of decoupling. The column's
+window moves with the supply, and the bright end at 1 uA sits 0.1 V or more above the column sinks'
+compliance at every corner. At the fast process and 1.62 V no vref that follows the supply alone fits
+both the bright column and M1's headroom at 10 pA, and the log response misses its limit there (30.1%
+on the schematic, Crossings). A vref taken from a replica of the pixel's stack would close that case.
+
+**Recalibration interval.** MODEL_INTERVAL_NOTE
+
+**Low light.** MODEL_RECOVERY_NOTE
+
+**Noise.** The read noise is an estimate from .noise on the extracted column with row 0 read at 1 nA,
+integrated from 1 kHz to 1 GHz at out, and the store's kT/C sampled as its hold opens, carried to out by
+the store-to-output gain of 0.66 (noise bench). ngspice has no periodic noise analysis and its devices
+are silent in transient, so no figure above includes noise except this one. At tt the total is 484 uV RMS
+at 1 nA and 398 uV at 10 pA, about 0.44% and 0.36% of a decade. The kT/C part, 104 uV, is frozen on
+the store at each calibration and stays as an offset of that pixel until its next calibration; it is as
+large as the residual FPN of the noiseless transient.
+
+## Verification
+
+The whole sign-off (`make test`, run by `.ci/run`) judges every row of the specification on the extracted
+blocks at tt, slow and fast, and the drawn blocks' DRC, LVS and extraction (signoff/core.toml). It plants
+four faults and checks that each is caught: the amplifier's inputs swapped (circuit, caught by the drawn
+core's calibration), the store's via to its MIM left out (layout, caught by LVS), the follower's own sink
+switched by sel instead of selb (circuit, caught by the model's reading error over the frames) and the
+falling-edge deselect dropped (logic, caught by the sequencer's bench).
+
+Not verified:
+
+- Noise in the time domain. The figures above are noiseless transients, and the read noise is the
+  .noise estimate of the Noise note.
+- The crossings of supply and temperature beyond the three corners are run outside CI (Crossings), and
+  the fast process at 1.62 V misses the log response there.
+- Mismatch of the charge injection, of the droop and of the select kick between pixels. The model draws
+  only the pixels' offsets and the amplifier's.
+- The photodiode is a bench part, a 2 by 2 um n+ junction with a current source across it, and its own
+  capacitance and dark current set the low-light recovery.
+- Resistance of the wiring. Extraction gives capacitance only.
+- Tiling of many columns, and a reference mirror shared between them.
