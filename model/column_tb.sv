@@ -135,6 +135,15 @@ module column_tb #(
             samples_of_row[row]++;
             if (samples_of_row[row] == 2)
                 readback_error[row] = col - model.vref;
+            // pd against its settled level two clocks before the first frame
+            if (row == 15 && samples_of_row[row] == 2)
+                fork
+                    begin
+                        #(RECOVERY_CYCLES * CLOCK_NS);
+                        for (int other = 0; other < 16; other++)
+                            pd_gap_at_read[other] = model.pd[other] - model.pd_settled(other);
+                    end
+                join_none
         end else begin
             if (row == 0) frames_read++;
             reading_error(out - model.settled_out[row]);
@@ -144,15 +153,6 @@ module column_tb #(
                 early_frame[row] = out;
             end
             last_frame[row] = out;
-        end
-    end
-
-    // pd against its settled level two clocks before the first frame
-    always @(posedge sample) begin
-        if (cal[15] && samples_of_row[15] == 2) begin
-            #((RECOVERY_CYCLES) * CLOCK_NS);
-            for (int row = 0; row < 16; row++)
-                pd_gap_at_read[row] = model.pd[row] - model.pd_settled(row);
         end
     end
 

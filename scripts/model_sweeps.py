@@ -56,6 +56,7 @@ def build(out, recovery, frames):
     folder = out / "bin" / f"recovery{recovery}_frames{frames}"
     binary = folder / "Vcolumn"
     if not binary.exists():
+        folder.mkdir(parents=True, exist_ok=True)
         run(["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "column_tb",
              f"-GRECOVERY_CYCLES={recovery}", f"-GREAD_FRAMES={frames}", "-o", "Vcolumn",
              "-Mdir", str(folder)] + SOURCES, cwd=ROOT)
@@ -94,8 +95,9 @@ def array_fpn(columns, decade):
 
 
 def interval_ms(recovery, frames):
+    """From a row's calibration to its next: a burst, the wait and the frames."""
     burst = 16 * 4484
-    return (64 + burst + recovery + frames * 128 + burst) / CLOCK_MHZ / 1000
+    return (burst + recovery + frames * 128) / CLOCK_MHZ / 1000
 
 
 def main():

@@ -134,64 +134,31 @@ def amplifier_parameters(text, law):
     }
 
 
-def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting."""
-    size = len(vector)
-    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise FitError("singular fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            rows[row] = [value - factor * top for value, top in zip(rows[row], rows[column])]
-    answer = [0.0] * size
-    for row in reversed(range(size)):
-        answer[row] = (rows[row][size] - sum(rows[row][index] * answer[index]
-                                             for index in range(row + 1, size))) / rows[row][row]
-    return answer
-
-
-def least_squares(columns, values):
-    """Coefficients of values against the given columns."""
-    normal = [[sum(a * b for a, b in zip(first, second)) for second in columns] for first in columns]
-    right = [sum(a * b for a, b in zip(first, values)) for first in columns]
-    return solve(normal, right)
+# The hold deck's windows: injection up to the readback, droop over the long window
+SETTLED_AT = 21e-6
+DROOP_WINDOW = 450e-6
+# A store change under 1 uV over the droop window is below the deck's resolution.
+RESOLUTION = 1e-6
 
 
 def droop_terms(text):
-    """Injection, coupling and droop of the store in the hold deck's two runs."""
-    runs = {}
+    """Injection, droop rate and line gap of the hold deck's two runs."""
+    result = {}
     for tag in ("moved", "idle"):
-        before, early, _, _ = tagged(text, tag, 4)[0]
-        samples = [[time, early + 1e-6 * microvolts, line]
-                   for time, microvolts, line in tagged(text, f"{tag}_sample", 3)]
-        if len(samples) < 4:
-            raise FitError(f"too few {tag} samples")
-        runs[tag] = {"before": before, "early": early, "samples": samples}
-    # The moved line couples into the store as it settles: store = a + k line + rate t
-    moved = runs["moved"]["samples"]
-    ones = [1.0] * len(moved)
-    _, coupling, moved_rate = least_squares(
-        [ones, [row[2] for row in moved], [row[0] for row in moved]], [row[1] for row in moved])
-    result = {"coupling": coupling}
-    for tag in ("moved", "idle"):
-        samples = runs[tag]["samples"]
-        if tag == "moved":
-            rate = moved_rate
-        else:
-            rate = slope([row[0] for row in samples], [row[1] - coupling * row[2] for row in samples])
+        settled, start, stop, gap = tagged(text, tag, 4)[0]
+        change = 1e-6 * (stop - start)
+        rate = change / DROOP_WINDOW
         result[tag] = {
+            "injection": 1e-6 * settled - rate * (SETTLED_AT - 1e-6),
             "rate": rate,
-            "line": sum(row[2] - row[1] for row in samples) / len(samples),
-            "injection": runs[tag]["early"] - runs[tag]["before"] - rate * 1.01e-6,
+            "change": change,
+            "line": gap,
         }
     return result
 
 
 def hold_parameters(text, warm_text):
-    """Injection, droop and its doubling from the hold decks."""
+    """Injection, droop and its temperature law from the hold decks."""
     runs = droop_terms(text)
     moved, idle = runs["moved"], runs["idle"]
     if abs(moved["line"] - idle["line"]) < 0.01:
@@ -200,15 +167,18 @@ def hold_parameters(text, warm_text):
     rate = idle["rate"] - per_volt * idle["line"]
     warm = droop_terms(warm_text)["idle"]
     warm_rate = warm["rate"] - per_volt * warm["line"]
-    # Gate-induced leakage of the off switch can barely change with temperature, so the droop may
-    # grow or shrink a little, but it may not change sign.
-    if rate == 0 or warm_rate / rate <= 0:
+    # Below the deck's resolution the droop's temperature law is not fitted.
+    if min(abs(idle["change"]), abs(warm["change"])) < RESOLUTION:
+        octaves = 0.0
+    elif warm_rate / rate <= 0:
         raise FitError(f"droop changes sign with temperature ({rate:.3g} to {warm_rate:.3g} V/s)")
+    else:
+        octaves = math.log2(warm_rate / rate) / WARMER_BY
     return {
         "injection": idle["injection"],
         "droop_rate": rate,
         "droop_per_volt": per_volt,
-        "droop_octaves_per_kelvin": math.log2(warm_rate / rate) / WARMER_BY,
+        "droop_octaves_per_kelvin": octaves,
     }
 
 

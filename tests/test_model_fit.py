@@ -43,61 +43,59 @@ def test_law_garbled_and_missing():
         model_fit.law_parameters("reference_v = 0.45")
 
 
-def hold_text(injection, rate, line_moved, line_idle, per_volt=0.0, coupling=0.0, settle=0.02):
-    """Two hold runs: the store steps by `injection` at 1 us, then slopes; the moved line settles
-    with 9 us and couples into the store."""
+def hold_text(injection, rate, line_moved, line_idle, per_volt=0.0):
+    """Two hold runs: the store steps by `injection` by 21 us, then slopes; microvolts from the
+    level before the edge."""
     lines = []
     for tag, gap in (("moved", line_moved), ("idle", line_idle)):
         slope = rate + per_volt * gap
-        before = 0.9
-        early = before + injection + slope * 1.01e-6
-        samples = []
-        for time in (2e-6, 5e-6, 8e-6, 11e-6, 14e-6, 17e-6, 20e-6):
-            settled = (1 - math.exp(-time / 9e-6)) if tag == "moved" else 0.0
-            line = early + gap + settle * settled
-            store = slope * (time - 2e-6) + coupling * (line - early - gap)
-            samples.append(f"{tag}_sample {time} {1e6 * store} {line}")
-        lines.append(f"{tag} {before} {early} {early + slope * 19e-6} {early + gap}")
-        lines.extend(samples)
+        settled = injection + slope * 20e-6
+        start = settled + slope * 29e-6
+        stop = start + slope * 450e-6
+        lines.append(f"{tag} {1e6 * settled} {1e6 * start} {1e6 * stop} {gap}")
     return "\n".join(lines)
 
 
 def test_hold_known_answer():
-    text = hold_text(-2e-3, -1.0, 0.15, 0.001, per_volt=20.0, coupling=2e-3)
-    warm = hold_text(-2e-3, -2.0, 0.15, 0.001, per_volt=20.0, coupling=2e-3)
+    text = hold_text(-2e-3, -1.0, 0.15, 0.001, per_volt=20.0)
+    warm = hold_text(-2e-3, -2.0, 0.15, 0.001, per_volt=20.0)
     hold = model_fit.hold_parameters(text, warm)
-    assert hold["injection"] == pytest.approx(-2e-3, abs=1e-7)
-    assert hold["droop_rate"] == pytest.approx(-1.0, rel=1e-2)
-    # The line settles 20 mV further over the window, so the mean gap is a little wider.
-    assert hold["droop_per_volt"] == pytest.approx(20.0, rel=0.1)
+    assert hold["injection"] == pytest.approx(-2e-3, rel=1e-6)
+    assert hold["droop_rate"] == pytest.approx(-1.0, rel=1e-6)
+    assert hold["droop_per_volt"] == pytest.approx(20.0, rel=1e-6)
     # Twice the droop 20 K warmer is one doubling in 20 K
-    assert hold["droop_octaves_per_kelvin"] == pytest.approx(1 / 20.0, rel=2e-2)
-
-
-def test_hold_tells_coupling_from_leakage():
-    hold = model_fit.hold_parameters(hold_text(-2e-3, -1.0, 0.15, 0.001, coupling=5e-3),
-                                     hold_text(-2e-3, -2.0, 0.15, 0.001, coupling=5e-3))
-    assert abs(hold["droop_per_volt"]) < 0.5
+    assert hold["droop_octaves_per_kelvin"] == pytest.approx(1 / 20.0, rel=1e-6)
 
 
 def test_hold_droop_falling_with_temperature():
-    text = hold_text(-2e-3, -2.0, 0.15, 0.001)
-    warm = hold_text(-2e-3, -1.0, 0.15, 0.001)
-    hold = model_fit.hold_parameters(text, warm)
-    assert hold["droop_octaves_per_kelvin"] == pytest.approx(-1 / 20.0, rel=2e-2)
+    hold = model_fit.hold_parameters(hold_text(-2e-3, -2.0, 0.15, 0.001),
+                                     hold_text(-2e-3, -1.0, 0.15, 0.001))
+    assert hold["droop_octaves_per_kelvin"] == pytest.approx(-1 / 20.0, rel=1e-6)
+
+
+def test_hold_droop_below_resolution():
+    # 1 mV/s moves the store 0.45 uV over the window
+    hold = model_fit.hold_parameters(hold_text(-2e-3, -1e-3, 0.15, 0.0),
+                                     hold_text(-2e-3, 1e-3, 0.15, 0.0))
+    assert hold["droop_octaves_per_kelvin"] == 0.0
 
 
 def test_hold_rejects_droop_changing_sign():
-    text = hold_text(-2e-3, -2.0, 0.15, 0.001)
-    warm = hold_text(-2e-3, 1.0, 0.15, 0.001)
     with pytest.raises(model_fit.FitError):
-        model_fit.hold_parameters(text, warm)
+        model_fit.hold_parameters(hold_text(-2e-3, -2.0, 0.15, 0.001),
+                                  hold_text(-2e-3, 1.0, 0.15, 0.001))
 
 
 def test_hold_rejects_a_line_that_did_not_move():
-    text = hold_text(-2e-3, -1.0, 0.002, 0.001, settle=0.0)
+    text = hold_text(-2e-3, -1.0, 0.002, 0.001)
     with pytest.raises(model_fit.FitError):
         model_fit.hold_parameters(text, text)
+
+
+def test_hold_garbled_line_fails():
+    with pytest.raises(model_fit.FitError):
+        model_fit.hold_parameters(hold_text(-2e-3, -1.0, 0.15, 0.0).replace("idle", "idle x"),
+                                  hold_text(-2e-3, -1.0, 0.15, 0.0))
 
 
 def select_text(falling, rising, step=-0.04):

@@ -27,42 +27,40 @@ alterparam cal_en_second=0
 alterparam cal_en_third=0
 alterparam cal_en_edge1=1.031u
 
+* The store settles for some microseconds after the hold opens, as pd and b settle behind M1's gate,
+* and the readback comes 20 us after the edge. The step to 21 us is taken as the injection, and the
+* droop from 50 to 500 us, when the reference pixel's loop has settled the line. Store levels are
+* given in microvolts from the level before the edge, since the droop over the window is a few
+* microvolts at tt.
+
 * line moved up by the reference pixel's loop as vref steps 0.1 V
-* The line settles with the loop over the whole window and couples into the store through the
-* switch's overlap, so the samples let the fit tell coupling from leakage. Samples give the store
-* in microvolts from its level at 2 us, since its droop over the window is a few microvolts at
-* the slow corner.
 alterparam vstep=0.1
 reset
-tran 20n 22u
+tran 20n 500u 0 1u
 meas tran before find v(xdut.xpixels.xrow0.store) at=0.99u
-meas tran early find v(xdut.xpixels.xrow0.store) at=2u
-meas tran late find v(xdut.xpixels.xrow0.store) at=21u
-meas tran line avg v(xdut.vcorr) from=2u to=21u
-echo "moved $&before $&early $&late $&line"
-foreach time 2u 5u 8u 11u 14u 17u 20u
-  meas tran store_now find v(xdut.xpixels.xrow0.store) at=$time
-  meas tran line_now find v(xdut.vcorr) at=$time
-  let time_now = $time
-  let store_microvolts = 1e6 * (store_now - early)
-  echo "moved_sample $&time_now $&store_microvolts $&line_now"
-end
+meas tran settled find v(xdut.xpixels.xrow0.store) at=21u
+meas tran start find v(xdut.xpixels.xrow0.store) at=50u
+meas tran stop find v(xdut.xpixels.xrow0.store) at=500u
+meas tran line avg v(xdut.vcorr) from=50u to=500u
+let settled_microvolts = 1e6 * (settled - before)
+let start_microvolts = 1e6 * (start - before)
+let stop_microvolts = 1e6 * (stop - before)
+let gap = line - 0.5 * (start + stop)
+echo "moved $&settled_microvolts $&start_microvolts $&stop_microvolts $&gap"
 
 * line where the row left it
 alterparam vstep=0
 reset
-tran 20n 22u
+tran 20n 500u 0 1u
 meas tran before find v(xdut.xpixels.xrow0.store) at=0.99u
-meas tran early find v(xdut.xpixels.xrow0.store) at=2u
-meas tran late find v(xdut.xpixels.xrow0.store) at=21u
-meas tran line avg v(xdut.vcorr) from=2u to=21u
-echo "idle $&before $&early $&late $&line"
-foreach time 2u 5u 8u 11u 14u 17u 20u
-  meas tran store_now find v(xdut.xpixels.xrow0.store) at=$time
-  meas tran line_now find v(xdut.vcorr) at=$time
-  let time_now = $time
-  let store_microvolts = 1e6 * (store_now - early)
-  echo "idle_sample $&time_now $&store_microvolts $&line_now"
-end
+meas tran settled find v(xdut.xpixels.xrow0.store) at=21u
+meas tran start find v(xdut.xpixels.xrow0.store) at=50u
+meas tran stop find v(xdut.xpixels.xrow0.store) at=500u
+meas tran line avg v(xdut.vcorr) from=50u to=500u
+let settled_microvolts = 1e6 * (settled - before)
+let start_microvolts = 1e6 * (start - before)
+let stop_microvolts = 1e6 * (stop - before)
+let gap = line - 0.5 * (start + stop)
+echo "idle $&settled_microvolts $&start_microvolts $&stop_microvolts $&gap"
 .endc
 .end

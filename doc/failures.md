@@ -184,22 +184,21 @@ gave +9.8 and -8.6 mV, whose sum, accumulated over 256 frames at 10 pA, read as 
 kick is now measured between rows at the same level, at the converter's sample 109 ns after the select
 edge, and the rest of the cycle is the deselect's part: +4.5 and -4.4 mV.
 
-**Coupling read as leakage.** The hold deck first fitted the store's slope against the line's level from
-two runs in which the reference pixel's loop was still settling. The line's 0.13 V rise coupled into
-the store through the off switch and read as 130 /s of conductance. The fit now regresses the store on
-the line and on time over seven samples, which gives 55 /s.
+**Settling read as droop.** The hold deck first took the droop over the 19 us after the hold opened,
+against the line's level. The store then still follows pd and b as they settle behind M1's gate, and
+the line still settles with the reference pixel's loop, which read as -1.2 V/s of droop and 55 /s per
+volt of line at tt, and as a droop that hardly changed with temperature at slow. Over the 5 ms recovery
+wait that droop spread the calibrated pixels to 1.4% of a decade. A 500 us run at tt moved the store
+1.8 uV from 50 us on, with the line 74 mV above it or not. The deck now takes the store's step up to the
+readback at 21 us as the injection, and the droop from 50 to 500 us: -4 mV/s at tt and -0.40 V/s at fast
+and 70 C, where the junctions' leakage doubles every 7.6 K.
 
 **pd's capacitance at the cathode.** Charge drawn from the photodiode's pin read 109 fF at the slow
 corner, where the photodiode switch works as a cascode and the cathode's own capacitance gives the
 charge. It is now drawn from pd behind the switch, 21 fF.
 
-**Droop that does not double.** At 0 C the store's droop, -0.6 V/s, grew by 1.7% over 20 K, and the
-fit stopped on a droop that did not double with temperature. The droop comes mostly from the off nfet's
-gate-induced drain leakage with its gate 1 V below the store, which hardly depends on temperature. The
-model takes the droop's and the dark current's temperature laws as doublings per kelvin of either sign.
-
 **Faults that moved no figure.** Two slips were tried as the model's planted fault before the one kept.
-The hold switch's nfet drawn as a low-threshold device left the droop within 4% at fast, since its gate
-stays 0.65 V or more below its source and drain. The same nfet drawn ten times too long gave -15.8 mV of
+The hold switch's nfet drawn as a low-threshold device changed the store's drift over the 19 us after the
+hold opens by 4% at fast, since its gate stays 0.65 V or more below its source and drain. The same nfet drawn ten times too long gave -15.8 mV of
 injection on the store at fast and a model calibration error of -9.0 mV, within the 10 mV of the
 function limit, while the transistors read -10.8 mV, 1.8 mV from the model.
