@@ -79,14 +79,16 @@ benches named in the last column; the README holds the current table of results.
      - moderate
      - The follower is 4/0.5. The photodiode switch conducts in read mode at a dark pixel's pd, so the
        anode's capacitance absorbs the kick.
-     - readout (project row log_response_sampled); step
+     - readout (project row log_response_sampled); step; the model bench's reading error over 256
+       frames (project row log_response_frames) at every corner
    * - 10
      - After calibration a 10 pA pixel's node sits high and relaxes over 0.5 ms, so a dark row reads
        off by a phase-dependent amount.
      - moderate
      - The sequencer calibrates all rows in a burst, waits a recovery time, then reads many frames (see
        case 13).
-     - recovery (project row recovery) at every corner; the model is an open item
+     - recovery (project row recovery) at every corner; the model bench's pd recovery before the
+       first frame, and shorter waits in Model sweeps
    * - 11
      - The column bench with a 500 us preset through d_cosim would run for 10 to 20 minutes.
      - moderate

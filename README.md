@@ -55,13 +55,13 @@ the curves, the sequence and the guidance on vref and on the recalibration inter
 | OTA offset | reported | -2.6 to 4.8 mV | | | ota | extracted | reported |
 | residual FPN (stretch) | 3% of a decade | 0.09% | 0.29% | 0.10% | fpn | extracted | met |
 | slope variation (stretch) | 1% | 0.07% | | | slopevar | extracted | met |
-| model against transistors, calibrated column | 1.5 mV | MODEL_AGREE_TT mV | MODEL_AGREE_SLOW mV | MODEL_AGREE_FAST mV | model | extracted and model | met |
+| model against transistors, calibrated column | 1.5 mV | 0.038 mV | 0.057 mV | 0.011 mV | model | extracted and model | met |
 | sequencer bench, failed checks | 0 | 0 | | | seqbench | logic on the model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | seqreset | logic | met |
 | sequencer, violations after routing | 0 | FLOW_ROUTE | | | seqflow | flow | met |
 | sequencer, worst setup slack at slow and fast | 0 ns or more | FLOW_SETUP ns | | | seqflow | flow | met |
 | sequencer, worst hold slack at slow and fast | 0 ns or more | FLOW_HOLD ns | | | seqflow | flow | met |
-| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | MODEL_FRAMES_TT% | MODEL_FRAMES_SLOW% | MODEL_FRAMES_FAST% | model | model | met |
+| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 5.1% | 5.9% | 7.2% | model | model | met |
 | read noise at 1 nA with kT/C (own row) | reported | 484 uV | 464 uV | 533 uV | noise | estimate from .noise | reported |
 | log response, store floating (own row) | 10% | 1.6% | 4.7% | 7.6% | logfloat | extracted | met |
 | log response, 8 MHz samples (own row) | 10% | 0.8% | 5.9% | 7.1% | readout | extracted | met |
@@ -74,7 +74,7 @@ the specification's row they extend. The core's row is the one row of signoff/co
 DRC (KLayout and Magic), LVS and extraction on every block. Four planted faults are caught: the
 amplifier's inputs swapped in schematic and layout (the core's row), the store's via to its MIM left out
 (LVS), the follower's own sink switched by sel instead of selb (the model's reading error over the frames,
-which rises above 270% of a decade at tt and fast) and the falling-edge deselect dropped from the
+which the model bench on a patched copy put at 310% of a decade at tt) and the falling-edge deselect dropped from the
 sequencer (its bench). One case stands open in signoff/pending: the log response at the fast process and
 1.62 V (30.1% on the schematic), a crossing run outside CI (Crossings). The documents Datasheet, Design
 review, Design failures, Headroom, Crossings, CPU time per bench and Model sweeps are in doc.

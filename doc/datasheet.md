@@ -100,14 +100,16 @@ figures are the worst of three fixed-seed samples at each corner.
 | Amplifier offset, three samples at tt | -2.6 | | 4.8 | mV | reported | ota | extracted |
 | Dark and bright rows after the recovery wait | 0.00 | 0.00 | 0.03 | % of a decade | 5 | recovery | extracted |
 | Read noise at out with kT/C, 1 nA | 464 | 484 | 533 | uV RMS | reported | noise | estimate from .noise |
-| Model against transistors, calibrated column | MODEL_AGREE | | | mV | 1.5 | model | model |
-| Worst row of a burst, calibration error | MODEL_BURST | | | mV | | model | model |
-| Reading error over 256 frames, 10 pA and 1 uA rows | MODEL_FRAMES | | | % of a decade | 10 | model | model |
-| Residual FPN in the second frame after the wait | MODEL_FPN_EARLY | | | % of a decade | | model | model |
-| Store droop over the recalibration interval | MODEL_DROOP | | | mV | | model | model |
+| Model against transistors, calibrated column | 0.011 | 0.038 | 0.057 | mV | 1.5 | model | model and extracted |
+| Worst row of a burst, calibration error | -1.39 | -0.23 | -0.23 | mV | within 10 | model | model |
+| Reading error over 256 frames, 10 pA and 1 uA rows | 5.1 | 5.1 | 7.2 | % of a decade | 10 | model | model |
+| Residual FPN in the second frame after the wait | 0.03 | 0.03 | 0.17 | % of a decade | | model | model |
+| pd off its level at the first frame, 10 pA rows | 0.0003 | 0.0003 | 0.027 | % of a decade | | model | model |
+| Store droop over the 6.63 ms recalibration interval | 0.026 | 0.026 | 2.63 | mV | | model | model |
 
-The loop settling's typical figure is also its worst. The model's offsets in the last rows are drawn at
-the fpn bench's uncalibrated spread at tt, 5.07% of a decade RMS.
+The loop settling's typical figure is also its worst. The model's burst and FPN figures draw the pixels'
+offsets at the fpn bench's uncalibrated spread at tt, 5.07% of a decade RMS, and its reading error
+includes the select kick on pd that a dark row has not recovered from at the sample, 4.5 mV at tt.
 
 ## Curves
 
@@ -160,7 +162,7 @@ self-checking bench runs it on the column model (`make seqbench`).
 | Violations after detailed routing | FLOW_ROUTE | 0 | seqflow |
 | Worst setup slack, slow and fast with 5% derate | FLOW_SETUP ns | 0 or more | seqflow |
 | Worst hold slack, slow and fast with 5% derate | FLOW_HOLD ns | 0 or more | seqflow |
-| Failed checks of the self-checking bench | SEQ_FAILURES | 0 | seqbench |
+| Failed checks of the self-checking bench | 0 | 0 | seqbench |
 | Unknown outputs after reset | 0 | 0 | seqreset |
 
 ## Application notes
@@ -171,9 +173,22 @@ compliance at every corner. At the fast process and 1.62 V no vref that follows 
 both the bright column and M1's headroom at 10 pA, and the log response misses its limit there (30.1%
 on the schematic, Crossings). A vref taken from a replica of the pixel's stack would close that case.
 
-**Recalibration interval.** MODEL_INTERVAL_NOTE
+**Recalibration interval.** Between bursts each store leaks through its hold switch's junctions, a
+few millivolts over the default 6.63 ms interval at 70 C and microvolts at 27 C (model bench, fast and
+tt). The leak is nearly the same in every pixel, so it shifts the column's response rather than
+spreading it: in Model sweeps, at 70 C, readings drift by 0.15% of a decade over the default interval
+and by 1.2% over 11.2 ms, while the pixels' spread stays at 0.06 to 0.08%. Keep the interval at the
+default 6.63 ms or below where the absolute level matters at 70 C, and up to about 11 ms where only the
+fixed pattern does. The spread across columns, 2.9 to 3.7% of a decade, comes from each column's
+amplifier offset (3.7 mV RMS at tt), which no interval changes; an imager that tiles columns needs a
+column offset correction downstream.
 
-**Low light.** MODEL_RECOVERY_NOTE
+**Low light.** After its calibration at 1 nA a dark pixel's node relaxes to its own photocurrent's
+level. At 10 pA the model puts pd within 0.03% of a decade of its level after a 1 ms wait at every
+corner, against 4.9% after 0.25 ms (Model sweeps), so the default 5 ms wait has a margin of five. Each
+select kicks a dark pixel's pd by about 4.5 mV, which a 10 pA pixel has not recovered from at the sample
+109 ns later, so the darkest rows read up to 5.1% of a decade off their settled level at tt and 7.2% at
+fast (model bench), within the 10% of the log response's limit.
 
 **Noise.** The read noise is an estimate from .noise on the extracted column with row 0 read at 1 nA,
 integrated from 1 kHz to 1 GHz at out, and the store's kT/C sampled as its hold opens, carried to out by
