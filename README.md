@@ -58,9 +58,9 @@ the curves, the sequence and the guidance on vref and on the recalibration inter
 | model against transistors, calibrated column | 1.5 mV | 0.038 mV | 0.057 mV | 0.011 mV | model | extracted and model | met |
 | sequencer bench, failed checks | 0 | 0 | | | seqbench | logic on the model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | seqreset | logic | met |
-| sequencer, violations after routing | 0 | FLOW_ROUTE | | | seqflow | flow | met |
-| sequencer, worst setup slack at slow and fast | 0 ns or more | FLOW_SETUP ns | | | seqflow | flow | met |
-| sequencer, worst hold slack at slow and fast | 0 ns or more | FLOW_HOLD ns | | | seqflow | flow | met |
+| sequencer, violations after routing | 0 | 0 | | | seqflow | flow | met |
+| sequencer, worst setup slack at slow and fast | 0 ns or more | 0.85 ns | | | seqflow | flow | met |
+| sequencer, worst hold slack at slow and fast | 0 ns or more | 0.26 ns | | | seqflow | flow | met |
 | reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 5.1% | 5.9% | 7.2% | model | model | met |
 | read noise at 1 nA with kT/C (own row) | reported | 484 uV | 464 uV | 533 uV | noise | estimate from .noise | reported |
 | log response, store floating (own row) | 10% | 1.6% | 4.7% | 7.6% | logfloat | extracted | met |

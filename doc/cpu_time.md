@@ -7,20 +7,24 @@ runs every bench at three corners in parallel.
 
 | Bench | CPU time at tt (s) | Run |
 |---|---|---|
-| column | 816 | ran |
-| fpn | 329 | ran |
-| readout | 580 | ran |
-| recovery | 216 | ran |
-| slopevar | 482 | ran |
-| logfloat | 58 | ran |
-| step | 31 | ran |
-| calloop | 45 | ran |
-| startup | 31 | ran |
-| droop | 25 | ran |
-| logresp | 14 | ran |
-| calloop_ac | 14 | ran |
+| column | 284 | ran |
+| fpn | 116 | ran |
+| readout | 349 | ran |
+| recovery | 159 | ran |
+| slopevar | 200 | ran |
+| logfloat | 48 | ran |
+| step | 33 | ran |
+| calloop | 35 | ran |
+| startup | 22 | ran |
+| droop | 21 | ran |
+| logresp | 13 | ran |
+| calloop_ac | 15 | ran |
 | buffer_ac | 4 | ran |
-| ota | 5 | ran |
-| seqreset | 2 | ran |
+| ota | 6 | ran |
+| model | 122 | ran |
+| noise | 16 | ran |
+| seqreset | 1 | ran |
+| seqbench | 6 | ran |
+| seqflow | 226 | ran |
 
-Total at tt: 2650 s.
+Total at tt: 1675 s.

@@ -86,6 +86,7 @@ figures are the worst of three fixed-seed samples at each corner.
 | Spread at 1 nA before calibration | 4.4 | 5.1 | 8.0 | % of a decade | reported | fpn | extracted |
 | Log slope at out | 97.5 | 110.1 | 123.9 | mV a decade | | logresp | extracted |
 | Log response, worst decade, 10 pA to 1 uA | 0.70 | 0.70 | 6.53 | % | 10 | logresp | extracted |
+| Worst point off one line, 8 points a decade | 0.69 | 0.69 | 7.74 | % of a decade | | model sweeps | extracted |
 | Log response on 8 MHz samples | 0.8 | 0.8 | 7.1 | % | 10 | readout | extracted |
 | Log response with the store floating | 1.6 | 1.6 | 7.6 | % | 10 | logfloat | extracted |
 | Slope variation, pixel to pixel | | 0.07 | | % RMS | 1 | slopevar | extracted |
@@ -159,9 +160,9 @@ self-checking bench runs it on the column model (`make seqbench`).
 
 | Flow figure | Value | Limit | Run |
 |---|---|---|---|
-| Violations after detailed routing | FLOW_ROUTE | 0 | seqflow |
-| Worst setup slack, slow and fast with 5% derate | FLOW_SETUP ns | 0 or more | seqflow |
-| Worst hold slack, slow and fast with 5% derate | FLOW_HOLD ns | 0 or more | seqflow |
+| Violations after detailed routing | 0 | 0 | seqflow |
+| Worst setup slack, slow and fast with 5% derate | 0.85 ns | 0 or more | seqflow |
+| Worst hold slack, slow and fast with 5% derate | 0.26 ns | 0 or more | seqflow |
 | Failed checks of the self-checking bench | 0 | 0 | seqbench |
 | Unknown outputs after reset | 0 | 0 | seqreset |
 
