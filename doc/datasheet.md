@@ -222,3 +222,5 @@ Not verified:
   capacitance and dark current set the low-light recovery.
 - Resistance of the wiring. Extraction gives capacitance only.
 - Tiling of many columns, and a reference mirror shared between them.
+- The sequencer's slacks at the slow and fast corners use the flow's one nominal extraction of the
+  routed wires, not a resistance and capacitance of each corner.
