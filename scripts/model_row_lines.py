@@ -7,27 +7,31 @@ time a parameter, so that a fitting deck sets only the lines that it moves.
 import sys
 
 LINES = ("sel", "cal", "hold")
+WIDTH = 100
+
+
+def source(name, node, level):
+    """A line's pwl source through 1 kohm; level turns a level parameter into volts."""
+    first, second, third = (level(f"{name}_{step}") for step in ("first", "second", "third"))
+    rise, fall = f"{name}_edge1", f"{name}_edge2"
+    points = [f"0 {{{first}}}", f"{{{rise}}} {{{first}}}", f"{{{rise} + 1n}} {{{second}}}",
+              f"{{{fall}}} {{{second}}}", f"{{{fall} + 1n}} {{{third}}})"]
+    # Lines break between points, never inside a brace.
+    text = [f"Vdrive_{node} drive_{node} 0 pwl({points[0]}"]
+    for point in points[1:]:
+        if len(text[-1]) + len(point) + 1 > WIDTH:
+            text.append(f"+ {point}")
+        else:
+            text[-1] += f" {point}"
+    return text + [f"Rline_{node} {node} drive_{node} 1k"]
 
 
 def line(name, node):
-    first, second, third = f"{name}_first", f"{name}_second", f"{name}_third"
-    rise, fall = f"{name}_edge1", f"{name}_edge2"
-    return [
-        f"Vdrive_{node} drive_{node} 0 pwl(0 {{vdd * {first}}} {{{rise}}} {{vdd * {first}}} {{{rise} + 1n}}",
-        f"+ {{vdd * {second}}} {{{fall}}} {{vdd * {second}}} {{{fall} + 1n}} {{vdd * {third}}})",
-        f"Rline_{node} {node} drive_{node} 1k",
-    ]
+    return source(name, node, lambda parameter: f"vdd * {parameter}")
 
 
 def complement(name, node):
-    first, second, third = f"{name}_first", f"{name}_second", f"{name}_third"
-    rise, fall = f"{name}_edge1", f"{name}_edge2"
-    return [
-        f"Vdrive_{node} drive_{node} 0 pwl(0 {{vdd * (1 - {first})}} {{{rise}}} {{vdd * (1 - {first})}}",
-        f"+ {{{rise} + 1n}} {{vdd * (1 - {second})}} {{{fall}}} {{vdd * (1 - {second})}} {{{fall} + 1n}}",
-        f"+ {{vdd * (1 - {third})}})",
-        f"Rline_{node} {node} drive_{node} 1k",
-    ]
+    return source(name, node, lambda parameter: f"vdd * (1 - {parameter})")
 
 
 def main():

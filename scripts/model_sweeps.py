@@ -16,7 +16,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from shoal.model_fit import FitError, figures  # noqa: E402
+from shoal.measure import MeasureError, rms_in_decades  # noqa: E402
+from shoal.model_fit import FitError, figures, run_deck, slope, spiceinit  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 SOURCES = ["rtl/sequencer.sv", "model/column_model.sv", "model/column_tb.sv"]
@@ -84,17 +85,16 @@ def readings(text):
         raise FitError(f"the column bench printed a reading that is no number: {error}") from error
 
 
-def rms(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
-
-
 def array_fpn(columns, decade):
-    """Pixel FPN within columns, column FPN and the whole array's, in % of a decade."""
-    within = math.sqrt(sum(rms(column) ** 2 for column in columns) / len(columns))
-    between = rms([sum(column) / len(column) for column in columns])
-    everything = rms([value for column in columns for value in column])
-    return [100 * 1000 * value / decade for value in (within, between, everything)]
+    """Pixel FPN within columns, column FPN and the whole array's, in % of a decade (in mV)."""
+    volts = decade / 1000
+    try:
+        within = math.sqrt(sum(rms_in_decades(column, volts) ** 2 for column in columns) / len(columns))
+        between = rms_in_decades([sum(column) / len(column) for column in columns], volts)
+        everything = rms_in_decades([value for column in columns for value in column], volts)
+    except MeasureError as error:
+        raise FitError(f"array FPN: {error}") from error
+    return [within, between, everything]
 
 
 def interval_ms(recovery, frames):
@@ -109,20 +109,22 @@ def linearity(out, corner):
     run_folder = out / "fit" / "spec" / "model" / corner
     work = run_folder / "linearity"
     work.mkdir(exist_ok=True)
-    shutil.copy(run_folder / "fit" / ".spiceinit", work / ".spiceinit")
-    lines = (ROOT / "benches" / "model" / "linearity.sp").read_text().splitlines()
-    deck = [lines[0], f".include {run_folder / 'header.spice'}", f".include {run_folder / 'cells.spice'}"]
-    (work / "linearity.sp").write_text("\n".join(deck + lines[1:]) + "\n")
-    text = run(["ngspice", "-b", "linearity.sp"], cwd=work, timeout=900)
+    spiceinit(work)
+    text = run_deck(work, "linearity", ROOT / "benches" / "model" / "linearity.sp",
+                    run_folder / "header.spice", run_folder / "cells.spice")
     points = [(math.log10(float(words[1])), float(words[2]))
               for words in (line.split() for line in text.splitlines()) if words[:1] == ["point"]]
     if len(points) != 41:
         raise FitError(f"linearity at {corner} printed {len(points)} points, not 41")
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    gain = (sum((x - mean_x) * (y - mean_y) for x, y in points)
-            / sum((x - mean_x) ** 2 for x, _ in points))
+    return line_deviation(points)
+
+
+def line_deviation(points):
+    """Worst distance of (log10 current, volts) points from their fitted line, in % of the fitted
+    decade, and the decade in mV."""
+    xs, ys = [x for x, _ in points], [y for _, y in points]
+    gain = slope(xs, ys)
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     worst = max(abs(y - (mean_y + gain * (x - mean_x))) for x, y in points)
     return 100 * worst / abs(gain), 1000 * abs(gain)
 

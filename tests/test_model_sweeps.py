@@ -48,3 +48,20 @@ def test_interval_of_the_default_sequence():
     # a burst of 16 rows of 4484 cycles, the 5 ms wait and 256 frames of 128 cycles at 64 MHz
     assert model_sweeps.interval_ms(320000, 256) == pytest.approx(6.633, abs=1e-3)
     assert model_sweeps.interval_ms(320000, 2560) > model_sweeps.interval_ms(320000, 256)
+
+
+def test_line_deviation_known_answer():
+    # 110 mV a decade falling, with one point 11 mV off the line on either side
+    points = [(exponent, 1.0 - 0.11 * exponent) for exponent in range(-11, -5)]
+    bent = points[:2] + [(points[2][0], points[2][1] + 0.011)] + points[3:4] \
+        + [(points[4][0], points[4][1] - 0.011)] + points[5:]
+    worst, decade = model_sweeps.line_deviation(bent)
+    assert decade == pytest.approx(110.0, rel=0.05)
+    assert 5.0 < worst < 15.0
+    straight, _ = model_sweeps.line_deviation(points)
+    assert straight == pytest.approx(0.0, abs=1e-9)
+
+
+def test_array_fpn_rejects_a_lone_pixel():
+    with pytest.raises(FitError):
+        model_sweeps.array_fpn([[1.0]], 100.0)
