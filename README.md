@@ -30,7 +30,7 @@ The five blocks as drawn, with their sizes under Layout:
 
 ## Results
 
-Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone, in 15.3
+Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone, in 16.2
 minutes on 8 cores. Every block of the column is drawn and every bench simulates its extracted netlist
 (Magic's capacitance, no resistance), so every analog figure is extracted. The model bench fits the
 real-number model to the extracted blocks at each corner, and its figures other than the agreement come
@@ -140,7 +140,7 @@ timed as the half-cycle path it is.
 | Command | What it does |
 |---|---|
 | `make demo` | draws the blocks, then runs the whole column at the typical corner with the drawn blocks extracted: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient (about 15 minutes) |
-| `make test` | builds the gm/ID tables, the blocks' GDS, the sequencer's co-simulation object and the Verilator models, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in 15.3 minutes on 8 cores at the last run |
+| `make test` | builds the gm/ID tables, the blocks' GDS, the sequencer's co-simulation object and the Verilator models, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in 16.2 minutes on 8 cores at the last run |
 | `make seqbench` | runs the sequencer's self-checking bench on the column model and prints its failed checks |
 | `make seqflow` | takes the sequencer through the stock OpenROAD flow on sky130hd and prints the violations after routing and the worse setup and hold slack of the slow and fast corners (about two minutes) |
 | `make model-sweeps` | fits the model at three corners and runs it over 32 columns, longer recalibration intervals at 70 C and shorter recovery waits, into doc/model_sweeps.md (about 15 minutes) |

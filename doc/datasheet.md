@@ -207,7 +207,7 @@ four faults and checks that each is caught. They are the amplifier's inputs swap
 core's calibration), the store's via to its MIM left out (layout, caught by LVS), the follower's own sink
 switched by sel instead of selb (circuit, caught by the model's reading error over the frames) and the
 falling-edge deselect dropped (logic, caught by the sequencer's bench). The last run passed both
-configurations on a clean clone in 15.3 minutes on 8 cores, and every figure in the tables above that
+configurations on a clean clone in 16.2 minutes on 8 cores, and every figure in the tables above that
 names a sign-off bench is that run's.
 
 Not verified:
