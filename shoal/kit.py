@@ -9,6 +9,7 @@ CORNERS = {
     "tt": ("tt", 1.8, 27.0, "nom", "nom"),
     "slow": ("ss", 1.62, 0.0, "high", "high"),
     "fast": ("ff", 1.98, 70.0, "low", "low"),
+    "fast_low": ("ff", 1.62, 70.0, "low", "low"),
 }
 
 SPICEINIT = """set num_threads=1

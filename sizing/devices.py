@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
 from shoal import gmid, kit, netlist  # noqa: E402
 
 SPICE = ROOT / "spice"
-CORNERS = ("tt", "slow", "fast")
+CORNERS = ("tt", "slow", "fast", "fast_low")
 
 # cap_mim_m3_1 at the nominal section: 2 fF/um2 on each side grown by 0.15 um
 MIM_DENSITY = 2e-15
