@@ -11,10 +11,6 @@ Vground vss 0 0
 * 1 nA pushed into iref, 5 uA pushed into ibias
 Iref vdd iref 1n
 Ibias vdd ibias 5u
-* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 {vdd / 4}
-Rreference vrefsource vref 10k
-Creference vref vss 1p
 * buffer load
 Cload out vss 2p
 
@@ -128,7 +124,7 @@ Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 + selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 cal0 cal1 cal2 cal3
 + cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 hold0 hold1 hold2 hold3 hold4
 + hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 cal_en preset iref ibias
-+ vref out shoal_column
++ out shoal_column
 
 * stores
 * The calibrating store and the correction line start at vstart. Every other store floats, so it gets

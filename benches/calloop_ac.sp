@@ -11,10 +11,6 @@ Vground vss 0 0
 * 1 nA pushed into iref, 5 uA pushed into ibias
 Iref vdd iref 1n
 Ibias vdd ibias 5u
-* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 {vdd / 4}
-Rreference vrefsource vref 10k
-Creference vref vss 1p
 * buffer load
 Cload out vss 2p
 
@@ -131,6 +127,7 @@ Xpixels vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14
 + cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 hold0 hold1 hold2 hold3 hold4
 + hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 hold_ref line ref refpix
 + col refcol ibias pixel_column
+Xvref vdd vss vref vref_gen
 Xota vdd vss vref col refcol cal_en preset tail4 tail16 amplifier hold_ref cal_ota
 Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
 Xsource vdd vss ibias col refcol vbn vbp col_source

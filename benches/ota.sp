@@ -7,10 +7,9 @@ Vsupply vdd 0 {vdd}
 Vground vss 0 0
 * 1 nA pushed into iref
 Iref vdd iref 1n
-* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling
-Vreference vrefsource 0 {vdd / 4}
-Rreference vrefsource vref 10k
-Creference vref vss 1p
+* vref from its generator, and a bench level that copies it for the column nodes
+Xvref vdd vss vref vref_gen
+Elevel level 0 vref 0 1
 
 * control lines through 1 kohm of driver
 Vlinehigh linehigh 0 {vdd}
@@ -26,7 +25,7 @@ Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
 * deselected input
 * refcol sits near vref, as the reference pixel holds it, and reaches the amplifier only through
 * its open input switch.
-Rrefcol refcol vrefsource 10k
+Rrefcol refcol level 10k
 
 * load, a pixel in calibration with its hold closed
 * Its reference switch takes the mirror's row output, so M1's gate under the store is biased as in
@@ -35,7 +34,7 @@ Rrefcol refcol vrefsource 10k
 XPD cathode vss photodiode
 Iph cathode vss 10p
 Xload vdd vss cathode linelow linehigh linehigh linehigh follow ref column vss pixel
-Rcolumn column vrefsource 10k
+Rcolumn column level 10k
 * refpix feeds the reference pixel at about 1 V, a resistor to a bench level stands in for it.
 Vrefpix refpixlevel 0 1
 Rrefpix refpix refpixlevel 1meg

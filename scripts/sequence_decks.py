@@ -75,10 +75,6 @@ def supplies(iref):
             "* 1 nA pushed into iref, 5 uA pushed into ibias",
             f"Iref vdd iref {iref}",
             "Ibias vdd ibias 5u",
-            "* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling",
-            "Vreference vrefsource 0 {vdd / 4}",
-            "Rreference vrefsource vref 10k",
-            "Creference vref vss 1p",
             "* buffer load",
             "Cload out vss 2p"]
 
@@ -94,7 +90,7 @@ def instance():
     ports = ["vdd", "vss"] + [f"pd{row}" for row in range(ROWS)]
     for kind in ("sel", "selb", "cal", "hold"):
         ports += [f"{kind}{row}" for row in range(ROWS)]
-    ports += ["cal_en", "preset", "iref", "ibias", "vref", "out", "shoal_column"]
+    ports += ["cal_en", "preset", "iref", "ibias", "out", "shoal_column"]
     return [""] + wrap(["Xdut", *ports])
 
 
@@ -356,12 +352,12 @@ def core_deck():
     text += comment("Every hold line is high at time zero, so the operating point finds the preset "
                     "state with each store on the correction line, and the stores need no .ic.")
     text += ["", ".control",
-             "save v(xdut.col) v(vref) v(out)",
+             "save v(xdut.col) v(xdut.vref) v(out)",
              f"tran 50n {time_text(stop)} 0 50n",
              "",
              "* column less vref at row 0's readback",
              f"meas tran column_at_sample find v(xdut.col) at={time_text(readback)}",
-             f"meas tran reference_at_sample find v(vref) at={time_text(readback)}",
+             f"meas tran reference_at_sample find v(xdut.vref) at={time_text(readback)}",
              "let cal_error = 1000 * (column_at_sample - reference_at_sample)",
              'echo "cal_error_mv = $&cal_error"',
              ".endc",

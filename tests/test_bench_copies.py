@@ -1,4 +1,4 @@
-"""The calibration loop's stability bench copies the column's top level with a probe; the copy must match."""
+"""Benches that copy the column's top level with a probe or a step must match it instance for instance."""
 
 from pathlib import Path
 
@@ -35,7 +35,7 @@ def test_calloop_ac_copy_matches_top():
     top = subcircuit_body((ROOT / "spice/shoal_column.sp").read_text(), "shoal_column")
     bench = logical_lines((ROOT / "benches/calloop_ac.sp").read_text())
     instances = {line.split()[0]: line for line in bench
-                 if line.split()[0] in {"Xpixels", "Xota", "Xmirror", "Xsource", "Xbuffer"}}
+                 if line.split()[0] in {"Xpixels", "Xvref", "Xota", "Xmirror", "Xsource", "Xbuffer"}}
     # the probe splits the correction line into 'line' (column side) and 'amplifier' (OTA side)
     expected = {}
     for line in top:
@@ -47,6 +47,18 @@ def test_calloop_ac_copy_matches_top():
             words = ["amplifier" if word == "vcorr" else word for word in words]
         expected[name] = " ".join(words)
     assert {name: " ".join(line.split()) for name, line in instances.items()} == expected
+
+
+@pytest.mark.parametrize("deck", ["benches/droop.sp", "benches/model/column.sp"])
+def test_stepped_copy_matches_top(deck):
+    top = subcircuit_body((ROOT / "spice/shoal_column.sp").read_text(), "shoal_column")
+    copy = subcircuit_body((ROOT / deck).read_text(), "stepped_column")
+    # the step source sits between the generator's output ('generated') and vref
+    steps = [line for line in copy if line.split()[0] == "Vstep"]
+    assert len(steps) == 1 and steps[0].split()[1:3] == ["vref", "generated"]
+    expected = [" ".join("generated" if word == "vref" and line.startswith("Xvref") else word
+                         for word in line.split()) for line in top]
+    assert [" ".join(line.split()) for line in copy if not line.startswith("Vstep")] == expected
 
 
 def test_missing_subcircuit_fails():

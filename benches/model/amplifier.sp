@@ -19,7 +19,7 @@ let value = v(xdut.vcorr)
 echo "closed_vcorr = $&value"
 let value = v(xdut.col)
 echo "closed_column = $&value"
-let value = v(vref)
+let value = v(xdut.vref)
 echo "reference_v = $&value"
 echo "closed_store = $closed_store"
 

@@ -15,12 +15,7 @@ Vground vss 0 0
 * 1 nA pushed into iref, 5 uA pushed into ibias
 Iref vdd iref 1n
 Ibias vdd ibias 5u
-* vref at a quarter of the supply, from a 10 kohm divider output with its decoupling, moved by
-* vstep at 1.3 us where a deck asks
 .param vstep=0
-Vreference vrefsource 0 pwl(0 {vdd / 4} 1.3u {vdd / 4} 1.4u {vdd / 4 + vstep})
-Rreference vrefsource vref 10k
-Creference vref vss 1p
 * buffer load
 Cload out vss 2p
 
@@ -59,8 +54,42 @@ Iph14 pd14 vss {iph14}
 XPD15 pd15 vss photodiode
 Iph15 pd15 vss {iph15}
 
+* column top, instance for instance as in spice/shoal_column.sp, with a step in series with vref
+.subckt stepped_column vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1
++ selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 cal0
++ cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 hold0 hold1 hold2
++ hold3 hold4 hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 cal_en preset
++ iref ibias out
+
+* pixels
+Xpixels vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 sel0 sel1 sel2
++ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3
++ selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 cal0 cal1 cal2 cal3
++ cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 hold0 hold1 hold2 hold3 hold4
++ hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 hold_ref vcorr ref refpix
++ col refcol ibias pixel_column
+
+* reference voltage, moved by vstep at 1.3 us where a deck asks
+Xvref vdd vss generated vref_gen
+Vstep vref generated pwl(0 0 1.3u 0 1.4u {vstep})
+
+* calibration amplifier
+Xota vdd vss vref col refcol cal_en preset tail4 tail16 vcorr hold_ref cal_ota
+
+* reference mirror
+Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
+
+* column current source
+Xsource vdd vss ibias col refcol vbn vbp col_source
+
+* output buffer
+* the buffer's loop closes here, shunt gate to x
+Xbuffer vdd vss col out vbn vbp buffer_x buffer_x fvf_buffer
+.ends stepped_column
+
 Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15
 + hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 cal_en preset iref ibias
-+ vref out shoal_column
++ out stepped_column

@@ -16,7 +16,7 @@ alter vforce = 0.8
 op
 let value = v(xdut.col)
 set column_low = $&value
-let value = v(vref)
+let value = v(xdut.vref)
 set reference = $&value
 alter vforce = 1.0
 op
