@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from shoal.gmid import file_name  # noqa: E402
-from shoal.kit import CORNERS, SPICEINIT, KitError, model_lines  # noqa: E402
+from shoal.kit import CONDITIONS, SPICEINIT, KitError, model_lines  # noqa: E402
 from shoal.kit import folder as kit_folder  # noqa: E402
 from shoal.netlist import mosfets_in_files  # noqa: E402
 
@@ -205,7 +205,7 @@ def run(device, corner, kit, work, out, sweeps):
 
 def save_table(device, corner, scale, values, out, width_index, width, lengths):
     kind, _ = DEVICES[device]
-    process, vdd, temp, _, _ = CORNERS[corner]
+    process, vdd, temp, _, _ = CONDITIONS[corner]
     sign = 1.0 if kind == "n" else -1.0
     vgs = sign * scale
     expected = gate_sweep(device)
@@ -257,7 +257,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("build/gmid"))
     parser.add_argument("--devices", nargs="*", default=list(DEVICES))
-    parser.add_argument("--corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="*", default=list(CONDITIONS))
     parser.add_argument("--netlists", nargs="*", type=Path,
                         default=sorted(NETLISTS.glob("*.sp")))
     arguments = parser.parse_args()

@@ -12,6 +12,16 @@ CORNERS = {
     "fast_low": ("ff", 1.62, 70.0, "low", "low"),
 }
 
+# crossings of the specification's ranges that the corners leave out, for the sizing scripts
+CROSSINGS = {
+    "slow_high_supply": ("ss", 1.98, 0.0, "high", "high"),
+    "typical_cold": ("tt", 1.8, 0.0, "nom", "nom"),
+    "typical_hot": ("tt", 1.8, 70.0, "nom", "nom"),
+    "fast_high_passives": ("ff", 1.98, 70.0, "high", "high"),
+    "slow_low_passives": ("ss", 1.62, 0.0, "low", "low"),
+}
+CONDITIONS = {**CORNERS, **CROSSINGS}
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -43,7 +53,7 @@ def model_lines(corner, kit=None, extra=()):
     "diodes" or "capacitors". The legacy files that the .lib call adds hold
     no model of the column's devices.
     """
-    process, _, temp, res, cap = CORNERS[corner]
+    process, _, temp, res, cap = CONDITIONS[corner]
     models = (kit or folder()) / "libs.tech" / "combined" / "continuous"
     lines = [
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",

@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 """Write doc/headroom.md, the pixel column's headroom from the gm/ID tables."""
 
+import dataclasses
 import functools
 import math
 import re
 
-from devices import (CORNERS, ROOT, block, body_bias, kit, matched, mim_capacitance, netlist,
+from devices import (CORNERS, ROOT, block, body_bias, gmid, kit, matched, mim_capacitance, netlist,
                      point, saturation_voltage, solve, supply, sweep_current, table,
                      thermal_voltage, vgs)
 from ref_mirror import SINK, SOURCE, compliance
 
-# vref is a quarter of the supply, set by the bench
+# the supply share that vref_gen replaced, kept for the comparison on the page
 VREF_SHARE = 0.25
-# the fixed level it replaced, kept for the comparison on the page
-FIXED_VREF = 0.45
+# the follower's width before it grew, for the trade on the page
+NARROW_FOLLOWER = (10, 2)
+# least margin at each end of the window
+WINDOW_MARGIN = 0.005
 
 FOLLOWER_CURRENT = 5e-6
 BUFFER_INPUT_CURRENT = 10e-6
@@ -52,6 +55,8 @@ OTA_LOAD = matched(OTA.mosfet("XMLO"), OTA.mosfet("XMLD"))
 OTA_CASCODE = matched(OTA.mosfet("XMLOC"), OTA.mosfet("XMLDC"))
 OTA_DEVICES = ("XMINP", "XMINM", "XMLDC", "XMLD", "XMLO", "XMLOC")
 BUFFER_INPUT = block("fvf_buffer").mosfet("XMIN")
+VREF_GEN = ROOT / "spice" / "vref_gen.sp"
+CROSSINGS = tuple(kit.CROSSINGS)
 
 # the stack that the figures assume
 for device, nodes in ((M1, ("vdd", "store", "b")), (M2, ("b", "b", "pd")),
@@ -75,8 +80,19 @@ for name, nodes in (("XMINP", ("mirror", "vref", "tail4")), ("XMINM", ("vcorr", 
             f"{OTA.path}: {name} is not wired drain, gate, source to {', '.join(nodes)}")
 
 
+@functools.lru_cache(maxsize=None)
 def vref(corner):
-    return VREF_SHARE * supply(corner)
+    """vref_gen's output from an ngspice operating point at the corner, unloaded."""
+    rescap = kit.folder() / "libs.tech" / "combined" / "rescap" / "sky130_fd_pr__model__res.model.spice"
+    lines = [f"vref_gen at {corner}", *kit.model_lines(corner, extra=("resistors", "capacitors")),
+             f".include {rescap}", f".include {VREF_GEN}",
+             f"vsupply vdd 0 {supply(corner)}", "xvref vdd 0 vref vref_gen",
+             ".control", "op", "print v(vref)", ".endc", ".end", ""]
+    log = kit.run(ROOT / "build" / "sizing" / "headroom" / corner / "vref_gen.sp", "\n".join(lines))
+    values = _printed(log)
+    if "v(vref)" not in values:
+        raise RuntimeError(f"sizing: ngspice printed no vref at {corner}")
+    return values["v(vref)"]
 
 
 def wire_load(net):
@@ -95,8 +111,9 @@ def wire_load(net):
 class Column:
     """Pixel, follower and select at one corner, from single-device tables."""
 
-    def __init__(self, corner, reference_level=None):
+    def __init__(self, corner, reference_level=None, follower=FOLLOWER):
         self.corner = corner
+        self.follower = follower
         self.vdd = supply(corner)
         self.vref = vref(corner) if reference_level is None else reference_level
         self.thermal_voltage = thermal_voltage(corner)
@@ -131,9 +148,10 @@ class Column:
     def follower_vgs(self, source):
         # A bright column at the fast corner leaves more than the tables' 1.8 V across
         # the follower, which is then read at 1.8 V.
-        highest = table(FOLLOWER, self.corner).vds[-1]
-        return vgs(FOLLOWER, self.corner, FOLLOWER_CURRENT, vds=min(self.vdd - source, highest),
-                   vsb=body_bias(FOLLOWER, source, self.nodes()))
+        highest = table(self.follower, self.corner).vds[-1]
+        return vgs(self.follower, self.corner, FOLLOWER_CURRENT,
+                   vds=min(self.vdd - source, highest),
+                   vsb=body_bias(self.follower, source, self.nodes()))
 
     def follower_source(self, pd):
         return solve(lambda source: pd - self.follower_vgs(source), pd - 0.6, low=0.0)
@@ -184,8 +202,8 @@ class Column:
 
 
 @functools.lru_cache(maxsize=None)
-def column_at(corner, reference_level=None):
-    return Column(corner, reference_level)
+def column_at(corner, reference_level=None, follower=FOLLOWER):
+    return Column(corner, reference_level, follower)
 
 
 def diode_vgs(device, corner, current, vsb=0.0):
@@ -532,6 +550,100 @@ def corner_rows(corner):
         "leaks": leaks,
         "difference": difference,
     }
+
+
+# The window for vref
+
+def window_conditions(corner, follower=FOLLOWER):
+    """Margin of each window condition at a vref, positive where it holds.
+
+    Each is (name, side, margin function of vref). A lower condition holds above
+    its bound, an upper one below it.
+    """
+    def stacked(level):
+        column = column_at(corner, level, follower)
+        return column, column.calibrate()[2]
+
+    def bright(level):
+        column, correction = stacked(level)
+        return column.read(BRIGHT_CURRENT, correction)[2] - SINK_VDS
+
+    def drain(level):
+        column, correction = stacked(level)
+        b_dark = column.read(DARK_CURRENT, correction)[0]
+        return column.vdd - b_dark - SATURATION_UT * column.thermal_voltage
+
+    def buffer(level):
+        column, correction = stacked(level)
+        return buffer_ceiling(corner) - column.read(DARK_CURRENT, correction)[2]
+
+    def correction_floor(level):
+        _, correction = stacked(level)
+        return correction - ota_range(corner, correction, level)[0]
+
+    def correction_ceiling(level):
+        _, correction = stacked(level)
+        return ota_range(corner, correction, level)[1] - correction
+
+    def tail(level):
+        level_tail, limit = ota_tail(corner, reference_level=level)
+        return limit - level_tail
+
+    return (("bright", "lower", bright), ("correction_floor", "lower", correction_floor),
+            ("drain", "upper", drain), ("buffer", "upper", buffer),
+            ("correction_ceiling", "upper", correction_ceiling), ("tail", "upper", tail))
+
+
+WINDOW_SEARCH = (0.15, 1.0)
+
+
+def bound(side, margin, start):
+    """The vref at which a condition's margin crosses zero, or None inside the search range.
+
+    The search runs from start, vref_gen's level, away from the condition's
+    side while it holds there, and towards it otherwise. A stack that cannot
+    be solved at a level counts as a broken condition there: the bright
+    column runs out of range at a low vref, M1's drain at a high one.
+    """
+    def holds(level):
+        try:
+            return margin(level) >= 0
+        except (RuntimeError, gmid.GmidError):
+            return False
+
+    low, high = WINDOW_SEARCH
+    far = low if side == "lower" else high
+    near = high if side == "lower" else low
+    if holds(start):
+        good, bad = start, far
+        if holds(bad):
+            return None
+    else:
+        good, bad = near, start
+        if not holds(good):
+            raise RuntimeError(f"sizing: a {side} window condition fails over the whole search")
+    for _ in range(24):
+        middle = (good + bad) / 2
+        if holds(middle):
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+@functools.lru_cache(maxsize=None)
+def window(corner, follower=FOLLOWER):
+    """Bounds of every condition, the binding ends, and vref_gen's margin to each end."""
+    level = vref(corner)
+    bounds = {name: (side, bound(side, margin, level))
+              for name, side, margin in window_conditions(corner, follower)}
+    lows = [(value, name) for name, (side, value) in bounds.items()
+            if side == "lower" and value is not None]
+    highs = [(value, name) for name, (side, value) in bounds.items()
+             if side == "upper" and value is not None]
+    low, high = max(lows), min(highs)
+    return {"bounds": bounds, "low": low, "high": high, "vref": level,
+            "low_margin": level - low[0], "high_margin": high[0] - level}
 
 
 def fixed_reference(corner):

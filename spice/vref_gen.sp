@@ -12,14 +12,15 @@ XMSF m2_source m2_source stack vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 a
 
 * remainder
 * Bars of high-resistance poly, each 0.35 by 10 um and about 10 kohm, weigh the replica's output,
-* vdd and vss into vref as 0.55, 0.12 and 0.33. vref then falls 0.55 V for each volt that the two
-* thresholds rise and climbs 0.67 V a volt of supply, which keeps it low at the fast process, where
-* the dark pixel's leakage grows with pd, and under M1's drain limit at the slow one. The weights
-* hold over the resistor corners, which move only the currents.
-* replica side, 3 bars
+* vdd and vss into vref as 0.69, 0.06 and 0.25. vref then falls 0.69 V for each volt that the two
+* thresholds rise and climbs 0.75 V a volt of supply, which keeps it low at the fast process, where
+* the dark pixel's leakage grows with pd, and under M1's drain limit at the slow one (Headroom). The
+* weights hold over the resistor corners, which move only the currents.
+* replica side, 4 bars
 XRREPLICA1 stack replica1 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRREPLICA2 replica1 replica2 vss sky130_fd_pr__res_high_po_0p35 l=10
-XRREPLICA3 replica2 vref vss sky130_fd_pr__res_high_po_0p35 l=10
+XRREPLICA3 replica2 replica3 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRREPLICA4 replica3 vref vss sky130_fd_pr__res_high_po_0p35 l=10
 * supply side, 48 bars
 XRSUPPLY1 vdd supply1 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRSUPPLY2 supply1 supply2 vss sky130_fd_pr__res_high_po_0p35 l=10
@@ -69,7 +70,7 @@ XRSUPPLY45 supply44 supply45 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRSUPPLY46 supply45 supply46 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRSUPPLY47 supply46 supply47 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRSUPPLY48 supply47 vref vss sky130_fd_pr__res_high_po_0p35 l=10
-* ground side, 10 bars
+* ground side, 11 bars
 XRGROUND1 vref ground1 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRGROUND2 ground1 ground2 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRGROUND3 ground2 ground3 vss sky130_fd_pr__res_high_po_0p35 l=10
@@ -79,5 +80,6 @@ XRGROUND6 ground5 ground6 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRGROUND7 ground6 ground7 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRGROUND8 ground7 ground8 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRGROUND9 ground8 ground9 vss sky130_fd_pr__res_high_po_0p35 l=10
-XRGROUND10 ground9 vss vss sky130_fd_pr__res_high_po_0p35 l=10
+XRGROUND10 ground9 ground10 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRGROUND11 ground10 vss vss sky130_fd_pr__res_high_po_0p35 l=10
 .ends vref_gen
