@@ -12,72 +12,106 @@ The OTA's input pair has its wells at vdd, and its load is a mirror of two stack
 
 The tables hold no junctions. Junction currents and capacitances therefore come from one ngspice operating point per corner, with the devices on pd and b at their netlist sizes and every net held at its level from the stack. In read mode at 10 pA the cathode sits at pd through the on switch and the reference line is pulled to vss by its sink. In calibration the cathode is clamped to vdd and the line sits at pd less the on switch's drop. The photodiode is the bench's 2 um by 2 um n+ junction (benches/include/photodiode.sp).
 
-Node b's resistance is UT over 1 nA, the ideal source resistance of M1. The tables give M1's gm + gmbs nearer 0.8 of I/UT, so the pole is also listed at that resistance. b's capacitance is M2's gate to source and body, M1's gate to source, and the junctions of M1's source and M2's drain. pd's resistance is M2's diode over M1's source with both body effects, (1 + gm2 / (gm1 + gmbs1)) / (gm2 + gmbs2). Its capacitance is M2's gate to source, the follower's gate with its gate-source part reduced by the follower's gain, the reference line's wire estimate (25 fF) with the line-side diffusions of all 16 reference switches, and the junctions on pd. Each capacitance counts in full at its node, which places both poles a little low.
+Node b's resistance is UT over 1 nA, the ideal source resistance of M1. The tables give M1's gm + gmbs nearer 0.8 of I/UT, so the pole is also listed at that resistance. b's capacitance is M2's gate to source and body, M1's gate to source, and the junctions of M1's source and M2's drain. pd's resistance is M2's diode over M1's source with both body effects, (1 + gm2 / (gm1 + gmbs1)) / (gm2 + gmbs2). Its capacitance is M2's gate to source, the follower's gate with its gate-source part reduced by the follower's gain, the reference line's wire estimate (5 fF) with the line-side diffusions of all 16 reference switches, and the junctions on pd. Each capacitance counts in full at its node, which places both poles a little low.
 
-The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 nA and 1 uA, with the store at the correction and an ideal 5 uA sink on the column. Its b, pd and column agree with the stack within 8 mV at every corner. A second operating point holds the OTA's pair and load with an ideal 4 nA tail, both inputs at vref and the output at the correction. Its tail, mirror node and cascode source agree with the stack within 3 mV, and the current into the held output over the output-side input's gm gives the loop error in the table. Rows from the stack are estimates, the loop error and the leakage come from the operating points, and no bench ran for this page. The stack leaves out the OTA's offset and any error of the reference current. The benches measure the real figures: logresp the column across the photocurrent range, calloop the loop, and column the calibrated pixel.
+The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 nA and 1 uA, with the store at the correction and an ideal 5 uA sink on the column. Its b, pd and column agree with the stack within 10 mV at every corner. A second operating point holds the OTA's pair and load with an ideal 4 nA tail, both inputs at vref and the output at the correction. Its tail, mirror node and cascode source agree with the stack within 12 mV, and the current into the held output over the output-side input's gm gives the loop error in the table. Rows from the stack are estimates, the loop error and the leakage come from the operating points, and no bench ran for this page. The stack leaves out the OTA's offset and any error of the reference current. The benches measure the real figures: logresp the column across the photocurrent range, calloop the loop, and column the calibrated pixel.
 
 | Device | Instance | Kind | W/L (um) | Body |
 |---|---|---|---|---|
 | M1 | XM1 | nfet_03v3_nvt | 10/0.5 in 2 fingers | vss |
 | M2 | XM2 | nfet_01v8_lvt | 20/0.25 in 4 fingers | vss |
-| follower | XMSF | nfet_01v8_lvt | 10/0.5 | vss |
+| follower | XMSF | nfet_01v8_lvt | 40/0.5 in 8 fingers | vss |
 | select, NMOS half | XMSELN | nfet_01v8_lvt | 2/0.15 | vss |
 | select, PMOS half | XMSELP | pfet_01v8_lvt | 2/0.35 | vdd |
 | reference switch | XMREF | pfet_01v8 | 0.42/0.5 | vdd |
 | photodiode switch | XMPD | nfet_01v8_lvt | 0.42/0.5 | vss |
 | cathode clamp | XMCLAMP | pfet_01v8 | 0.42/1 | vdd |
-| OTA input pair | XMINM | pfet_01v8 | 2/4 | vdd |
-| OTA mirror, lower devices | XMLO | nfet_01v8 | 1/4 | vss |
-| OTA mirror, cascodes | XMLOC | nfet_01v8 | 1/4 | vss |
-| FVF input | XMIN | pfet_01v8_lvt | 30/1 | out |
+| OTA input pair | XMINM | pfet_01v8 | 2/4 in 4 fingers | vdd |
+| OTA mirror, lower devices | XMLO | nfet_01v8 | 1/4 in 2 fingers | vss |
+| OTA mirror, cascodes | XMLOC | nfet_01v8 | 1/4 in 2 fingers | vss |
+| FVF input | XMIN | pfet_01v8_lvt | 30/1 in 3 fingers | out |
 
 ## Results
 
-| Figure | tt, 1.8 V | slow, 1.62 V | fast, 1.98 V | Limit |
+| Figure | tt, 1.8 V | slow, 1.62 V | fast, 1.98 V | fast_low, 1.62 V | Limit |
+|---|---|---|---|---|---|
+| vref from vref_gen | 0.569 V | 0.429 V | 0.729 V | 0.527 V | inside the window below |
+| correction at 1 nA | 1.05 V | 1.12 V | 0.91 V | 0.66 V | inside the OTA output range |
+| OTA output range | 0.51 to 1.24 V | 0.56 to 1.15 V | 0.46 to 1.32 V | 0.45 to 1.09 V | each end keeps its device saturated |
+| OTA mirror node, where both sides balance | 0.90 V | 1.02 V | 0.74 V | 0.74 V | inside the OTA output range, which keeps the diode side saturated |
+| correction less the balance point | +146 mV | +100 mV | +174 mV | -82 mV | reported, the OTA's gain divides it into the loop's error |
+| loop error at the column, OTA operating point | -0.26 mV | -0.45 mV | -0.20 mV | +0.13 mV | reported, calloop measures the loop |
+| OTA tail | 1.38 V | 1.28 V | 1.47 V | 1.24 V | at most vdd less the tail source's compliance (1.60 / 1.43 / 1.76 / 1.40 V) |
+| vdd less b at 10 pA | 227 mV | 113 mV | 346 mV | 236 mV | at least 4 UT (103 / 94 / 118 / 118 mV), so M1 stays saturated |
+| pd, 10 pA to 1 uA | 1.36 to 0.70 V | 1.22 to 0.63 V | 1.52 to 0.76 V | 1.29 to 0.54 V |  |
+| column, 10 pA to 1 uA | 0.79 to 0.22 V | 0.63 to 0.12 V | 0.99 to 0.33 V | 0.78 to 0.14 V | at most the FVF ceiling at 10 pA, at least 0.1 V for the column sink at 1 uA |
+| FVF ceiling | 1.15 V | 0.84 V | 1.49 V | 1.13 V | vdd less 0.1 V for the source into out and Vsg of MIN at 10 uA |
+| reference line at 1 nA | 1.10 V | 0.99 V | 1.22 V | 1.00 V | at least the reference sink's compliance (0.14 / 0.13 / 0.16 / 0.16 V) |
+| floating store following b | 1.5%, +1 / -2 mV | 1.6%, +1 / -2 mV | 1.3%, +1 / -2 mV | 1.3%, +1 / -2 mV | column at 10 pA stays under the FVF ceiling |
+
+The correction keeps only 28 mV inside the OTA's output range at the slow corner. M1 keeps only 18 mV beyond 4 UT of drain voltage at 10 pA at the slow corner. The column at 1 uA keeps only 23 mV above the column sink's 0.1 V at the slow and fast_low corners.
+
+| At 1 nA in calibration | tt | slow | fast | fast_low |
 |---|---|---|---|---|
-| vref, a quarter of vdd | 0.450 V | 0.405 V | 0.495 V | set by the bench |
-| correction at 1 nA | 0.94 V | 1.15 V | 0.65 V | inside the OTA output range |
-| OTA output range | 0.52 to 1.22 V | 0.57 to 1.21 V | 0.47 to 1.20 V | each end keeps its device saturated |
-| OTA mirror node, where both sides balance | 0.93 V | 1.04 V | 0.77 V | inside the OTA output range, which keeps the diode side saturated |
-| correction less the balance point | +16 mV | +113 mV | -121 mV | reported, the OTA's gain divides it into the loop's error |
-| loop error at the column, OTA operating point | -0.02 mV | -0.31 mV | +0.14 mV | reported, calloop measures the loop |
-| OTA tail | 1.36 V | 1.35 V | 1.35 V | at most vdd less the tail source's compliance (1.60 / 1.43 / 1.76 V) |
-| vdd less b at 10 pA | 314 mV | 88 mV | 573 mV | at least 4 UT (103 / 94 / 118 mV), so M1 stays saturated |
-| pd, 10 pA to 1 uA | 1.28 to 0.61 V | 1.24 to 0.65 V | 1.31 to 0.55 V |  |
-| column, 10 pA to 1 uA | 0.68 to 0.11 V | 0.60 to 0.10 V | 0.76 to 0.10 V | at most the FVF ceiling at 10 pA, at least 0.1 V for the column sink at 1 uA |
-| FVF ceiling | 1.15 V | 0.84 V | 1.49 V | vdd less 0.1 V for the source into out and Vsg of MIN at 10 uA |
-| reference line at 1 nA | 1.01 V | 1.01 V | 1.01 V | at least the reference sink's compliance (0.14 / 0.13 / 0.16 V) |
-| floating store following b | 1.4%, +1 / -2 mV | 1.6%, +1 / -2 mV | 1.2%, +1 / -2 mV | column at 10 pA stays under the FVF ceiling |
+| b, UT over 1 nA | 26 Mohm | 24 Mohm | 30 Mohm | 30 Mohm |
+| b, 1 / (gm1 + gmbs1) | 32 Mohm | 29 Mohm | 37 Mohm | 37 Mohm |
+| b, gates | 9.9 fF | 10.3 fF | 9.5 fF | 9.8 fF |
+| b, junctions | 6.3 fF | 7.2 fF | 5.3 fF | 5.6 fF |
+| b, pole at UT over 1 nA | 380 kHz | 385 kHz | 364 kHz | 350 kHz |
+| b, pole at 1 / (gm1 + gmbs1) | 308 kHz | 316 kHz | 291 kHz | 277 kHz |
+| pd, resistance | 60 Mohm | 53 Mohm | 69 Mohm | 69 Mohm |
+| pd, gates | 24.3 fF | 25.6 fF | 23.3 fF | 24.4 fF |
+| pd, reference line | 8.5 fF | 8.8 fF | 8.2 fF | 8.4 fF |
+| pd, junctions | 4.5 fF | 5.3 fF | 3.7 fF | 4.0 fF |
+| pd, pole | 72 kHz | 75 kHz | 65 kHz | 63 kHz |
 
-M1 has 6 mV less than 4 UT of drain voltage at 10 pA at the slow corner. The column at 1 uA falls 1 mV below the column sink's 0.1 V at the slow and fast corners. The column at 1 uA keeps only 6 mV above the column sink's 0.1 V at the tt corner.
-
-| At 1 nA in calibration | tt | slow | fast |
-|---|---|---|---|
-| b, UT over 1 nA | 26 Mohm | 24 Mohm | 30 Mohm |
-| b, 1 / (gm1 + gmbs1) | 32 Mohm | 29 Mohm | 37 Mohm |
-| b, gates | 10.0 fF | 10.3 fF | 9.7 fF |
-| b, junctions | 6.5 fF | 7.3 fF | 5.6 fF |
-| b, pole at UT over 1 nA | 373 kHz | 383 kHz | 352 kHz |
-| b, pole at 1 / (gm1 + gmbs1) | 302 kHz | 314 kHz | 280 kHz |
-| pd, resistance | 59 Mohm | 53 Mohm | 69 Mohm |
-| pd, gates | 8.5 fF | 8.8 fF | 8.2 fF |
-| pd, reference line | 28.4 fF | 28.8 fF | 28.1 fF |
-| pd, junctions | 4.7 fF | 5.4 fF | 4.0 fF |
-| pd, pole | 64 kHz | 69 kHz | 58 kHz |
-
-| Out of pd at 10 pA (pA) | tt | slow | fast |
-|---|---|---|---|
-| photodiode, 2 um by 2 um of n+ | 0.012 | 0.0016 | 1.2 |
-| M2's source diffusion | 0.0074 | 0.0014 | 0.67 |
-| photodiode switch, both diffusions | 0.0039 | 0.0025 | 0.15 |
-| reference switch, p+ in its well at vdd | -0.0011 | under 0.001 | -0.066 |
-| reference switch, channel to the line | under 0.001 | under 0.001 | under 0.001 |
-| cathode clamp, channel and p+ from vdd | -0.0011 | under 0.001 | -0.068 |
-| total | 0.021 | 0.0047 | 1.9 |
-| share of 10 pA | 0.21% | 0.047% | 19% |
+| Out of pd at 10 pA (pA) | tt | slow | fast | fast_low |
+|---|---|---|---|---|
+| photodiode, 2 um by 2 um of n+ | 0.012 | 0.0016 | 1.2 | 1.2 |
+| M2's source diffusion | 0.0072 | 0.0014 | 0.65 | 0.65 |
+| photodiode switch, both diffusions | 0.004 | 0.0025 | 0.15 | 0.15 |
+| reference switch, p+ in its well at vdd | under 0.001 | under 0.001 | -0.065 | -0.065 |
+| reference switch, channel to the line | under 0.001 | under 0.001 | under 0.001 | under 0.001 |
+| cathode clamp, channel and p+ from vdd | -0.001 | under 0.001 | -0.067 | -0.067 |
+| total | 0.022 | 0.0046 | 1.8 | 1.8 |
+| share of 10 pA | 0.22% | 0.046% | 18% | 18% |
 
 The leakage counts with the photocurrent at the darkest pixel and lowers its lowest decade. A positive entry draws current out of pd. The wells of the reference switch and the clamp feed pd instead.
 
-## Why vref is a quarter of vdd
+## The window for vref
 
-At a fixed 0.45 V the fast corner's bright column sat at 0.05 V at 1 uA, under the column sink's 0.1 V. At a quarter of vdd the window moves with the supply, and the same column sits at 0.10 V. At the slow corner the lower vref lowers the OTA's tail and its ceiling with it, to 1.21 V here, which still clears the correction of 1.15 V. A quick OTA run at the slow corner with the earlier plain mirror put the ceiling near 1.32 V and the correction near 1.19 V, so the estimate here is the more cautious one. At the fast corner the higher vref also keeps the correction 182 mV above the cascoded load's floor, where the fixed level would leave it 114 mV.
+vref sets where the column sits at 1 nA, so every bias point of the stack moves with it. Each condition below allows vref only on one side of a level, found by restacking the column at trial levels of vref. The lowest vref keeps the bright column above the column sink's compliance and the correction above the OTA's floor, and the highest keeps M1 saturated at 10 pA, the dark column under the FVF's ceiling, the correction under the OTA's ceiling and the tail under its source's compliance. vref_gen's level comes from an ngspice operating point of spice/vref_gen.sp at each corner, without mismatch. "none" marks a condition that does not bind between 0.15 and 1 V.
+
+| vref | tt, tt, 1.8 V, 27 C | slow, ss, 1.62 V, 0 C | fast, ff, 1.98 V, 70 C | fast_low, ff, 1.62 V, 70 C |
+|---|---|---|---|---|
+| lowest, bright column at 1 uA keeps the column sink's 0.1 V | 0.443 V | 0.409 V | 0.495 V | 0.490 V |
+| lowest, correction above the OTA's floor | 0.211 V | none | 0.416 V | 0.393 V |
+| highest, M1's drain at 10 pA keeps 4 UT | 0.671 V | 0.443 V | 0.923 V | 0.628 V |
+| highest, column at 10 pA under the FVF ceiling | 0.762 V | 0.524 V | none | 0.729 V |
+| highest, correction under the OTA's ceiling | 0.836 V | 0.465 V | none | 0.834 V |
+| highest, OTA tail under its source's compliance | 0.843 V | 0.617 V | none | 0.727 V |
+| from vref_gen | 0.569 V | 0.429 V | 0.729 V | 0.527 V |
+| margin to the lowest | 126 mV | 21 mV | 234 mV | 37 mV |
+| margin to the highest | 102 mV | 13 mV | 194 mV | 101 mV |
+
+The crossings put the slow process at the high supply, the typical process at each end of the temperature range, and the resistors and capacitors against the transistors. Passives change only vref_gen's currents here, since the stack holds no resistor.
+
+| vref | slow_high_supply, ss, 1.98 V, 0 C | typical_cold, tt, 1.8 V, 0 C | typical_hot, tt, 1.8 V, 70 C | fast_high_passives, ff, 1.98 V, 70 C | slow_low_passives, ss, 1.62 V, 0 C |
+|---|---|---|---|---|---|
+| lowest, bright column at 1 uA keeps the column sink's 0.1 V | 0.411 V | 0.415 V | 0.486 V | 0.495 V | 0.409 V |
+| lowest, correction above the OTA's floor | none | none | 0.336 V | 0.416 V | none |
+| highest, M1's drain at 10 pA keeps 4 UT | 0.736 V | 0.635 V | 0.727 V | 0.923 V | 0.443 V |
+| highest, column at 10 pA under the FVF ceiling | 0.820 V | 0.719 V | 0.830 V | none | 0.524 V |
+| highest, correction under the OTA's ceiling | 0.640 V | 0.720 V | 0.928 V | none | 0.465 V |
+| highest, OTA tail under its source's compliance | 0.977 V | 0.804 V | 0.896 V | none | 0.617 V |
+| from vref_gen | 0.624 V | 0.547 V | 0.603 V | 0.742 V | 0.421 V |
+| margin to the lowest | 213 mV | 133 mV | 117 mV | 247 mV | 12 mV |
+| margin to the highest | 16 mV | 88 mV | 124 mV | 181 mV | 22 mV |
+
+vref_gen keeps at least 5 mV to each end of the window at every corner and crossing.
+
+vref_gen copies M2 and the follower in series from vdd and weighs their output with vdd and vss through poly bars, so vref falls as the nfet thresholds rise. No share of the supply alone fits, because the slow process and the fast process at 1.62 V need vref about 0.1 V apart at the same supply. A quarter of vdd, which the column used before, gives slow -4 mV above the lowest and 38 mV below the highest; fast_low -85 mV above the lowest and 223 mV below the highest, so it fails at slow (4 mV short) and fast_low (85 mV short).
+
+## The follower's width
+
+The stack above the column left no window at the slow corner with the follower at W/L 20. At W/L 80 its Vgs at 5 uA is 56 mV lower there, and the window at the slow corner grows from -38 mV to 34 mV. The price is the follower's gate on pd: with M2's gate it puts 24.3 / 25.6 / 23.3 / 24.4 fF on pd at tt, slow, fast, fast_low, slows pd after each select edge, which the readout and recovery benches measure at the 8 MHz sample.
