@@ -27,10 +27,24 @@ let value = 0.8 + 0.2 * ($reference - $column_low) / ($column_high - $column_low
 set level = $&value
 alter vforce = $level
 op
-let value = $level + 0.2 * ($reference - v(xdut.col)) / ($column_high - $column_low)
-set level = $&value
-alter vforce = $level
+let value = v(xdut.col)
+set column_level = $&value
+* Where the level lies well above 1 V, as at the slow corner, the column bends away from the chord
+* and one more step along the chord left the column 20 mV below vref. Two steps along its own slope,
+* taken 10 mV above the first guess, bring it within microvolts.
+let value = $level + 0.01
+alter vforce = $&value
 op
+let value = (v(xdut.col) - $column_level) / 0.01
+set column_per_level = $&value
+repeat 2
+  let value = $level + ($reference - $column_level) / $column_per_level
+  set level = $&value
+  alter vforce = $level
+  op
+  let value = v(xdut.col)
+  set column_level = $&value
+end
 echo "reference_v = $reference"
 echo "store_reference = $level"
 let value = v(xdut.xpixels.xrow0.pd)

@@ -197,6 +197,13 @@ and 70 C, where the junctions' leakage doubles every 7.6 K.
 corner, where the photodiode switch works as a cascode and the cathode's own capacitance gives the
 charge. It is now drawn from pd behind the switch, 21 fF.
 
+**Calibration level short at slow.** The law deck looked for the store at which row 0, calibrating,
+reads vref along the chord from 0.8 to 1.0 V, with one more step along the same chord. Since vref
+comes from vref_gen, that level lies at 1.12 V at the slow corner, where the column bends away from the
+chord, and the schematic's column was left 19.7 mV below vref with the store 30 mV low. Every point of
+the law was then taken away from where the pixel calibrates. Two steps along the column's own slope now
+bring it within 10 uV of vref at every corner.
+
 **Faults that moved no figure.** Two slips were tried as the model's planted fault before the one kept.
 The hold switch's nfet drawn as a low-threshold device changed the store's drift over the 19 us after the
 hold opens by 4% at fast, since its gate stays 0.65 V or more below its source and drain. The same nfet drawn ten times too long gave -15.8 mV of
