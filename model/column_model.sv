@@ -146,24 +146,33 @@ module column_model #(
         return pd_per_decade * slope_scale[row] * thermal_scale() / LN10;
     endfunction
 
+    // Photocurrent with the dark current
+    function automatic real lit_current(input real light);
+        return light
+             + dark_current * $pow(2.0, dark_octaves_per_kelvin * (temperature - fit_temperature));
+    endfunction
+
     // Current through the log load
     function automatic real pixel_current(input int row);
         if (cal[row])
             return iref;
-        return photocurrent[row]
-             + dark_current * $pow(2.0, dark_octaves_per_kelvin * (temperature - fit_temperature));
+        return lit_current(photocurrent[row]);
     endfunction
 
     // Log law
-    function automatic real pd_settled(input int row);
+    function automatic real pd_law(input int row, input real current, input logic calibrating);
         real level;
         level = pd_reference + pixel_offset[row]
               + pd_per_store * (store[row] - store_reference)
-              - pd_per_efold(row) * $ln(pixel_current(row) / iref)
+              - pd_per_efold(row) * $ln(current / iref)
               + pd_per_kelvin * (temperature - fit_temperature);
-        if (cal[row])
+        if (calibrating)
             level = level + calibration_shift;
         return level;
+    endfunction
+
+    function automatic real pd_settled(input int row);
+        return pd_law(row, pixel_current(row), cal[row]);
     endfunction
 
     // Follower onto the column
@@ -217,6 +226,12 @@ module column_model #(
 
     function automatic real buffer_target();
         return buffer_of(col);
+    endfunction
+
+    // Buffer output of a row settled in read mode at a light level, on its present store
+    function automatic real reading_at(input int row, input real light);
+        return buffer_of(column_reference
+                         + column_per_pd * (pd_law(row, lit_current(light), 1'b0) - pd_reference));
     endfunction
 
     // Relaxation toward a target over one step

@@ -1,10 +1,11 @@
 // One column on the sequencer through preset, a calibration burst, the
 // recovery wait and the read frames, up to the next burst. It prints the
-// model's figures: each row's calibration error at its readback, the pixels'
-// spread in the first and the last frame, the low-light recovery of pd before
-// the first frame, the largest error of any reading against the row's settled
-// reading, and the drift of the stores and readings over the recalibration
-// interval.
+// model's figures: each row's calibration error at its readback, row 0's
+// settled readings at 10 pA and 1 uA on the store left at its readback, the
+// pixels' spread in the first and the last frame, the low-light recovery of pd
+// before the first frame, the largest error of any reading against the row's
+// settled reading, and the drift of the stores and readings over the
+// recalibration interval.
 
 `timescale 1ns / 1ps
 
@@ -45,6 +46,7 @@ module column_tb #(
     real early_frame      [16];
     real last_frame       [16];
     real pd_gap_at_read   [16];
+    real dark_reading, bright_reading;
     real worst_reading;
     int  frames_read;
     logic mixed;
@@ -135,6 +137,12 @@ module column_tb #(
             samples_of_row[row]++;
             if (samples_of_row[row] == 2)
                 readback_error[row] = col - model.vref;
+            // Row 0 settled at 10 pA and 1 uA on its store at the readback, as the model bench's
+            // reading deck holds the transistors' store
+            if (row == 0 && samples_of_row[row] == 2) begin
+                dark_reading = model.reading_at(0, 10e-12);
+                bright_reading = model.reading_at(0, 1e-6);
+            end
             // pd against its settled level two clocks before the first frame
             if (row == 15 && samples_of_row[row] == 2)
                 fork
@@ -200,6 +208,8 @@ module column_tb #(
                          1000.0 * readback_error[row], early_frame[row], last_frame[row], model.store[row]);
         $display("model_cal_error_mv = %.6f", 1000.0 * readback_error[0]);
         $display("model_burst_error_mv = %.6f", worst_error);
+        $display("model_dark_out_v = %.6f", dark_reading);
+        $display("model_bright_out_v = %.6f", bright_reading);
         if (mixed) begin
             $display("model_recovery_pct = %.6f", worst_recovery);
             $display("model_frames_error_pct = %.6f", 100.0 * 1000.0 * worst_reading / decade);

@@ -352,7 +352,7 @@ def core_deck():
     text += comment("Every hold line is high at time zero, so the operating point finds the preset "
                     "state with each store on the correction line, and the stores need no .ic.")
     text += ["", ".control",
-             "save v(xdut.col) v(xdut.vref) v(out)",
+             "save v(xdut.col) v(xdut.vref) v(out) v(xdut.xpixels.xrow0.store)",
              f"tran 50n {time_text(stop)} 0 50n",
              "",
              "* column less vref at row 0's readback",
@@ -360,6 +360,10 @@ def core_deck():
              f"meas tran reference_at_sample find v(xdut.vref) at={time_text(readback)}",
              "let cal_error = 1000 * (column_at_sample - reference_at_sample)",
              'echo "cal_error_mv = $&cal_error"',
+             "",
+             "* row 0's store at the readback, for the model bench's reading deck",
+             f"meas tran store_at_sample find v(xdut.xpixels.xrow0.store) at={time_text(readback)}",
+             'echo "store_at_readback_v = $&store_at_sample"',
              ".endc",
              ".end"]
     return text

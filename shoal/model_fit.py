@@ -3,7 +3,9 @@
 Run by signoff as the command bench `model`: the fitting decks in benches/model
 and the drawn core's deck run on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the
 parameters go to the model as plusargs, and the model's calibrated column at
-the reference current is compared with the transistors'.
+the reference current is compared with the transistors'. Row 0 read at 10 pA
+and 1 uA on the store that its calibration left is compared as well, at points
+that the fit does not use.
 """
 
 import math
@@ -207,6 +209,24 @@ def select_parameters(text):
     }
 
 
+def readings(found, prefix=""):
+    """Row 0's buffer output settled at 10 pA and at 1 uA, in volts."""
+    dark = need(found, f"{prefix}dark_out_v")
+    bright = need(found, f"{prefix}bright_out_v")
+    if not dark > bright:
+        raise FitError(f"{prefix}dark_out_v {dark:.4f} V is not above "
+                       f"{prefix}bright_out_v {bright:.4f} V")
+    return {"dark": dark, "bright": bright}
+
+
+def reading_agreement(model_figures, transistor_figures):
+    """Model against transistors on row 0's readings after calibration, in mV."""
+    model = readings(model_figures, "model_")
+    transistors = readings(transistor_figures)
+    return {f"agree_{light}_mv": 1000 * abs(model[light] - transistors[light])
+            for light in ("dark", "bright")}
+
+
 def all_parameters(outputs, vdd, temperature):
     """Every model parameter from the decks' outputs."""
     law = law_parameters(outputs["law"])
@@ -227,12 +247,14 @@ def spiceinit(work):
         f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
-def run_deck(work, name, source, header, netlist, temperature=None):
+def run_deck(work, name, source, header, netlist, temperature=None, parameters=None):
     """One deck on the corner's header and netlist; returns its output."""
     lines = source.read_text().splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}"]
     if temperature is not None:
         deck.append(f".temp {temperature}")
+    for parameter, value in (parameters or {}).items():
+        deck.append(f".param {parameter}={value:.10g}")
     deck.extend(lines[1:])
     path = work / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -287,14 +309,23 @@ def main():
             "".join(f"+{name}={value:.10g}\n" for name, value in sorted(parameters.items())))
         reference = figures(run_deck(work, "core", ROOT / "benches" / "core.sp", header, netlist))
         transistors = need(reference, "cal_error_mv")
+        # Row 0 read at 10 pA and 1 uA on the store that the core deck's calibration left
+        store = need(reference, "store_at_readback_v")
+        reading = figures(run_deck(work, "reading", decks / "reading.sp", header, netlist,
+                                   parameters={"calibrated_store": store}))
         # Every row at the reference current, as the core's deck lights them
         uniform = run_model(parameters)
+        agreement = reading_agreement(uniform, reading)
         # Rows at 10 pA and 1 uA in turn
         mixed = run_model(parameters, ["+mixed"])
         model_error = need(uniform, "model_cal_error_mv")
         shown = {
             "model_cal_error_mv": model_error,
             "model_burst_error_mv": need(uniform, "model_burst_error_mv"),
+            "model_dark_out_v": need(uniform, "model_dark_out_v"),
+            "model_bright_out_v": need(uniform, "model_bright_out_v"),
+            "transistor_dark_out_v": need(reading, "dark_out_v"),
+            "transistor_bright_out_v": need(reading, "bright_out_v"),
             "model_fpn_early_pct": need(uniform, "model_fpn_early_pct"),
             "model_fpn_interval_pct": need(uniform, "model_fpn_interval_pct"),
             "model_recovery_pct": need(mixed, "model_recovery_pct"),
@@ -308,9 +339,11 @@ def main():
     for name, value in sorted(parameters.items()):
         print(f"model parameter {name} {value:.6g}", file=sys.stderr)
     for name, value in shown.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6f}" if name.endswith("_v") else f"{name} = {value:.4f}")
     print(f"transistor_cal_error_mv = {transistors:.4f}")
     print(f"agree_mv = {abs(model_error - transistors):.4f}")
+    for name, value in agreement.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

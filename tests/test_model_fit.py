@@ -158,3 +158,29 @@ def test_figures_skip_words_and_read_numbers():
     found = model_fit.figures("a = 1.5\nb = 2e-3\nc = nan\nd = 4 mV\n")
     assert found == {"a": 1.5, "b": 2e-3}
     assert math.isclose(model_fit.slope([0, 1, 2], [1, 3, 5]), 2.0)
+
+
+def reading_figures(dark, bright, prefix=""):
+    return model_fit.figures(f"{prefix}dark_out_v = {dark}\n{prefix}bright_out_v = {bright}\n")
+
+
+def test_reading_agreement_known_answer():
+    # The model reads 1.5 mV above the transistors dark and 4 mV below them bright.
+    model = reading_figures(1.3415, 0.7830, "model_")
+    transistors = reading_figures(1.3400, 0.7870)
+    agreement = model_fit.reading_agreement(model, transistors)
+    assert agreement == pytest.approx({"agree_dark_mv": 1.5, "agree_bright_mv": 4.0}, abs=1e-9)
+
+
+def test_reading_agreement_missing_or_garbled():
+    model = reading_figures(1.3415, 0.7830, "model_")
+    with pytest.raises(model_fit.FitError):
+        model_fit.reading_agreement(model, model_fit.figures("dark_out_v = 1.34\n"))
+    with pytest.raises(model_fit.FitError):
+        model_fit.reading_agreement(model, model_fit.figures(
+            "dark_out_v = 1.34x\nbright_out_v = 0.787\n"))
+    # A column that rises with light is a broken deck, not a disagreement.
+    with pytest.raises(model_fit.FitError):
+        model_fit.reading_agreement(model, reading_figures(0.787, 1.34))
+    with pytest.raises(model_fit.FitError):
+        model_fit.reading_agreement(reading_figures(1.3415, 0.7830), reading_figures(1.34, 0.787))

@@ -124,7 +124,9 @@ hold switch's injection, the store's droop with the line's level and temperature
 level shift and settling. The model bench (shoal/model_fit.py) runs the fitting decks in benches/model
 on the extracted blocks at the corner, fits the parameters, runs the model on the sequencer through a
 burst, the recovery wait and 256 frames, and compares its calibrated column with the drawn core's deck
-at the same corner. Longer sweeps of the fitted model are in doc/model_sweeps.md.
+at the same corner. It also compares row 0 read at 10 pA and at 1 uA, settled on the store that the
+core deck's calibration left, with operating points of the transistors (benches/model/reading.sp), at
+the buffer output. Longer sweeps of the fitted model are in doc/model_sweeps.md.
 
 The sequencer's self-checking bench (tests/seq/sequence_tb.sv) runs the sequencer on the model through
 preset, a burst, the wait, 256 frames and the next burst, and checks the non-overlap of the row lines,
