@@ -22,7 +22,10 @@ This part is a transistor run on the model bench's netlist, not the model.
 ## Array FPN
 
 32 columns of 16 pixels at the reference current, read in the second frame after
-calibration and in the last frame before the next burst.
+calibration and in the last frame before the next burst. Between columns the array FPN draws
+only the amplifier's offset and leaves out each column's reference current, whose sink varied
+19% RMS against its own input and 17% RMS against a second sink in 20 mismatch samples of the
+extracted ref_mirror at tt.
 
 | Corner | Pixel FPN, early | Column FPN, early | Array FPN, early | Array FPN, last frame |
 |---|---|---|---|---|
