@@ -6,7 +6,7 @@ shorted dummy finger at each end. The two 15/0.5 pfets share one row in an n-wel
 between the rows.
 """
 
-from devices import Layout, Rect, li_to_met1, tap, transistor, via_stack
+from devices import Layout, Rect, li_to_met1, matched_row, row_width, tap, transistor, via_stack
 
 # rails and taps
 RAIL_HEIGHT = 0.7
@@ -16,8 +16,6 @@ TAP_TO_BAR = 0.3
 EDGE = 0.125
 
 # rows
-INNER = 0.28
-OUTER = 0.285
 ROW_X = 0.4
 NFET_Y = 1.3
 PFET_Y = 9.9
@@ -44,39 +42,6 @@ PORT_LENGTH = 0.5
 
 # The pfet gate's li pad would sit 0.165 um under the source strips, so its contact moves down.
 PFET_GATE_DROP = 0.1
-
-
-class Row:
-    """A multi-finger device and the dummy fingers at the ends of its diffusion."""
-
-    def __init__(self, device, dummies):
-        self.device = device
-        self.dummies = dummies
-        self.diff = dummies[0].diff.union(dummies[1].diff)
-
-
-def matched_row(layout, kind, x, y, finger_width, length, fingers, gate_side):
-    """A device of several fingers on one diffusion from x, y, with a dummy finger at each end.
-
-    The dummies sit at the finger pitch and take their gate bars on the far side, so their gates
-    reach the rail apart from the row's. Each contacts only its outer region, and the device
-    contacts the region that they share.
-    """
-    pitch = length + INNER
-    first = x + pitch
-    device = transistor(layout, "device", kind, first, y, finger_width * fingers, length, fingers,
-                        gate_side, well=False)
-    far_side = "bottom" if gate_side == "top" else "top"
-    left = transistor(layout, "dummy", kind, x, y, finger_width, length, 1, far_side, well=False,
-                      sd_contacts=[0])
-    right = transistor(layout, "dummy", kind, device.diff.x1 - 2 * OUTER + INNER, y, finger_width,
-                       length, 1, far_side, well=False, sd_contacts=[1])
-    return Row(device, (left, right))
-
-
-def row_width(length, fingers):
-    """Diffusion length of a matched row, its dummies included."""
-    return (fingers + 2) * length + (fingers + 1) * INNER + 2 * OUTER
 
 
 def short_dummy(layout, dummy, strip, tap_strip):

@@ -28,6 +28,8 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "capm": (89, 44),
+    "rpm": (86, 20),
+    "polyres": (66, 13),
 }
 
 LABELS = {
@@ -81,6 +83,22 @@ HVI_OVER_DIFF = 0.18
 LVID_OVER_GATE = 0.1
 POLY_ENDCAP = 0.13
 NPC_OVER_LICON = 0.1
+
+# regions between and beyond the fingers of a row
+INNER = 0.28
+OUTER = 0.285
+
+# high-resistance poly bars
+RES_WIDTH = 0.35
+# The poly runs 2.08 um beyond the id layer (66/13) at each end. Magic's contact head and the li
+# over it reach 0.08 further, over the id layer's end, and Magic gives l as the id layer's length.
+RES_HEAD = 2.08
+RES_HEAD_OVERLAP = 0.08
+RES_SLOT = (0.19, 2.0)
+RES_SLOT_IN_POLY = 0.08
+RPM_OVER_RES = 0.2
+PSDM_OVER_RES = 0.11
+NPC_OVER_RES = 0.095
 
 # thick metal
 MET3_MIN = 0.3
@@ -366,6 +384,39 @@ def transistor(layout, name, kind, x, y, w, l, fingers=1, gate_side="top", well=
     return Transistor(name, kind, sd, gate_li, diff, bar, outline)
 
 
+class Row:
+    """A multi-finger device and the dummy fingers at the ends of its diffusion."""
+
+    def __init__(self, device, dummies):
+        self.device = device
+        self.dummies = dummies
+        self.diff = dummies[0].diff.union(dummies[1].diff)
+
+
+def matched_row(layout, kind, x, y, finger_width, length, fingers, gate_side):
+    """A device of several fingers on one diffusion from x, y, with a dummy finger at each end.
+
+    The dummies sit at the finger pitch and take their gate bars on the far side, so their gates
+    reach the rail apart from the row's. Each contacts only its outer region, and the device
+    contacts the region that they share.
+    """
+    pitch = length + INNER
+    first = x + pitch
+    device = transistor(layout, "device", kind, first, y, finger_width * fingers, length, fingers,
+                        gate_side, well=False)
+    far_side = "bottom" if gate_side == "top" else "top"
+    left = transistor(layout, "dummy", kind, x, y, finger_width, length, 1, far_side, well=False,
+                      sd_contacts=[0])
+    right = transistor(layout, "dummy", kind, device.diff.x1 - 2 * OUTER + INNER, y, finger_width,
+                       length, 1, far_side, well=False, sd_contacts=[1])
+    return Row(device, (left, right))
+
+
+def row_width(length, fingers):
+    """Diffusion length of a matched row, its dummies included."""
+    return (fingers + 2) * length + (fingers + 1) * INNER + 2 * OUTER
+
+
 def tap(layout, kind, x0, y0, x1, y1, well=True):
     """Substrate (kind p) or well (kind n) tap with licons under an li strip."""
     body = layout.rect("tap", x0, y0, x1, y1)
@@ -405,3 +456,38 @@ def mim(layout, x0, y0, width, length):
             layout.rect("via3", vx, vy, vx + VIA3, vy + VIA3)
     top = layout.box("met4", capm.grow(-0.1))
     return bottom, top
+
+
+# poly resistors
+
+class PolyBar:
+    """Where a drawn resistor bar's heads are: the li over each contact slot, bottom first."""
+
+    def __init__(self, poly, heads):
+        self.poly = poly
+        self.heads = heads
+
+
+def poly_bar(layout, cx, y, length):
+    """A straight sky130_fd_pr__res_high_po_0p35 bar, upright, its poly's foot at y.
+
+    length is the id layer's, the l that the kit's models and Magic's extraction take. The
+    caller covers the bars with rpm, psdm and npc (resistor_marks).
+    """
+    poly = layout.rect("poly", cx - RES_WIDTH / 2, y, cx + RES_WIDTH / 2, y + length + 2 * RES_HEAD)
+    layout.rect("polyres", poly.x0, poly.y0 + RES_HEAD, poly.x1, poly.y1 - RES_HEAD)
+    slot_width, slot_length = RES_SLOT
+    head = RES_HEAD + RES_HEAD_OVERLAP
+    heads = []
+    for foot in (poly.y0, poly.y1 - head):
+        slot_y = foot + RES_SLOT_IN_POLY + slot_length / 2
+        layout.box("licon", centred(cx, slot_y, slot_width, slot_length))
+        heads.append(layout.rect("li", poly.x0, foot, poly.x1, foot + head))
+    return PolyBar(poly, heads)
+
+
+def resistor_marks(layout, poly):
+    """rpm, psdm and npc over a box that holds the bars' poly."""
+    layout.box("rpm", poly.grow(RPM_OVER_RES))
+    layout.box("psdm", poly.grow(PSDM_OVER_RES))
+    layout.box("npc", poly.grow(NPC_OVER_RES))

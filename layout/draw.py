@@ -9,7 +9,7 @@ import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-CELLS = ["pixel", "cal_ota", "ref_mirror", "col_source", "fvf_buffer"]
+CELLS = ["pixel", "cal_ota", "ref_mirror", "col_source", "fvf_buffer", "vref_gen"]
 
 
 def main():

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-CELLS = ["pixel", "col_source", "fvf_buffer", "cal_ota", "ref_mirror"]
+CELLS = ["pixel", "col_source", "fvf_buffer", "cal_ota", "ref_mirror", "vref_gen"]
 
 # drawn layers, bottom to top
 STYLES = [
@@ -42,10 +42,10 @@ def main():
     parser.add_argument("png")
     arguments = parser.parse_args()
 
-    figure = plt.figure(figsize=(10, 7.5), dpi=100)
-    grid = figure.add_gridspec(3, 3, height_ratios=[2.2, 1, 1])
+    figure = plt.figure(figsize=(10, 10), dpi=100)
+    grid = figure.add_gridspec(4, 3, height_ratios=[2.2, 1, 1, 1.5])
     places = {"pixel": grid[0, 0], "col_source": grid[0, 1], "fvf_buffer": grid[0, 2],
-              "cal_ota": grid[1, :], "ref_mirror": grid[2, :]}
+              "cal_ota": grid[1, :], "ref_mirror": grid[2, :], "vref_gen": grid[3, :]}
     for name in CELLS:
         path = pathlib.Path(arguments.gds) / f"{name}.gds"
         if not path.exists():

@@ -5,17 +5,18 @@
 * M2's copy at 320 squares carries about 2 uA, 6 nA a square against M2's 0.125 pA a square at 10 pA,
 * so its Vgs sits a fixed n UT ln(50000) above M2's there and moves with the lvt threshold. Four times
 * M2's gate area keeps its threshold spread near 1 mV.
-XMM2 vdd vdd m2_source vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=16 ad=13.05 as=11.6 pd=95.22 ps=84.64
+XMM2 vdd vdd m2_source vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=16 ad=12.6 as=11.2 pd=95.04 ps=84.48
 * follower's copy at W/L 30, near the follower's own 0.08 uA a square, with its source as high as
 * the follower's, so both carry the same body effect
-XMSF m2_source m2_source stack vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMSF m2_source m2_source stack vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=2.8 as=2.8 pd=21.12 ps=21.12
 
 * remainder
 * Bars of high-resistance poly, each 0.35 by 10 um and about 10 kohm, weigh the replica's output,
 * vdd and vss into vref as 0.55, 0.12 and 0.33. vref then falls 0.55 V for each volt that the two
 * thresholds rise and climbs 0.67 V a volt of supply, which keeps it low at the fast process, where
 * the dark pixel's leakage grows with pd, and under M1's drain limit at the slow one. The weights
-* hold over the resistor corners, which move only the currents.
+* hold over the resistor corners, which move only the currents. Each bar is drawn as the kit's
+* l=10 bar, 10 um of the id layer between its contact heads, and Magic extracts it with that l.
 * replica side, 3 bars
 XRREPLICA1 stack replica1 vss sky130_fd_pr__res_high_po_0p35 l=10
 XRREPLICA2 replica1 replica2 vss sky130_fd_pr__res_high_po_0p35 l=10

@@ -24,7 +24,7 @@ removes the threshold mismatch that makes untrimmed logarithmic pixels unusable.
  +------------+
 ```
 
-The five blocks as drawn, with their sizes under Layout:
+The six blocks as drawn, with their sizes under Layout:
 
 ![The drawn blocks](doc/core_layout.png)
 
@@ -102,6 +102,12 @@ buffer's shunt and source are 24 fingers of 10 um each, its output a metal2 shee
 capacitor a MIM over the transistors. The shunt's gate is a port of its own, which the column's top level
 joins to x, so that the stability bench can break the drawn buffer's loop there.
 
+The reference generator's two replica transistors each stand in a row of 5 um fingers with a shorted
+dummy at each end. Its 61 bars of high-resistance poly stand upright in one row beside them, with a
+shorted dummy bar at each end, and metal1 joins them head to head into the three chains. Each bar is the
+kit's l=10 bar, and Magic extracts it as such. A substrate tap rings the block and runs between the
+transistors and the bars.
+
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
 | pixel | 13.4 by 11.34 | 152.0 | 49.4 |
@@ -109,6 +115,7 @@ joins to x, so that the stability bench can break the drawn buffer's loop there.
 | fvf_buffer | 31.7 by 23.5 | 744.7 | 159.1 |
 | cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |
 | ref_mirror | 55.4 by 10.7 | 594.7 | 107.5 |
+| vref_gen | 48.4 by 16.6 | 804.6 | 70.4 |
 
 Areas and wiring capacitance are the figures of `signoff run signoff/core.toml`. Magic's extraction also
 gives metal4-to-metal3 capacitance over each MIM's own area, besides the MIM device (8.8 fF on the pixel's

@@ -25,8 +25,8 @@ voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
  +------------+
 ```
 
-Every block is drawn by layout/draw.py. The pixel is 13.4 by 11.34 um and the column's five blocks
-cover about 0.0046 mm2 with 16 pixels. Areas are the figures of the drawn blocks' sign-off.
+Every block is drawn by layout/draw.py. The pixel is 13.4 by 11.34 um and the column's six blocks
+cover about 0.0056 mm2 with 16 pixels. Areas are the figures of the drawn blocks' sign-off.
 
 ![The drawn blocks](core_layout.png)
 
@@ -37,6 +37,7 @@ cover about 0.0046 mm2 with 16 pixels. Areas are the figures of the drawn blocks
 | ref_mirror | 55.4 by 10.7 | 594.7 |
 | col_source | 34.5 by 15.0 | 517.9 |
 | fvf_buffer | 31.7 by 23.5 | 744.7 |
+| vref_gen | 48.4 by 16.6 | 804.6 |
 
 ## Ports
 
