@@ -174,3 +174,9 @@ $(SEQBENCH_BUILD)/Vsequence_tb: $(SEQBENCH_SOURCES)
 
 model-sweeps: venv layout model
 	$(WITH_VENV) $(PYTHON) scripts/model_sweeps.py --out build/model_sweeps --doc doc/model_sweeps.md
+
+# Short benches at the crossings of the supply, temperature and passive ranges, into doc/crossings.md
+.PHONY: crossings
+
+crossings: venv layout
+	$(WITH_VENV) $(PYTHON) scripts/crossings.py
