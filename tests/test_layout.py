@@ -33,7 +33,7 @@ def test_vref_gen_bars_are_the_schematic_resistors():
     lines = (ROOT / "spice" / "vref_gen.sp").read_text().splitlines()
     lengths = [float(re.search(r"\bl=([\d.]+)", line)[1]) for line in lines
                if line.startswith("XR")]
-    assert len(lengths) == 61
+    assert len(lengths) == sum(1 for name in vref_gen.ORDER if name != "dummy")
     assert all("res_high_po_0p35" in line for line in lines if line.startswith("XR"))
     bars = [polygon for polygon in vref_gen.draw().cell.polygons
             if (polygon.layer, polygon.datatype) == (66, 13)]
