@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut of the column, and once more when the
-pixel moved to an NMOS load pair. Each row gives the failing case as it was found, its severity, what
+The plan was reviewed twice before and during the first cut of the column, once more when the
+pixel moved to an NMOS load pair, and again before the column took the whole supply range (row 28). Each row gives the failing case as it was found, its severity, what
 the design does about it, and the bench or run that covers it. Rows 1 to 16 were found on the first
 cut's PMOS pixel and rows 17 to 24 on the NMOS pixel and the review of the first cut's results. Where
 the NMOS pixel changed an earlier fix, the row says so. Figures quoted here come from the schematic
@@ -217,3 +217,18 @@ benches named in the last column; the README holds the current table of results.
        and 125 ns. The shunt's gate is a port of the buffer, joined to x at the top level, so that
        buffer_ac breaks the drawn buffer's loop.
      - buffer_ac (buffer_stability) and step (buffer_settling) at every corner, extracted
+   * - 28
+     - At the slow corner the stack from the column sink's 0.1 V through five decades, the follower,
+       M2 at 10 pA and M1's 4 UT overran 1.62 V (M1's drain 6 mV short at 10 pA, the bright column
+       1 mV short), so a vref that tracks the pixel could only move the shortfall between the ends.
+       At the fast process and 1.62 V the amplifier tail's compliance also caps vref, which leaves a
+       band of about 66 mV.
+     - serious
+     - The follower grew to W/L 80, which takes 56 mV off its Vgs at the slow corner. vref comes from
+       vref_gen, a replica of M2 and the follower weighed with vdd and vss by poly bars. The headroom
+       script computes every window condition, the tail's compliance among them, at the four corners
+       and five crossings, and vref_gen keeps at least 12 mV to each end (Headroom). Its sigma over
+       20 mismatch samples is 1.2 to 1.6 mV.
+     - the window tables (Headroom); log_response, log_response_floating and log_response_sampled at
+       tt, slow, fast and fast_low; vref_spread over 20 mismatch samples at every corner; the
+       crossings (Crossings)

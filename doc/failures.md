@@ -168,6 +168,31 @@ a binary rawfile, and it fails when the drain current does not rise along the sw
 **Tables off at narrow widths.** The kit's models are binned by finger width, so a 5 um table read the
 mirror's 0.5 um device 120 mV off. The tables now include each drawn finger width.
 
+## Supply range
+
+Figures are on the schematic, from `signoff sim` at the named corner, unless they say extracted.
+
+**A share of the supply at fast_low.** With vref at a quarter of vdd, the fast process at 1.62 V and
+70 C put the bright column at 37 mV, under the column sink's 0.1 V, and the log response read 27.0%
+extracted (the earlier crossing run read 30.1% on the schematic). The slow process needs vref about
+0.1 V lower than fast_low at the same supply, so no share fits both. vref now comes from vref_gen, a
+replica of M2 and the follower whose output falls as the nfet thresholds rise (Headroom).
+
+**The follower left no window at the slow corner.** At W/L 20 the stack from the column sink to M1's
+drain overran 1.62 V, and the window for vref at the slow corner was -38 mV by the headroom estimate.
+A follower of W/L 60 gave 25 mV, but vref_gen's output moves about 9 mV between the high and low
+resistor corners at the slow process, which left 2.8 mV at the slow process with low passives. At W/L
+80 the window is 34 mV and vref_gen keeps at least 12 mV to each end at every corner and crossing. Shorter
+fingers saved less than wider ones (reverse short channel effect). The wider gate on pd did not cost
+the 8 MHz readout: log_response_sampled read 2.84% at slow and 8.97% at fast_low.
+
+**vref that climbed with the supply.** The first vref_gen was the replica's output on a tap of a plain
+poly divider, 7/8 of the way up. It put vref at 0.80 V at the fast corner, where pd at 10 pA then sits
+0.3 V higher, its junctions leak more, and the log response read 9.3% against 6.5% before. Moving the
+tap showed that the dark decade at fast_low shrinks by about 2 mV for each 50 mV of vref. The
+remainder now weighs vdd, vss and the replica's output through three chains of bars, which sets the
+supply's share of vref at 0.69 and keeps it at 0.70 V at fast and 0.51 V at fast_low.
+
 ## Model
 
 Figures are the model bench's at tt on the extracted blocks unless another corner is named.
