@@ -5,9 +5,11 @@ SKY130. Sixteen pixels turn photocurrent from 10 pA to 1 uA into a voltage that 
 decade. Two NMOS loads carry the photocurrent from vdd into each photodiode's cathode: a native device
 whose gate sits on a correction voltage held on a MIM capacitor in the pixel, and a diode-connected
 low-threshold device. Any row can be switched from its photodiode to a 1 nA reference current, and a
-column amplifier then trims that pixel's correction until it reads the reference voltage. The trim
-removes the threshold mismatch that makes untrimmed logarithmic pixels unusable. The column is read at
-8 MHz through a flipped voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
+column amplifier then trims that pixel's correction until it reads the reference voltage, which
+vref_gen makes inside the column from a replica of the pixel's stack, so that it follows the nfet
+thresholds over process and temperature. The trim removes the threshold mismatch that makes untrimmed
+logarithmic pixels unusable. The column is read at 8 MHz through a flipped voltage follower into
+2 pF, and a SystemVerilog sequencer drives the rows.
 
 ```
  pd0..pd15 (photodiode cathodes)              preset, cal_en
@@ -16,14 +18,15 @@ removes the threshold mismatch that makes untrimmed logarithmic pixels unusable.
  | pixel column                 |------->| cal_ota               |        | fvf_buffer |------> 2 pF
  |  16 pixels + reference pixel |------->| col or refcol vs vref |        +------------+
  |  sel, selb, cal, hold a row  | refcol +-----------------------+          ^ col   ^ vbn, vbp
- +------------------------------+<--------- vcorr      ^ tail4, tail16      |       |
-   ^ ref, refpix (1 nA sinks)                          |              +------------+
-   | ibias (follower sinks)                            |              | col_source |<-- ibias
- +------------+----------------------------------------+              +------------+
- | ref_mirror |<-- iref                                          5 uA sinks on col and refcol
+ +------------------------------+<--------- vcorr   ^ vref    ^ tail4, tail16 |     |
+   ^ ref, refpix (1 nA sinks)                       |         |       +------------+
+   | ibias (follower sinks)                  +------+-----+   |       | col_source |<-- ibias
+   |                                         |  vref_gen  |   |       +------------+
+   |                                         +------------+   |   5 uA sinks on col and refcol
+ +------------+-----------------------------------------------+
+ | ref_mirror |<-- iref
  +------------+
 ```
-
 The six blocks as drawn, with their sizes under Layout:
 
 ![The drawn blocks](doc/core_layout.png)
@@ -180,11 +183,12 @@ that `make cosim` makes in /tmp, because ngspice lowercases that path.
 | cal_en, preset | digital in | a row calibrates; every store is preset |
 | iref | analog in | 1 nA pushed into the pin |
 | ibias | analog in | 5 uA pushed into the pin |
-| vref | analog in | calibration target for the column, a quarter of vdd |
 | out | analog out | buffered column into 2 pF |
 
-vref follows the supply so that the column's window moves with it: at a fixed 0.45 V a bright column
-sat near 0.07 V at the fast corner, under the column sinks' compliance (Headroom).
+The column has no vref pin. vref_gen weighs the output of a replica of M2 and the follower, in series
+from vdd, with vdd and vss through poly bars, so vref falls as the nfet thresholds rise and climbs 0.69 V
+a volt of supply. A share of the supply alone fit no window at 1.62 V, where the slow process and the
+fast process need vref about 0.1 V apart (Headroom).
 
 ## Layout of the repository
 

@@ -5,8 +5,11 @@ imager on SKY130. Each pixel turns a photocurrent from 10 pA to 1 uA into a volt
 110 mV a decade. Two NMOS loads carry the photocurrent from vdd into the photodiode's cathode, a native
 device whose gate sits on a correction voltage held on a MIM capacitor in the pixel, and a
 diode-connected low-threshold device. To calibrate a row, the pixel is switched from its photodiode to a
-mirrored 1 nA reference current, and a five-transistor amplifier trims the row's correction until its
-column reads vref. The trim removes the threshold mismatch that leaves untrimmed logarithmic pixels with
+mirrored 1 nA reference current, and a calibration amplifier trims the row's correction until its
+column reads vref. The amplifier is a pfet input pair on a cascoded mirror load, two input devices and
+four load devices, where the specification names a five-transistor OTA: with a plain mirror the loop
+settled 2 to 6 mV off vref, with the cascoded one under 0.3 mV. vref comes from vref_gen, a replica of
+the pixel's stack inside the column, so the column has no vref pin. The trim removes the threshold mismatch that leaves untrimmed logarithmic pixels with
 5 to 8% of a decade of fixed pattern noise. The column is read at 8 MHz through a PMOS-input flipped
 voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
 
@@ -17,11 +20,13 @@ voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
  | pixel column                 |------->| cal_ota               |        | fvf_buffer |------> 2 pF
  |  16 pixels + reference pixel |------->| col or refcol vs vref |        +------------+
  |  sel, selb, cal, hold a row  | refcol +-----------------------+          ^ col   ^ vbn, vbp
- +------------------------------+<--------- vcorr      ^ tail4, tail16      |       |
-   ^ ref, refpix (1 nA sinks)                          |              +------------+
-   | ibias (follower sinks)                            |              | col_source |<-- ibias
- +------------+----------------------------------------+              +------------+
- | ref_mirror |<-- iref                                          5 uA sinks on col and refcol
+ +------------------------------+<--------- vcorr   ^ vref    ^ tail4, tail16 |     |
+   ^ ref, refpix (1 nA sinks)                       |         |       +------------+
+   | ibias (follower sinks)                  +------+-----+   |       | col_source |<-- ibias
+   |                                         |  vref_gen  |   |       +------------+
+   |                                         +------------+   |   5 uA sinks on col and refcol
+ +------------+-----------------------------------------------+
+ | ref_mirror |<-- iref
  +------------+
 ```
 
