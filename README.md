@@ -27,6 +27,7 @@ logarithmic pixels unusable. The column is read at 8 MHz through a flipped volta
  | ref_mirror |<-- iref
  +------------+
 ```
+
 The six blocks as drawn, with their sizes under Layout:
 
 ![The drawn blocks](doc/core_layout.png)
