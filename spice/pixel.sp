@@ -30,10 +30,11 @@ XM1 vdd store b vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=2 ad=2.85 as=1.4 p
 XM2 b b pd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=4.25 as=2.8 pd=31.7 ps=21.12
 
 * source follower
-* W/L 80 takes 56 mV off its Vgs at the slow corner against W/L 20, which widens the window between
-* M1's drain at 10 pA and the column sink at 1 uA to 34 mV there (Headroom). A shorter one saves
-* less (reverse short channel effect), so the fingers stay 0.5 um long.
-XMSF vdd pd follower vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.05 as=5.6 pd=52.82 ps=42.24
+* W/L 57 takes 27 mV off its Vgs at the slow corner against W/L 20, which the window between M1's
+* drain at 10 pA and the column sink at 1 uA needs there (Headroom). Its gate area stays near the
+* narrow one's: a wider gate kicked the dark row's pd so far on each select that the step bench
+* missed 125 ns at fast_low (Design failures).
+XMSF vdd pd follower vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=4 ad=4.25 as=2.8 pd=31.7 ps=21.12
 
 * follower bias while deselected
 * The sink copies the column sink, and selb takes it off as the row joins the column, so the

@@ -179,12 +179,18 @@ extracted (the earlier crossing run read 30.1% on the schematic). The slow proce
 replica of M2 and the follower whose output falls as the nfet thresholds rise (Headroom).
 
 **The follower left no window at the slow corner.** At W/L 20 the stack from the column sink to M1's
-drain overran 1.62 V, and the window for vref at the slow corner was -38 mV by the headroom estimate.
-A follower of W/L 60 gave 25 mV, but vref_gen's output moves about 9 mV between the high and low
-resistor corners at the slow process, which left 2.8 mV at the slow process with low passives. At W/L
-80 the window is 34 mV and vref_gen keeps at least 12 mV to each end at every corner and crossing. Shorter
-fingers saved less than wider ones (reverse short channel effect). The wider gate on pd did not cost
-the 8 MHz readout: log_response_sampled read 2.84% at slow and 8.97% at fast_low.
+drain overran 1.62 V at the slow corner, M1's drain 6 mV short at 10 pA and the bright column 1 mV
+short. Three wider followers were tried. W/L 60 (30/0.5) and W/L 80 (40/0.5) took 45 and 56 mV off
+its Vgs there and opened the window to 25 and 34 mV by the headroom estimate. Both missed the buffer
+settling row at fast_low, 231 and 189 ns against 125 ns: on each select the column, pulled low by its
+sink in the gap after a bright row, kicks the dark row's pd by about 20 mV through the follower's
+gate, and pd then settles through the photodiode switch over hundreds of nanoseconds. W/L 57 at L
+0.35 um (20/0.35) keeps the gate area near the narrow follower's, takes 27 mV off its Vgs and settles
+the step in 97 to 99 ns at fast_low for vref from 0.51 to 0.58 V. Shorter fingers save less than
+wider ones at the same W/L (reverse short channel effect). The narrow follower itself missed the step
+at fast_low once vref rose to 0.51 V, at 158 ns, so the step's margin there depends on the kick more
+than on the follower's width. The window at the slow corner stays narrower than 5 mV at each end
+(Headroom), and the benches at the slow corner meet their rows.
 
 **vref that climbed with the supply.** The first vref_gen was the replica's output on a tap of a plain
 poly divider, 7/8 of the way up. It put vref at 0.80 V at the fast corner, where pd at 10 pA then sits
