@@ -3,7 +3,8 @@
 // hold switches, and the buffer into 2 pF. Parameters are fitted to the
 // transistors at one corner by shoal/model_fit.py and arrive as plusargs.
 // Every state moves by the exact solution of its own equation over each
-// step, so a step much shorter than the loop's time constants is enough.
+// step (pd's on the log law's local slope), so a step much shorter than the
+// loop's time constants is enough.
 
 `timescale 1ns / 1ps
 
@@ -28,16 +29,20 @@ module column_model #(
     real fit_temperature;     // corner temperature of the fit (C)
     real iref;                // reference current (A)
     real store_reference;     // store level of the fit (V)
-    real pd_reference;        // pd at iref and store_reference (V)
+    real pd_reference;        // pd with iref through the loads, at store_reference (V)
     real pd_per_store;        // pd gain from the store
-    real pd_per_decade;       // pd step per decade of current at the fit temperature (V)
+    real pd_per_decade;       // pd step per decade in weak inversion at iref and the fit temperature (V)
+    real slope_rise;          // rise of that step per decade of current, a fraction of it
+    real specific_current;    // log loads' specific current, where moderate inversion sets in (A)
     real pd_per_kelvin;       // pd drift at iref (V/K)
     real pd_capacitance;      // pd node behind the photodiode switch (F)
-    real calibration_shift;   // pd with cal high less pd on the photodiode at iref (V)
+    real calibration_shift;   // pd with cal high less pd_reference (V)
     real dark_current;        // photodiode dark current at the fit temperature (A)
     real dark_octaves_per_kelvin;   // doublings of the dark current per kelvin
     real column_reference;    // column at pd_reference (V)
-    real column_per_pd;       // follower gain
+    real column_per_pd;       // follower gain at pd_reference
+    real follower_gain_slope;      // follower gain's change per volt of pd (1/V)
+    real follower_gain_curvature;  // and per volt squared (1/V^2)
     real column_tau;          // column settling through the follower (s)
     real amplifier_gain;      // correction per volt of column error
     real amplifier_offset;    // input offset, common to the column (V)
@@ -53,7 +58,9 @@ module column_model #(
     real kick_rise;           // pd step as the row's select rises (V)
     real kick_fall;           // pd step as the row's select falls (V)
     real buffer_offset;       // buffer output less column, at column_reference (V)
-    real buffer_gain;         // buffer output per volt of column
+    real buffer_gain;         // buffer output per volt of column, input device saturated
+    real buffer_bend;         // added output at a 0 V column as the input device leaves saturation (V)
+    real buffer_bend_width;   // column fall that multiplies that addition by e (V)
     real buffer_tau;          // buffer settling into 2 pF (s)
 
     // Conditions and the array, set by the bench
@@ -91,6 +98,8 @@ module column_model #(
         pd_reference      = plusarg("pd_reference");
         pd_per_store      = plusarg("pd_per_store");
         pd_per_decade     = plusarg("pd_per_decade");
+        slope_rise        = plusarg("slope_rise");
+        specific_current  = plusarg("specific_current");
         pd_per_kelvin     = plusarg("pd_per_kelvin");
         pd_capacitance    = plusarg("pd_capacitance");
         calibration_shift = plusarg("calibration_shift");
@@ -98,6 +107,8 @@ module column_model #(
         dark_octaves_per_kelvin  = plusarg("dark_octaves_per_kelvin");
         column_reference  = plusarg("column_reference");
         column_per_pd     = plusarg("column_per_pd");
+        follower_gain_slope     = plusarg("follower_gain_slope");
+        follower_gain_curvature = plusarg("follower_gain_curvature");
         column_tau        = plusarg("column_tau");
         amplifier_gain    = plusarg("amplifier_gain");
         amplifier_offset  = plusarg("amplifier_offset");
@@ -114,6 +125,8 @@ module column_model #(
         kick_fall         = plusarg("kick_fall");
         buffer_offset     = plusarg("buffer_offset");
         buffer_gain       = plusarg("buffer_gain");
+        buffer_bend       = plusarg("buffer_bend");
+        buffer_bend_width = plusarg("buffer_bend_width");
         buffer_tau        = plusarg("buffer_tau");
 
         temperature = fit_temperature;
@@ -141,9 +154,35 @@ module column_model #(
         return (temperature + KELVIN) / (fit_temperature + KELVIN);
     endfunction
 
-    // pd volts per e-fold of current
+    // Weak-inversion slope at iref, pd volts per e-fold of current
     function automatic real pd_per_efold(input int row);
         return pd_per_decade * slope_scale[row] * thermal_scale() / LN10;
+    endfunction
+
+    // EKV inversion level of the log loads, ln(I / Is) in weak inversion and 2 sqrt(I / Is) in strong
+    // This is 2 ln(exp(root) - 1), written so that it cannot overflow.
+    function automatic real inversion(input real current);
+        real root;
+        root = $sqrt(current / specific_current);
+        return 2.0 * (root + $ln(1.0 - $exp(-root)));
+    endfunction
+
+    // pd's fall from its level at iref
+    // The weak-inversion slope rises by slope_rise a decade (M1's part of the stack steepens as its
+    // source falls), and its integral is the square term.
+    function automatic real load_drop(input int row, input real current);
+        real efolds;
+        efolds = $ln(current / iref);
+        return pd_per_efold(row) * (inversion(current) - inversion(iref)
+                                    + 0.5 * slope_rise * efolds * efolds / LN10);
+    endfunction
+
+    // pd volts per e-fold of current at a current, the law's local slope
+    function automatic real local_efold(input int row, input real current);
+        real root;
+        root = $sqrt(current / specific_current);
+        return pd_per_efold(row) * (root / (1.0 - $exp(-root))
+                                    + slope_rise * $ln(current / iref) / LN10);
     endfunction
 
     // Photocurrent with the dark current
@@ -164,7 +203,7 @@ module column_model #(
         real level;
         level = pd_reference + pixel_offset[row]
               + pd_per_store * (store[row] - store_reference)
-              - pd_per_efold(row) * $ln(current / iref)
+              - load_drop(row, current)
               + pd_per_kelvin * (temperature - fit_temperature);
         if (calibrating)
             level = level + calibration_shift;
@@ -176,8 +215,17 @@ module column_model #(
     endfunction
 
     // Follower onto the column
+    // The follower's gain moves along pd, from 0.84 at 0.7 V to 0.86 at 1.3 V at tt, so the column
+    // is the integral of a gain quadratic in pd.
+    function automatic real follower(input real pd_level);
+        real offset;
+        offset = pd_level - pd_reference;
+        return column_reference + offset * (column_per_pd + offset * (follower_gain_slope / 2.0
+                                            + offset * follower_gain_curvature / 3.0));
+    endfunction
+
     function automatic real column_of(input int row);
-        return column_reference + column_per_pd * (pd[row] - pd_reference);
+        return follower(pd[row]);
     endfunction
 
     // Selected row, or -1
@@ -214,14 +262,18 @@ module column_model #(
 
     // Column of the reference pixel, a nominal pixel at iref on the line
     function automatic real reference_column();
-        return column_reference + column_per_pd * (calibration_shift
-             + pd_per_store * (vcorr - store_reference)
-             + pd_per_kelvin * (temperature - fit_temperature));
+        return follower(pd_reference + calibration_shift
+                        + pd_per_store * (vcorr - store_reference)
+                        + pd_per_kelvin * (temperature - fit_temperature));
     endfunction
 
     // Buffer's level shift
+    // As the column falls, the input device's Vsd (out less x) shrinks, and the Vsg that it needs
+    // for its current grows as it leaves saturation.
     function automatic real buffer_of(input real column);
-        return column_reference + buffer_offset + buffer_gain * (column - column_reference);
+        return column_reference + buffer_offset + buffer_gain * (column - column_reference)
+             + buffer_bend * ($exp(-column / buffer_bend_width)
+                              - $exp(-column_reference / buffer_bend_width));
     endfunction
 
     function automatic real buffer_target();
@@ -230,8 +282,7 @@ module column_model #(
 
     // Buffer output of a row settled in read mode at a light level, on its present store
     function automatic real reading_at(input int row, input real light);
-        return buffer_of(column_reference
-                         + column_per_pd * (pd_law(row, lit_current(light), 1'b0) - pd_reference));
+        return buffer_of(follower(pd_law(row, lit_current(light), 1'b0)));
     endfunction
 
     // Relaxation toward a target over one step
@@ -239,11 +290,12 @@ module column_model #(
         return target + (value - target) * $exp(-step / tau);
     endfunction
 
-    // Exact log-load relaxation: with y = exp((pd - settled) / Vn), dy/dt = I (1 - y) / (C Vn)
+    // Log-load relaxation on the law's local slope Vn at the settled current: with
+    // y = exp((pd - settled) / Vn), dy/dt = I (1 - y) / (C Vn)
     function automatic real pd_after(input int row, input real step);
         real settled, efold, y;
         settled = pd_settled(row);
-        efold   = pd_per_efold(row);
+        efold   = local_efold(row, pixel_current(row));
         y = $exp((pd[row] - settled) / efold);
         y = 1.0 + (y - 1.0) * $exp(-step * pixel_current(row) / (pd_capacitance * efold));
         return settled + efold * $ln(y);
@@ -282,8 +334,7 @@ module column_model #(
         // Photodiode nodes
         for (int row = 0; row < 16; row++) begin
             pd[row] = pd_after(row, step);
-            settled_out[row] = buffer_of(column_reference
-                             + column_per_pd * (pd_settled(row) - pd_reference));
+            settled_out[row] = buffer_of(follower(pd_settled(row)));
         end
 
         // Column and buffer

@@ -15,6 +15,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL_BINARY = ROOT / "build" / "model" / "column" / "Vcolumn"
 WARMER_BY = 20.0
@@ -72,34 +74,175 @@ def slope(xs, ys):
     return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
 
 
+LN10 = math.log(10)
+# Searched range of the log loads' specific current, log10 of amperes
+SPECIFIC_RANGE = (-8.0, -2.0)
+# Rounds of the dark current's search
+DARK_ROUNDS = 50
+# Columns over which the buffer's transfer is fitted. Below 60 mV its bend no longer grows
+# exponentially, and no column reaches 0.95 V.
+BUFFER_COLUMNS = (0.06, 0.95)
+
+
+def inversion(current, specific_current):
+    """EKV's inversion level, ln(I / Is) in weak inversion and 2 sqrt(I / Is) in strong."""
+    root = math.sqrt(current / specific_current)
+    # 2 ln(exp(root) - 1), written so that it cannot overflow
+    return 2 * (root + math.log(-math.expm1(-root)))
+
+
+def load_drop(current, law):
+    """pd's fall from its level at the reference current, on the same store."""
+    decades = math.log10(current / IREF)
+    return law["pd_per_decade"] * (
+        (inversion(current, law["specific_current"]) - inversion(IREF, law["specific_current"])) / LN10
+        + 0.5 * law["slope_rise"] * decades ** 2)
+
+
+def golden_minimum(cost, low, high, steps=40):
+    """Minimum of cost over [low, high] after a grid of `steps`, refined by golden sections."""
+    grid = [low + (high - low) * step / steps for step in range(steps + 1)]
+    best = min(range(len(grid)), key=lambda index: cost(grid[index]))
+    left, right = grid[max(best - 1, 0)], grid[min(best + 1, steps)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        if cost(inner_left) < cost(inner_right):
+            right = inner_right
+        else:
+            left = inner_left
+    return (left + right) / 2
+
+
+def linear_fit(columns, values):
+    """Least-squares coefficients of values on columns, and the squared residual."""
+    matrix = np.array(columns, dtype=float).T
+    target = np.array(values, dtype=float)
+    coefficients = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    return [float(value) for value in coefficients], float(np.sum((matrix @ coefficients - target) ** 2))
+
+
+def fit_log_law(points, dark_current):
+    """pd_reference, pd_per_decade, slope_rise and specific_current of law points (light, pd),
+    with the dark current added to the light."""
+    def solve(log_specific):
+        specific = 10 ** log_specific
+        reference = inversion(IREF, specific)
+        moderate = [-(inversion(light + dark_current, specific) - reference) / LN10
+                    for light, _ in points]
+        rise = [-0.5 * math.log10((light + dark_current) / IREF) ** 2 for light, _ in points]
+        return linear_fit([[1.0] * len(points), moderate, rise], [pd for _, pd in points])
+
+    log_specific = golden_minimum(lambda value: solve(value)[1], *SPECIFIC_RANGE)
+    (pd_reference, per_decade, rise_term), _ = solve(log_specific)
+    if per_decade <= 0:
+        raise FitError("pd does not fall with current")
+    return {"pd_reference": pd_reference, "pd_per_decade": per_decade,
+            "slope_rise": rise_term / per_decade, "specific_current": 10 ** log_specific}
+
+
+def dark_current_of(dark_pd, law):
+    """Current at which the law puts pd at its dark level."""
+    def above(log_current):
+        return law["pd_reference"] - load_drop(10 ** log_current, law) - dark_pd
+
+    low, high = -20.0, math.log10(IREF)
+    if above(low) < 0 or above(high) > 0:
+        raise FitError(f"dark pd {dark_pd:.4f} V lies outside the law "
+                       "from 1e-20 A to the reference current")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if above(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 10 ** ((low + high) / 2)
+
+
+def follower_law(points, pd_reference):
+    """Column at pd_reference, the follower's gain there and its change along pd, from law points
+    (pd, column)."""
+    offsets = [pd - pd_reference for pd, _ in points]
+    (column_reference, gain, square, cube), _ = linear_fit(
+        [[1.0] * len(points), offsets, [offset ** 2 for offset in offsets],
+         [offset ** 3 for offset in offsets]],
+        [column for _, column in points])
+    parameters = {"column_reference": column_reference, "column_per_pd": gain,
+                  "follower_gain_slope": 2 * square, "follower_gain_curvature": 3 * cube}
+    for offset in (min(offsets), max(offsets)):
+        if follower_gain(offset, parameters) <= 0:
+            raise FitError(f"follower gain falls to zero {offset:+.3f} V from pd_reference")
+    return parameters
+
+
+def follower_gain(offset, parameters):
+    return (parameters["column_per_pd"] + parameters["follower_gain_slope"] * offset
+            + parameters["follower_gain_curvature"] * offset ** 2)
+
+
+def buffer_law(points, column_reference):
+    """Buffer's offset and gain at column_reference and the bend of its input device toward a low
+    column, from points (column, out)."""
+    used = [(column, out) for column, out in points
+            if BUFFER_COLUMNS[0] <= column <= BUFFER_COLUMNS[1]]
+    if len(used) < 5:
+        raise FitError(f"{len(used)} buffer points between {BUFFER_COLUMNS[0]} "
+                       f"and {BUFFER_COLUMNS[1]} V, at least 5 wanted")
+
+    def solve(log_width):
+        width = 10 ** log_width
+        bend = [math.exp(-column / width) - math.exp(-column_reference / width) for column, _ in used]
+        return linear_fit([[1.0] * len(used), [column - column_reference for column, _ in used], bend],
+                          [out for _, out in used])
+
+    # widths from 10 mV to 1 V
+    log_width = golden_minimum(lambda value: solve(value)[1], -2.0, 0.0)
+    (out_reference, gain, bend), _ = solve(log_width)
+    if gain <= 0:
+        raise FitError("the buffer's output does not rise with the column")
+    return {"buffer_offset": out_reference - column_reference, "buffer_gain": gain,
+            "buffer_bend": bend, "buffer_bend_width": 10 ** log_width}
+
+
 def law_parameters(text):
-    """Log law, follower and buffer from the law deck."""
+    """Log law, follower and buffer from the law deck.
+
+    The log law is fitted to the law points from 30 pA to 300 nA and the dark level, the follower to
+    the same points, and the buffer to its transfer with pd forced. None of them is row 0's reading
+    at 10 pA or 1 uA, which the bench compares.
+    """
     found = figures(text)
     law = tagged(text, "law", 4)
-    by_current = {round(math.log10(row[0])): row for row in law}
-    for decade in (-10, -9, -8):
-        if decade not in by_current:
-            raise FitError(f"law has no point at 1e{decade} A")
-    middle = [by_current[decade] for decade in (-10, -9, -8)]
-    logs = [math.log10(row[0]) for row in middle]
-    reference = by_current[-9]
-    pd_reference = reference[1]
-    parameters = {
+    if len(law) < 5:
+        raise FitError(f"law has {len(law)} points, at least 5 wanted")
+    references = [row for row in law if math.isclose(row[0], IREF, rel_tol=1e-3)]
+    if not references:
+        raise FitError("law has no point at the reference current")
+    read_pd = references[0][1]
+    dark_pd = need(found, "dark_pd")
+    # The dark current comes from the law and the law is fitted on light plus dark, so the two
+    # are found in turn until the dark current settles to a part in a million.
+    dark_current = 0.0
+    for _ in range(DARK_ROUNDS):
+        parameters = fit_log_law([(row[0], row[1]) for row in law], dark_current)
+        found_dark = dark_current_of(dark_pd, parameters)
+        settled = abs(found_dark - dark_current) <= 1e-6 * found_dark
+        dark_current = found_dark
+        if settled:
+            break
+    else:
+        raise FitError(f"the dark current did not settle in {DARK_ROUNDS} rounds")
+    parameters["dark_current"] = dark_current
+    parameters.update(follower_law([(row[1], row[2]) for row in law], parameters["pd_reference"]))
+    transfer = tagged(text, "transfer", 3)
+    parameters.update(buffer_law([(row[1], row[2]) for row in transfer], parameters["column_reference"]))
+    parameters.update({
         "vref": need(found, "reference_v"),
         "store_reference": need(found, "store_reference"),
-        "pd_reference": pd_reference,
-        "pd_per_store": (need(found, "read_pd_stepped") - pd_reference) / STORE_STEP,
-        "pd_per_decade": -slope(logs, [row[1] for row in middle]),
-        "calibration_shift": need(found, "calibrating_pd") - pd_reference,
-        "column_reference": reference[2],
-        "column_per_pd": slope([row[1] for row in middle], [row[2] for row in middle]),
-        "buffer_offset": reference[3] - reference[2],
-        "buffer_gain": slope([row[2] for row in law], [row[3] for row in law]),
-    }
-    if parameters["pd_per_decade"] <= 0:
-        raise FitError("pd does not fall with current")
-    dark = need(found, "dark_pd")
-    parameters["dark_current"] = IREF * 10 ** (-(dark - pd_reference) / parameters["pd_per_decade"])
+        "pd_per_store": (need(found, "read_pd_stepped") - read_pd) / STORE_STEP,
+        "calibration_shift": need(found, "calibrating_pd") - parameters["pd_reference"],
+    })
     return parameters
 
 

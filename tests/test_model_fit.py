@@ -5,42 +5,112 @@ import pytest
 from shoal import model_fit
 
 
-def law_text(decade=0.13, follower=0.86, dark_pd=1.5):
-    """A pixel whose pd falls by `decade` per decade from 1.0 V at 1 nA."""
+LIGHTS = (3e-11, 1e-10, 3e-10, 1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7)
+KNOWN_LAW = {"pd_reference": 1.0, "pd_per_decade": 0.13, "slope_rise": 0.006,
+             "specific_current": 3e-5}
+
+
+def law_text(law=KNOWN_LAW, dark_current=2e-12, follower=(0.86, 0.026, -0.05),
+             buffer=(0.98, 0.02, 0.07)):
+    """A pixel on a known law, follower and buffer, with its dark pd where the law puts the dark
+    current alone."""
+    gain, gain_slope, gain_curvature = follower
+    buffer_gain, bend, width = buffer
+
+    def column(pd):
+        offset = pd - law["pd_reference"]
+        return 0.45 + offset * (gain + offset * (gain_slope / 2 + offset * gain_curvature / 3))
+
+    def out(level):
+        return (1.0 + buffer_gain * (level - 0.45)
+                + bend * (math.exp(-level / width) - math.exp(-0.45 / width)))
+
+    dark_pd = law["pd_reference"] - model_fit.load_drop(dark_current, law)
+    # pd at 1 nA of light carries the dark current as well
+    read_pd = law["pd_reference"] - model_fit.load_drop(1e-9 + dark_current, law)
     lines = ["reference_v = 0.45", "store_reference = 0.95", "calibrating_pd = 0.998",
-             "read_pd_stepped = 1.008", f"dark_pd = {dark_pd}"]
-    for exponent in range(-11, -5):
-        pd = 1.0 - decade * (exponent + 9)
-        column = 0.45 + follower * (pd - 1.0)
-        out = column + 0.55
-        lines.append(f"law 1e{exponent} {pd} {column} {out}")
+             f"read_pd_stepped = {read_pd + 0.008:.9f}", f"dark_pd = {dark_pd:.9f}"]
+    for light in LIGHTS:
+        pd = law["pd_reference"] - model_fit.load_drop(light + dark_current, law)
+        lines.append(f"law {light:g} {pd:.9f} {column(pd):.9f} {out(column(pd)):.9f}")
+    for forced in (0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3):
+        lines.append(f"transfer {forced} {column(forced):.9f} {out(column(forced)):.9f}")
     return "\n".join(lines)
 
 
 def test_law_known_answer():
     law = model_fit.law_parameters(law_text())
-    assert law["pd_per_decade"] == pytest.approx(0.13)
-    assert law["column_per_pd"] == pytest.approx(0.86)
-    assert law["pd_per_store"] == pytest.approx(0.8)
-    assert law["calibration_shift"] == pytest.approx(-0.002)
-    assert law["buffer_offset"] == pytest.approx(0.55)
-    assert law["buffer_gain"] == pytest.approx(1.0)
-    # 0.5 V above pd at 1 nA is 0.5 / 0.13 decades less current
-    assert law["dark_current"] == pytest.approx(1e-9 * 10 ** (-0.5 / 0.13))
+    for name, value in KNOWN_LAW.items():
+        assert law[name] == pytest.approx(value, rel=1e-3), name
+    assert law["dark_current"] == pytest.approx(2e-12, rel=1e-3)
+    assert law["column_reference"] == pytest.approx(0.45, abs=1e-6)
+    assert law["column_per_pd"] == pytest.approx(0.86, rel=1e-4)
+    assert law["follower_gain_slope"] == pytest.approx(0.026, abs=1e-4)
+    assert law["follower_gain_curvature"] == pytest.approx(-0.05, abs=1e-3)
+    assert law["buffer_offset"] == pytest.approx(0.55, abs=1e-6)
+    assert law["buffer_gain"] == pytest.approx(0.98, rel=1e-4)
+    assert law["buffer_bend"] == pytest.approx(0.02, rel=1e-3)
+    assert law["buffer_bend_width"] == pytest.approx(0.07, rel=1e-3)
+    assert law["pd_per_store"] == pytest.approx(0.8, rel=1e-6)
+    assert law["calibration_shift"] == pytest.approx(-0.002, abs=1e-6)
+
+
+def test_load_drop_known_answer():
+    # Far below the specific current the law is a straight 130 mV a decade, steepening by 0.6% a
+    # decade, so two decades up pd falls by 0.13 * (2 + 0.5 * 0.006 * 4).
+    law = dict(KNOWN_LAW, specific_current=1e3)
+    assert model_fit.load_drop(1e-7, law) == pytest.approx(0.13 * 2.012, rel=1e-5)
+    assert model_fit.load_drop(1e-11, law) == pytest.approx(-0.13 * 1.988, rel=1e-5)
+    # Strong inversion: 2 sqrt(I / Is) e-folds
+    strong = dict(KNOWN_LAW, slope_rise=0.0, specific_current=1e-12)
+    drop = model_fit.load_drop(1e-6, strong) - model_fit.load_drop(4e-6, strong)
+    assert drop == pytest.approx(-0.13 / math.log(10) * 2 * 1000, rel=1e-6)
+
+
+def test_straight_law_has_no_curvature():
+    law = model_fit.law_parameters(law_text(dict(KNOWN_LAW, slope_rise=0.0, specific_current=1e-2)))
+    assert law["pd_per_decade"] == pytest.approx(0.13, rel=1e-3)
+    assert abs(law["slope_rise"]) < 1e-4
+    assert law["specific_current"] > 1e-3
 
 
 def test_law_slope_sign():
     with pytest.raises(model_fit.FitError):
-        model_fit.law_parameters(law_text(decade=-0.13))
+        model_fit.law_parameters(law_text(dict(KNOWN_LAW, pd_per_decade=-0.13)))
 
 
 def test_law_garbled_and_missing():
     with pytest.raises(model_fit.FitError):
-        model_fit.law_parameters(law_text().replace("law 1e-9 ", "law 1e-9 x"))
+        model_fit.law_parameters(law_text().replace("law 1e-09 ", "law 1e-09 x"))
+    with pytest.raises(model_fit.FitError):
+        model_fit.law_parameters(law_text().replace("law 1e-09 ", "law 2e-09 "))
     with pytest.raises(model_fit.FitError):
         model_fit.law_parameters(law_text().replace("dark_pd", "dim_pd"))
     with pytest.raises(model_fit.FitError):
+        model_fit.law_parameters(law_text().replace("transfer", "transform"))
+    with pytest.raises(model_fit.FitError):
         model_fit.law_parameters("reference_v = 0.45")
+
+
+def test_law_rejects_a_dark_level_below_the_reference():
+    text = law_text()
+    dark = next(line for line in text.splitlines() if line.startswith("dark_pd"))
+    with pytest.raises(model_fit.FitError):
+        model_fit.law_parameters(text.replace(dark, "dark_pd = 0.9"))
+
+
+def test_buffer_wants_points_over_the_column():
+    # Columns above 0.95 V alone leave the bend unknown.
+    high = [(0.96 + 0.01 * step, 1.5 + 0.0098 * step) for step in range(10)]
+    with pytest.raises(model_fit.FitError):
+        model_fit.buffer_law(high, 0.45)
+
+
+def test_follower_rejects_a_gain_through_zero():
+    points = [(1.0 + offset, 0.45 + 0.86 * offset - 4.0 * offset ** 3) for offset in
+              (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)]
+    with pytest.raises(model_fit.FitError):
+        model_fit.follower_law(points, 1.0)
 
 
 def hold_text(injection, rate, line_moved, line_idle, per_volt=0.0):

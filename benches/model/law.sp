@@ -7,6 +7,9 @@ model fit: log law of row 0 on its store
 .param sel0_first=1
 Vforce force 0 0.9
 Rforce force xdut.xpixels.xrow0.store 1
+* pd forced for the follower's and the buffer's transfer, open until then
+Vpd pd_force 0 1
+Rpd pd_force xdut.xpixels.xrow0.pd 1e15
 
 .control
 * Each op makes a new plot, so results are kept in variables.
@@ -61,10 +64,12 @@ let value = v(xdut.xpixels.xrow0.pd)
 echo "calibrating_pd_stepped = $&value"
 
 * photodiode currents, read mode
+* Half decades from 30 pA to 300 nA. The model bench compares the model with the transistors at
+* 10 pA and 1 uA, so the law's points stop half a decade short of both.
 alterparam cal0_first=0
 reset
 alter vforce = $level
-foreach current 1e-11 1e-10 1e-9 1e-8 1e-7 1e-6
+foreach current 3e-11 1e-10 3e-10 1e-9 3e-9 1e-8 3e-8 1e-7 3e-7
   alter iph0 = $current
   op
   let pd_now = v(xdut.xpixels.xrow0.pd)
@@ -86,5 +91,15 @@ alter iph0 = 0
 op
 let value = v(xdut.xpixels.xrow0.pd)
 echo "dark_pd = $&value"
+
+* follower and buffer transfer, pd forced, closer where the buffer bends at a low column
+alter rpd = 1
+foreach level 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
+  alter vpd = $level
+  op
+  let column_now = v(xdut.col)
+  let out_now = v(out)
+  echo "transfer $level $&column_now $&out_now"
+end
 .endc
 .end

@@ -125,15 +125,17 @@ than drawn.
 ## Model and sequencer
 
 model/column_model.sv is a real-number model of the column that Verilator runs: each pixel's log law
-with its temperature drift, the exact relaxation of pd through the log load, the select kick, the
-amplifier's gain, offset, pole and slew on the correction line, charge sharing as a hold closes, the
-hold switch's injection, the store's droop with the line's level and temperature, and the buffer's
-level shift and settling. The model bench (shoal/model_fit.py) runs the fitting decks in benches/model
-on the extracted blocks at the corner, fits the parameters, runs the model on the sequencer through a
-burst, the recovery wait and 256 frames, and compares its calibrated column with the drawn core's deck
-at the same corner. It also compares row 0 read at 10 pA and at 1 uA, settled on the store that the
-core deck's calibration left, with operating points of the transistors (benches/model/reading.sp), at
-the buffer output. Longer sweeps of the fitted model are in doc/model_sweeps.md.
+from weak into moderate inversion with its temperature drift, the relaxation of pd through the log load,
+the select kick, the follower's gain along pd, the amplifier's gain, offset, pole and slew on the
+correction line, charge sharing as a hold closes, the hold switch's injection, the store's droop with
+the line's level and temperature, and the buffer's level shift, its bend at a low column and its
+settling. The model bench (shoal/model_fit.py) runs the fitting decks in benches/model on the extracted
+blocks at the corner, fits the parameters, runs the model on the sequencer through a burst, the recovery
+wait and 256 frames, and compares its calibrated column with the drawn core's deck at the same corner.
+It also compares row 0 read at 10 pA and at 1 uA, settled on the store that the core deck's calibration
+left, with operating points of the transistors (benches/model/reading.sp), at the buffer output. The law
+and the follower are fitted at half decades from 30 pA to 300 nA and the buffer with pd forced, so
+neither reading is a fitted point. Longer sweeps of the fitted model are in doc/model_sweeps.md.
 
 The sequencer's self-checking bench (tests/seq/sequence_tb.sv) runs the sequencer on the model through
 preset, a burst, the wait, 256 frames and the next burst, and checks the non-overlap of the row lines,

@@ -204,6 +204,36 @@ chord, and the schematic's column was left 19.7 mV below vref with the store 30 
 the law was then taken away from where the pixel calibrates. Two steps along the column's own slope now
 bring it within 10 uV of vref at every corner.
 
+**Readings off the transistors at 10 pA and 1 uA.** The rows model_agreement_dark and
+model_agreement_bright compare row 0's settled buffer output at 10 pA and at 1 uA, on the store that its
+calibration at 1 nA left, with the transistors, within 1.5 mV. Two attempts are recorded, both
+schematic runs of the model bench.
+
+| Attempt | Reading | tt | slow | fast | fast_low |
+|---|---|---|---|---|---|
+| 1, straight law | 10 pA | 0.83 mV | 2.27 mV | 1.13 mV | 2.62 mV |
+| 1, straight law | 1 uA | 6.66 mV | 7.97 mV | 8.11 mV | 4.63 mV |
+| 2, curved law, follower and buffer | 10 pA | 0.14 mV | 0.33 mV | 0.12 mV | 0.11 mV |
+| 2, curved law, follower and buffer | 1 uA | 0.18 mV | 0.04 mV | 0.17 mV | 0.25 mV |
+
+The first model took pd as one straight line in log current, fitted from 100 pA to 10 nA, and the
+follower as a straight line over the same points. The buffer was a straight line through all six law
+points, the two compared readings among them. The transistors bend away from each line toward the
+ends. At tt pd steps 128 mV over the lowest decade and 138 mV over the top one. Most of the rise is
+M1's, whose source b steps 65 mV a decade at the bottom and 73 mV at the top, and at the top both
+loads approach moderate inversion. The straight law alone put pd 11.6 mV high at 1 uA at tt. The
+follower's gain rises from 0.84 at a pd of 0.7 V to 0.86 at 1.3 V at tt, and the buffer's falls from
+0.98 to 0.91 as the column drops from 0.4 to 0.15 V at fast_low, where its input device's Vsd runs out.
+
+The second model met the rows. The law is EKV's interpolation of the loads' current from weak into
+moderate inversion, with a specific current of 25 to 41 uA over the corners, and a weak-inversion slope
+that rises by 0.55 to 0.94% a decade. It is fitted to half-decade points from 30 pA to 300 nA and to
+the dark level, with the dark current added to the light. The follower's gain varies quadratically
+along pd, fitted on the same points. The buffer adds an exponential bend toward a low column, 6 to
+67 mV at 0 V with a width of 65 to 90 mV, fitted to its transfer with pd forced from 0.4 to 1.5 V. pd
+relaxes on the law's local slope at its settled current. The bench's CPU time rose by about 11 s a
+corner.
+
 **Faults that moved no figure.** Two slips were tried as the model's planted fault before the one kept.
 The hold switch's nfet drawn as a low-threshold device changed the store's drift over the 19 us after the
 hold opens by 4% at fast, since its gate stays 0.65 V or more below its source and drain. The same nfet drawn ten times too long gave -15.8 mV of
