@@ -1,16 +1,16 @@
 """Layout of the SHOAL pixel, the cell that the column stacks 16 times in y and places once more
 as its reference pixel.
 
-The load pair, follower and follower sink sit in a band of 5 um fingers. The hold switch and the
-store's via to the MIM's top plate lie below the band. The row lines, the switches they drive and
-the photodiode's free area lie above it. The ref track runs between two col tracks, which take
-most of its capacitance.
+The load pair and the follower sink sit in a band of 5 um fingers, and the follower in a second
+band above it. The hold switch and the store's via to the MIM's top plate lie below the bands. The
+row lines, the switches they drive and the photodiode's free area lie above them. The ref track
+runs between two col tracks, which take most of its capacitance.
 """
 
 from devices import MCON, Layout, Rect, centred, mim, tap, transistor, via_stack
 
 WIDTH = 13.4
-HEIGHT = 11.34
+HEIGHT = 17.135
 
 # column tracks on metal2: centre and width. col runs on both sides of ref, so that the line's
 # capacitance goes to the calibrating pixel's follower output, which follows pd.
@@ -29,17 +29,19 @@ GUARD = (7.725, 0.14)
 STEP = 0.06
 
 # col from the select switches across the cell's top to its tracks, on metal1
-COL_BAR = 11.075
+COL_BAR = 16.87
 
 # row lines on metal1: centre heights. sel and selb are in the same state while the hold switch
 # opens and while the row is read, so they run nearest M1's gate and cal farthest from it.
 LINE_WIDTH = 0.26
-LINES = {"hold": 0.28, "sel": 7.65, "selb": 8.07, "cal": 8.49}
+LINES = {"hold": 0.28, "sel": 13.445, "selb": 13.865, "cal": 14.285}
 
 # lower diffusion edges of the rows of devices
 HOLD_ROW = 0.6
 BAND = 2.35
-LOWER_ROW = 8.81
+# the follower's gate bar keeps poly spacing from the lower band's finger ends
+FOLLOWER_BAND = 8.145
+LOWER_ROW = 14.605
 UPPER_ROW = LOWER_ROW + 1.33
 
 # follower-bias switch, and the select pfet's diffusion foot. The select switches are one finger
@@ -48,11 +50,15 @@ UPPER_ROW = LOWER_ROW + 1.33
 OWN_X = 1.8
 SELECT_P_Y = HEIGHT - 0.23 - 2
 
-# vdd contacts on the follower's and M1's drains, well above pd's wire at the band's foot
+# follower's diffusion foot. Its last source region lies under the li column that takes its output
+# up to the select pfet, and the sink's drain passes up its left side to the follower-bias switch.
+FOLLOWER_X = 1.31
+
+# vdd contacts on M1's drains, well above pd's wire at the band's foot
 DRAIN_Y = BAND + 2.5
 
 # free area for the photodiode, with no metal or device over it
-PHOTODIODE = Rect(10.85, 8.8, 13.35, 11.3)
+PHOTODIODE = Rect(10.85, 14.595, 13.35, 17.095)
 
 # vdd on metal2 beside the photodiode, from M1's drains up to the clamp, so that only one vdd
 # wire crosses the col and ref tracks
@@ -145,6 +151,7 @@ def draw():
         layout.port("met1", Rect(0, y - LINE_WIDTH / 2, WIDTH, y + LINE_WIDTH / 2), name)
 
     band = draw_band(layout)
+    band["follower"] = draw_follower(layout, band)
     draw_hold(layout, band)
     draw_switches(layout, band)
     draw_capacitor(layout)
@@ -152,11 +159,9 @@ def draw():
 
 
 def draw_band(layout):
-    """M1, M2, the follower and its sink, with the wiring inside the band."""
+    """M1, M2 and the follower's sink, with the wiring inside the band."""
     sink = transistor(layout, "XMSINK", "nfet_01v8", 0.45, BAND, 20, 1, fingers=4,
                       gate_side="bottom")
-    follower = transistor(layout, "XMSF", "nfet_01v8_lvt", 6.13, BAND, 10, 0.5, fingers=2,
-                          gate_side="bottom")
     load = transistor(layout, "XM2", "nfet_01v8_lvt", 8.25, BAND, 20, 0.25, fingers=4,
                       gate_side="bottom")
     native = transistor(layout, "XM1", "nfet_03v3_nvt", 11.02, BAND, 10, 0.5, fingers=2,
@@ -172,33 +177,29 @@ def draw_band(layout):
     bar_contact(layout, TRACKS["bias"][0], sink.gate.cy)
     track(layout, "bias", sink.gate.cy)
 
+    # substrate tap on the sink's outer source, within the 15 um latch-up distance of the select
+    # switches at the cell's top
+    strip = sink.sd[0]
+    substrate = tap(layout, "p", strip.cx - 0.21, BAND + 5.4, strip.cx + 0.21, BAND + 5.82)
+    li(layout, strip.x0, strip.y1 - 0.01, strip.x1, substrate.y0 + 0.01)
+
     # own: sink drains
     own_y = BAND + 4.3
     for index in (1, 3):
         contact(layout, sink.sd[index].cx, own_y)
     metal1(layout, sink.sd[1].cx - 0.145, own_y - 0.145, sink.sd[3].cx + 0.145, own_y + 0.145)
 
-    # follower and M1 drains to vdd. The follower's outer drain joins M1's and the riser, on the
-    # far side of the col and ref tracks from the vdd track.
-    for device in (follower, native):
-        for index in (0, 2):
-            contact(layout, device.sd[index].cx, DRAIN_Y)
-    metal1(layout, follower.sd[0].cx - 0.145, DRAIN_Y - 0.07, TRACKS["vdd"][0] + 0.16,
-           DRAIN_Y + 0.07)
-    track(layout, "vdd", DRAIN_Y)
-    metal1(layout, follower.sd[2].cx, DRAIN_Y - 0.07, native.sd[2].cx, DRAIN_Y + 0.07)
+    # M1 drains to vdd through the riser, on the far side of the col and ref tracks
+    for index in (0, 2):
+        contact(layout, native.sd[index].cx, DRAIN_Y)
+    metal1(layout, VDD_RISER, DRAIN_Y - 0.07, native.sd[2].cx, DRAIN_Y + 0.07)
     via(layout, VDD_RISER, DRAIN_Y)
 
-    # pd: M2's inner regions to the follower's gate, contacted beyond the col and ref tracks
+    # pd: M2's inner regions
     low_y = BAND + 0.3
-    gate_x = 7.97
-    bar = follower.gate
-    li(layout, bar.x1 - 0.01, bar.y0, gate_x + 0.165, bar.y1)
-    bar_contact(layout, gate_x, bar.cy)
-    metal1(layout, gate_x - 0.145, follower.gate.cy, gate_x + 0.145, low_y)
     for index in (1, 3):
         contact(layout, load.sd[index].cx, low_y)
-    metal1(layout, gate_x - 0.145, low_y - 0.145, load.sd[3].cx + 0.145, low_y + 0.145)
+    metal1(layout, load.sd[1].cx - 0.145, low_y - 0.145, load.sd[3].cx + 0.145, low_y + 0.145)
 
     # b: M2's outer regions to its gate and to M1's source
     bar = load.gate
@@ -210,15 +211,34 @@ def draw_band(layout):
     contact(layout, native.sd[1].cx, low_y)
     metal1(layout, load.sd[4].cx - 0.145, low_y - 0.145, native.sd[1].cx + 0.145, low_y + 0.145)
 
-    # follower output, brought out beside the sink
-    follower_y = BAND + 4.75
-    follower_x = 5.355
-    contact(layout, follower.sd[1].cx, follower_y)
-    contact(layout, follower_x, follower_y)
-    metal1(layout, follower_x - 0.145, follower_y - 0.145, follower.sd[1].cx + 0.145,
-           follower_y + 0.145)
+    return {"sink": sink, "load": load, "native": native}
 
-    return {"sink": sink, "load": load, "native": native, "follower": (follower_x, follower_y)}
+
+def draw_follower(layout, band):
+    """The follower in its own band, its gate bar on pd's li strip from M2."""
+    y = FOLLOWER_BAND
+    follower = transistor(layout, "XMSF", "nfet_01v8_lvt", FOLLOWER_X, y, 30, 0.5, fingers=6,
+                          gate_side="bottom")
+
+    # drains to vdd
+    drain_y = y + 0.9
+    for index in (0, 2, 4, 6):
+        contact(layout, follower.sd[index].cx, drain_y)
+    metal1(layout, follower.sd[0].cx - 0.145, drain_y - 0.145, TRACKS["vdd"][0] + 0.16,
+           drain_y + 0.145)
+    track(layout, "vdd", drain_y)
+
+    # sources joined, the last one continuing up as the output's column
+    source_y = y + 4.3
+    for index in (1, 3, 5):
+        contact(layout, follower.sd[index].cx, source_y)
+    metal1(layout, follower.sd[1].cx - 0.145, source_y - 0.145, follower.sd[5].cx + 0.145,
+           source_y + 0.145)
+
+    # gate to pd
+    bar = follower.gate
+    li(layout, bar.x1 - 0.01, bar.y0, band["load"].sd[1].x1, bar.y1)
+    return follower
 
 
 def draw_hold(layout, band):
@@ -284,7 +304,7 @@ def draw_hold(layout, band):
 
 
 def draw_switches(layout, band):
-    """Select, follower-bias and calibration switches above the band, beside the photodiode."""
+    """Select, follower-bias and calibration switches above the bands, beside the photodiode."""
     y = LOWER_ROW
     upper = UPPER_ROW
 
@@ -324,24 +344,24 @@ def draw_switches(layout, band):
         line_contact(layout, name, device.gate.cx)
     line_contact(layout, "cal", calbn.gate.cx)
 
-    # own: a sink drain into the switch's left region, up a lane left of its gate contact
+    # own: a sink drain into the switch's left region, up a lane left of the follower
     strip = band["sink"].sd[1]
-    lane = own.gate.x0 - 0.17
+    lane = band["follower"].sd[0].x0 - 0.17
     li(layout, lane - 0.17, strip.y1 - 0.17, strip.x1, strip.y1)
     li(layout, lane - 0.17, strip.y1 - 0.17, lane, own.sd[0].y0 + 0.17)
     li(layout, lane - 0.17, own.sd[0].y0, own.sd[0].x1, own.sd[0].y0 + 0.17)
 
-    # follower: the switches' follower regions joined in metal1 over col, and the band's output
-    # up to the pfet in li
-    follower_x, follower_y = band["follower"]
+    # follower: the switches' follower regions joined in metal1 over col, and the follower's
+    # output up to the pfet in li
+    output = band["follower"].sd[5]
     joiner_y = y + 0.79
     for strip in (own.sd[1], seln.sd[0], selp.sd[1]):
         contact(layout, strip.cx, joiner_y)
     metal1(layout, own.sd[1].cx - 0.145, joiner_y - 0.145, selp.sd[1].cx + 0.145,
            joiner_y + 0.145)
     strip = selp.sd[1]
-    li(layout, strip.x0, strip.y0, follower_x + 0.085, strip.y0 + 0.17)
-    column(layout, follower_x, follower_y, strip.y0 + 0.17)
+    li(layout, strip.x0, strip.y0, output.x1, strip.y0 + 0.17)
+    column(layout, output.cx, output.y1 - 0.01, strip.y0 + 0.17)
 
     # col: the facing regions of the select switches, across the cell's top to both tracks
     strip = seln.sd[1]
@@ -380,7 +400,8 @@ def draw_switches(layout, band):
     contact(layout, reference.sd[0].cx, upper + 0.21)
     via(layout, TRACKS["ref"][0], REF_VIA)
 
-    # pd: M2's inner region up to the photodiode switch and the reference switch
+    # pd: M2's inner region up past the follower's gate to the photodiode switch and the
+    # reference switch
     strip = band["load"].sd[1]
     source = photodiode_switch.sd[0]
     drain = reference.sd[1]
@@ -433,10 +454,11 @@ def draw_capacitor(layout):
     layout.rect("met3", strap_x0, bottom.y1, strap_x1, HEIGHT)
     via_stack(layout, TRACKS["vss"][0], bottom.y0 - 0.3, "met2", "met3")
 
-    # plate over the hold switch's corner, carrying the shield's vss. It stops short of the
-    # cell's foot, 1.34 um from the capm of the row below.
+    # plate over the hold switch's corner, carrying the shield's vss. It stops at least 0.25 um
+    # short of the cell's foot and 1.34 um from the capm of the row below.
     capm_top = y0 + CAPM_SIZE
-    layout.rect("met3", bottom.x1 - 0.64, capm_top + 1.34 - HEIGHT, WIDTH, ISLAND[1] - 0.55)
+    foot = max(capm_top + 1.34 - HEIGHT, 0.25)
+    layout.rect("met3", bottom.x1 - 0.64, foot, WIDTH, ISLAND[1] - 0.55)
 
     # top plate to the store's via
     x_island, y_island = ISLAND

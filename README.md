@@ -104,7 +104,7 @@ joins to x, so that the stability bench can break the drawn buffer's loop there.
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
-| pixel | 13.4 by 11.34 | 152.0 | 49.4 |
+| pixel | 13.4 by 17.135 | 229.6 | 57.1 |
 | col_source | 34.5 by 15.0 | 517.9 | 49.7 |
 | fvf_buffer | 31.7 by 23.5 | 744.7 | 159.1 |
 | cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |
