@@ -14,11 +14,15 @@ XMHOLDBN holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0
 XMREF pd calb ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 
 * photodiode switch and cathode clamp
-* In read mode the nfet joins the cathode to pd. It works as a cascode where pd is too high for it
-* to be a switch, which the photodiode, a current source, does not notice. While cal is high the pfet
-* holds the isolated cathode at vdd, so the photocurrent comes from vdd, the cathode never
-* forward-biases into the substrate, and the off nfet sees at least 0.37 V of negative Vgs.
+* In read mode a transmission gate joins the cathode to pd. The nfet half alone turned into a cascode
+* once pd at 10 pA rose within a threshold of its gate, so each select kick on pd drew charge out of
+* the cathode, which came back over hundreds of nanoseconds and missed the step at tt (Design
+* failures). The pfet half keeps the cathode on pd up to vdd, and its junctions in the well at vdd
+* feed pd a little instead of draining it. While cal is high the clamp holds the isolated cathode at
+* vdd, so the photocurrent comes from vdd, the cathode never forward-biases into the substrate, and
+* both halves of the off gate see at least 0.37 V of reverse drive.
 XMPD cathode calb pd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XMPDP cathode cal pd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XMCLAMP cathode calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 
 * log load pair
