@@ -491,3 +491,24 @@ def resistor_marks(layout, poly):
     layout.box("rpm", poly.grow(RPM_OVER_RES))
     layout.box("psdm", poly.grow(PSDM_OVER_RES))
     layout.box("npc", poly.grow(NPC_OVER_RES))
+
+
+def transistor_across(layout, name, kind, x, y, w, l, fingers=1, gate_side="top"):
+    """A transistor turned a quarter clockwise, its poly fingers across, diffusion's foot at (x, y).
+
+    Region 0 comes out on top. A gate bar on the top side comes out on the right.
+    """
+    scratch = Layout(name)
+    device = transistor(scratch, name, kind, 0, 0, w, l, fingers, gate_side)
+    length = device.diff.x1
+
+    def turn(rect):
+        return Rect(x + rect.y0, y + length - rect.x1, x + rect.y1, y + length - rect.x0)
+
+    for polygon in scratch.cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        rect = turn(Rect(x0, y0, x1, y1))
+        layout.cell.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1),
+                                        layer=polygon.layer, datatype=polygon.datatype))
+    return Transistor(name, kind, [turn(strip) for strip in device.sd], turn(device.gate),
+                      turn(device.diff), turn(device.poly_bar), turn(device.outline))

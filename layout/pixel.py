@@ -1,16 +1,17 @@
 """Layout of the SHOAL pixel, the cell that the column stacks 16 times in y and places once more
 as its reference pixel.
 
-The load pair and the follower sink sit in a band of 5 um fingers, and the follower in a second
-band above it. The hold switch and the store's via to the MIM's top plate lie below the bands. The
-row lines, the switches they drive and the photodiode's free area lie above them. The ref track
-runs between two col tracks, which take most of its capacitance.
+The load pair and the follower sink sit in a band of 5 um fingers, and the follower lies across
+a second band above it. The hold switch and the store's via to the MIM's top plate lie below the
+bands. The row lines, the switches they drive and the photodiode's free area lie above them. The
+ref track runs between two col tracks, which take most of its capacitance.
 """
 
-from devices import MCON, Layout, Rect, centred, mim, tap, transistor, via_stack
+from devices import (MCON, Layout, Rect, centred, mim, tap, transistor, transistor_across,
+                     via_stack)
 
 WIDTH = 13.4
-HEIGHT = 17.135
+HEIGHT = 14.51
 
 # column tracks on metal2: centre and width. col runs on both sides of ref, so that the line's
 # capacitance goes to the calibrating pixel's follower output, which follows pd.
@@ -29,19 +30,19 @@ GUARD = (7.725, 0.14)
 STEP = 0.06
 
 # col from the select switches across the cell's top to its tracks, on metal1
-COL_BAR = 16.87
+COL_BAR = 14.245
 
 # row lines on metal1: centre heights. sel and selb are in the same state while the hold switch
 # opens and while the row is read, so they run nearest M1's gate and cal farthest from it.
 LINE_WIDTH = 0.26
-LINES = {"hold": 0.28, "sel": 13.445, "selb": 13.865, "cal": 14.285}
+LINES = {"hold": 0.28, "sel": 10.82, "selb": 11.24, "cal": 11.66}
 
 # lower diffusion edges of the rows of devices
 HOLD_ROW = 0.6
 BAND = 2.35
-# the follower's gate bar keeps poly spacing from the lower band's finger ends
-FOLLOWER_BAND = 8.145
-LOWER_ROW = 14.605
+# the follower's lvtn keeps 0.18 from the sink's gates
+FOLLOWER_BAND = 7.71
+LOWER_ROW = 11.98
 UPPER_ROW = LOWER_ROW + 1.33
 
 # follower-bias switch, and the select pfet's diffusion foot. The select switches are one finger
@@ -50,15 +51,19 @@ UPPER_ROW = LOWER_ROW + 1.33
 OWN_X = 1.8
 SELECT_P_Y = HEIGHT - 0.23 - 2
 
-# follower's diffusion foot. Its last source region lies under the li column that takes its output
-# up to the select pfet, and the sink's drain passes up its left side to the follower-bias switch.
+# follower's diffusion foot. Its top source region meets the li column that takes its output up
+# to the select pfet, and the sink's drain passes up its left side to the follower-bias switch.
 FOLLOWER_X = 1.31
+OUTPUT_X = 5.355
+
+# the photodiode switch's pfet half in the lower row, its well 0.34 from the inverter's nfet
+PHOTODIODE_P_X = 6.81
 
 # vdd contacts on M1's drains, well above pd's wire at the band's foot
 DRAIN_Y = BAND + 2.5
 
 # free area for the photodiode, with no metal or device over it
-PHOTODIODE = Rect(10.85, 14.595, 13.35, 17.095)
+PHOTODIODE = Rect(10.85, 11.97, 13.35, 14.47)
 
 # vdd on metal2 beside the photodiode, from M1's drains up to the clamp, so that only one vdd
 # wire crosses the col and ref tracks
@@ -215,29 +220,31 @@ def draw_band(layout):
 
 
 def draw_follower(layout, band):
-    """The follower in its own band, its gate bar on pd's li strip from M2."""
-    y = FOLLOWER_BAND
-    follower = transistor(layout, "XMSF", "nfet_01v8_lvt", FOLLOWER_X, y, 30, 0.5, fingers=6,
-                          gate_side="bottom")
+    """The follower across its band, its gate bar on the right joined to pd's li strip from M2."""
+    follower = transistor_across(layout, "XMSF", "nfet_01v8_lvt", FOLLOWER_X, FOLLOWER_BAND, 20,
+                                 0.35, fingers=4, gate_side="top")
+    regions = follower.sd
+    # one implant with the sink's, whose edge would end 0.11 below
+    gap = Rect(follower.diff.x0, BAND + 5, follower.diff.x1, follower.diff.y0)
+    layout.box("nsdm", gap.grow(0.125, 0))
 
-    # drains to vdd
-    drain_y = y + 0.9
-    for index in (0, 2, 4, 6):
-        contact(layout, follower.sd[index].cx, drain_y)
-    metal1(layout, follower.sd[0].cx - 0.145, drain_y - 0.145, TRACKS["vdd"][0] + 0.16,
-           drain_y + 0.145)
-    track(layout, "vdd", drain_y)
+    # sources in the outer regions and the middle one, joined at the left end
+    source_x = regions[0].x0 + 0.165
+    for index in (0, 2, 4):
+        bar_contact(layout, source_x, regions[index].cy)
+    metal1(layout, source_x - 0.145, regions[4].cy - 0.145, source_x + 0.145, regions[0].cy + 0.145)
 
-    # sources joined, the last one continuing up as the output's column
-    source_y = y + 4.3
-    for index in (1, 3, 5):
-        contact(layout, follower.sd[index].cx, source_y)
-    metal1(layout, follower.sd[1].cx - 0.145, source_y - 0.145, follower.sd[5].cx + 0.145,
-           source_y + 0.145)
+    # drains to vdd at the right end
+    drain_x = regions[0].x1 - 0.165
+    for index in (1, 3):
+        bar_contact(layout, drain_x, regions[index].cy)
+    metal1(layout, drain_x - 0.145, regions[3].cy - 0.145, drain_x + 0.145, regions[1].cy + 0.145)
+    metal1(layout, drain_x, regions[1].cy - 0.145, TRACKS["vdd"][0], regions[1].cy + 0.145)
+    track(layout, "vdd", regions[1].cy)
 
     # gate to pd
     bar = follower.gate
-    li(layout, bar.x1 - 0.01, bar.y0, band["load"].sd[1].x1, bar.y1)
+    li(layout, bar.x0, bar.cy - 0.085, band["load"].sd[1].x1, bar.cy + 0.085)
     return follower
 
 
@@ -317,6 +324,11 @@ def draw_switches(layout, band):
                                    gate_side="top")
     layout.box("nsdm", own.diff.union(seln.diff).grow(0.125))
 
+    # the photodiode switch's pfet half, its well reaching up into the upper row's
+    photodiode_pfet = transistor(layout, "XMPDP", "pfet_01v8", PHOTODIODE_P_X, y, 0.42, 0.5,
+                                 gate_side="bottom", well=False)
+    well = photodiode_pfet.diff.grow(0.18)
+
     # select pfet beside its nfet, its well 0.34 from the nfet's diffusion. Both are low-threshold,
     # under one lvtn.
     selp = transistor(layout, "XMSELP", "pfet_01v8_lvt", seln.diff.x1 + 0.52, SELECT_P_Y, 2, 0.35,
@@ -337,31 +349,33 @@ def draw_switches(layout, band):
     # the well reaches the cell's top, where it merges with the hold switch's well of the row above
     layout.rect("nwell", selp.diff.x0 - 0.18, reference.poly_bar.y0, clamp.diff.x1 + 0.18, HEIGHT)
     layout.rect("nwell", selp.diff.x0 - 0.18, selp.diff.y0 - 0.18, selp.diff.x1 + 0.18, HEIGHT)
+    layout.rect("nwell", well.x0, well.y0, well.x1, reference.poly_bar.y0)
 
     # gates on the row lines
     for device, name in ((own, "selb"), (seln, "sel"), (selp, "selb")):
         column(layout, device.gate.cx, LINES[name] - 0.085, device.gate.y1)
         line_contact(layout, name, device.gate.cx)
     line_contact(layout, "cal", calbn.gate.cx)
+    line_contact(layout, "cal", photodiode_pfet.gate.cx)
 
     # own: a sink drain into the switch's left region, up a lane left of the follower
     strip = band["sink"].sd[1]
-    lane = band["follower"].sd[0].x0 - 0.17
+    lane = FOLLOWER_X - 0.11
     li(layout, lane - 0.17, strip.y1 - 0.17, strip.x1, strip.y1)
     li(layout, lane - 0.17, strip.y1 - 0.17, lane, own.sd[0].y0 + 0.17)
     li(layout, lane - 0.17, own.sd[0].y0, own.sd[0].x1, own.sd[0].y0 + 0.17)
 
     # follower: the switches' follower regions joined in metal1 over col, and the follower's
     # output up to the pfet in li
-    output = band["follower"].sd[5]
+    output = band["follower"].sd[0]
     joiner_y = y + 0.79
     for strip in (own.sd[1], seln.sd[0], selp.sd[1]):
         contact(layout, strip.cx, joiner_y)
     metal1(layout, own.sd[1].cx - 0.145, joiner_y - 0.145, selp.sd[1].cx + 0.145,
            joiner_y + 0.145)
     strip = selp.sd[1]
-    li(layout, strip.x0, strip.y0, output.x1, strip.y0 + 0.17)
-    column(layout, output.cx, output.y1 - 0.01, strip.y0 + 0.17)
+    li(layout, strip.x0, strip.y0, OUTPUT_X + 0.085, strip.y0 + 0.17)
+    column(layout, OUTPUT_X, output.y1 - 0.01, strip.y0 + 0.17)
 
     # col: the facing regions of the select switches, across the cell's top to both tracks
     strip = seln.sd[1]
@@ -408,7 +422,7 @@ def draw_switches(layout, band):
     li(layout, strip.x0, strip.y1 - 0.01, strip.x1, source.y0 + 0.01)
     # the strip up to the reference switch keeps li spacing from its gate
     strip_x = drain.x0 + 0.03
-    li(layout, strip_x, source.y0, source.x1, source.y0 + 0.17)
+    li(layout, photodiode_pfet.sd[1].x0, source.y0, source.x1, source.y0 + 0.17)
     li(layout, strip_x, source.y0, strip_x + 0.17, drain.y1)
 
     # vdd to the inverter, and from the well tap in li over the reference switch to the clamp
@@ -440,6 +454,9 @@ def draw_switches(layout, band):
     contact(layout, drain.cx, cathode_y)
     contact(layout, x, upper + 0.21)
     metal1(layout, drain.cx - 0.145, cathode_y - 0.145, PHOTODIODE.x0, cathode_y + 0.145)
+    # the pfet half's cathode region, under the col and ref tracks
+    contact(layout, photodiode_pfet.sd[0].cx, cathode_y)
+    metal1(layout, photodiode_pfet.sd[0].cx - 0.145, cathode_y - 0.145, drain.cx, cathode_y + 0.145)
     metal1(layout, x - 0.145, cathode_y, x + 0.145, upper + 0.21)
     layout.port("met1", Rect(PHOTODIODE.x0 - 0.29, cathode_y - 0.145, PHOTODIODE.x0,
                              cathode_y + 0.145), "cathode")

@@ -38,7 +38,7 @@ XM2 b b pd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=4.25 as=2.8 pd=31
 * drain at 10 pA and the column sink at 1 uA needs there (Headroom). Its gate area stays near the
 * narrow one's: a wider gate kicked the dark row's pd so far on each select that the step bench
 * missed 125 ns at fast_low (Design failures).
-XMSF vdd pd follower vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=4 ad=4.25 as=2.8 pd=31.7 ps=21.12
+XMSF vdd pd follower vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.8 as=4.25 pd=21.12 ps=31.7
 
 * follower bias while deselected
 * The sink copies the column sink, and selb takes it off as the row joins the column, so the

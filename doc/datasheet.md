@@ -30,15 +30,15 @@ voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
  +------------+
 ```
 
-Every block is drawn by layout/draw.py. The pixel is 13.4 by 17.135 um and the column's six blocks
-cover about 0.0071 mm2 with 16 pixels and the reference pixel. Areas are the figures of the drawn
+Every block is drawn by layout/draw.py. The pixel is 13.4 by 14.51 um and the column's six blocks
+cover about 0.0065 mm2 with 16 pixels and the reference pixel. Areas are the figures of the drawn
 blocks' sign-off.
 
 ![The drawn blocks](core_layout.png)
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| pixel (one of 17) | 13.4 by 17.135 | 229.6 |
+| pixel (one of 17) | 13.4 by 14.51 | 194.4 |
 | cal_ota | 56.4 by 9.3 | 524.7 |
 | ref_mirror | 55.4 by 10.7 | 594.7 |
 | col_source | 34.5 by 15.0 | 517.9 |
