@@ -224,11 +224,15 @@ benches named in the last column; the README holds the current table of results.
        At the fast process and 1.62 V the amplifier tail's compliance also caps vref, which leaves a
        band of about 66 mV.
      - serious
-     - The follower grew to W/L 80, which takes 56 mV off its Vgs at the slow corner. vref comes from
-       vref_gen, a replica of M2 and the follower weighed with vdd and vss by poly bars. The headroom
-       script computes every window condition, the tail's compliance among them, at the four corners
-       and five crossings, and vref_gen keeps at least 12 mV to each end (Headroom). Its sigma over
-       20 mismatch samples is 1.2 to 1.6 mV.
+     - The follower grew to 20/0.35, which takes 26 mV off its Vgs at the slow corner. Wider ones
+       opened the window further but kicked the dark row's pd on each select and missed the step at
+       fast_low, and the photodiode switch became a transmission gate so that the cathode stays on
+       pd (Design failures). vref comes from vref_gen, a replica of M2 and the follower weighed with
+       vdd and vss by poly bars. The headroom script computes every window condition, the tail's
+       compliance among them, at the four corners and five crossings. The window at the slow corner
+       is 7 mV wide, and vref_gen sits 9 to 14 mV over its top there, which stays an open item with
+       the benches at the slow corner meeting their rows. Its sigma over 20 mismatch samples is 1.2
+       to 1.6 mV.
      - the window tables (Headroom); log_response, log_response_floating and log_response_sampled at
        tt, slow, fast and fast_low; vref_spread over 20 mismatch samples at every corner; the
        crossings (Crossings)

@@ -178,19 +178,25 @@ extracted (the earlier crossing run read 30.1% on the schematic). The slow proce
 0.1 V lower than fast_low at the same supply, so no share fits both. vref now comes from vref_gen, a
 replica of M2 and the follower whose output falls as the nfet thresholds rise (Headroom).
 
-**The follower left no window at the slow corner.** At W/L 20 the stack from the column sink to M1's
+**The follower left no window at the slow corner.** At 10/0.5 the stack from the column sink to M1's
 drain overran 1.62 V at the slow corner, M1's drain 6 mV short at 10 pA and the bright column 1 mV
-short. Three wider followers were tried. W/L 60 (30/0.5) and W/L 80 (40/0.5) took 45 and 56 mV off
-its Vgs there and opened the window to 25 and 34 mV by the headroom estimate. Both missed the buffer
-settling row at fast_low, 231 and 189 ns against 125 ns: on each select the column, pulled low by its
-sink in the gap after a bright row, kicks the dark row's pd by about 20 mV through the follower's
-gate, and pd then settles through the photodiode switch over hundreds of nanoseconds. W/L 57 at L
-0.35 um (20/0.35) keeps the gate area near the narrow follower's, takes 27 mV off its Vgs and settles
-the step in 97 to 99 ns at fast_low for vref from 0.51 to 0.58 V. Shorter fingers save less than
-wider ones at the same W/L (reverse short channel effect). The narrow follower itself missed the step
-at fast_low once vref rose to 0.51 V, at 158 ns, so the step's margin there depends on the kick more
-than on the follower's width. The window at the slow corner stays narrower than 5 mV at each end
-(Headroom), and the benches at the slow corner meet their rows.
+short. Wider followers were tried. W/L 60 (30/0.5) and W/L 80 (40/0.5) took 45 and 56 mV off its Vgs
+there and opened the window to 25 and 34 mV by the headroom estimate. Both missed the buffer settling
+row at fast_low, 231 and 189 ns against 125 ns, and the drawn W/L 60 follower also slowed the loop to
+48.7 us at fast. On each select the column, pulled low by its sink in the gap after a bright row,
+kicks the dark row's pd down through the follower's gate, and pd and the cathode then settle over
+hundreds of nanoseconds (next note). The follower is now 20/0.35, whose gate area stays near the
+narrow one's. It takes 26 mV off its Vgs and leaves a 7 mV window at the slow corner, which stays an
+open item. Shorter fingers save less than wider ones at the same W/L (reverse short channel effect).
+
+**A cascode where a switch was meant.** The step missed 125 ns at tt (164 ns) and fast_low with the
+follower at 20/0.35, and the narrow follower missed it at fast_low too once vref rose to 0.51 V. With
+vref from vref_gen, pd at 10 pA sits within a threshold of the photodiode switch's gate, so the nfet
+switch works as a cascode and the cathode sits apart from pd. The select kick took pd 90 mV down for a
+few nanoseconds, the switch then drew charge out of the cathode, and the cathode came back over
+hundreds of nanoseconds and moved pd 2 mV after the sample. A pfet half on cal, in the well at vdd,
+makes the switch a transmission gate that keeps the cathode on pd. The step then settled in 82 to 94 ns
+at every corner on the schematic, and the 8 MHz log response at fast went from 10.4% to 8.1%.
 
 **vref that climbed with the supply.** The first vref_gen was the replica's output on a tap of a plain
 poly divider, 7/8 of the way up. It put vref at 0.80 V at the fast corner, where pd at 10 pA then sits

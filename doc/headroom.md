@@ -14,13 +14,13 @@ The tables hold no junctions. Junction currents and capacitances therefore come 
 
 Node b's resistance is UT over 1 nA, the ideal source resistance of M1. The tables give M1's gm + gmbs nearer 0.8 of I/UT, so the pole is also listed at that resistance. b's capacitance is M2's gate to source and body, M1's gate to source, and the junctions of M1's source and M2's drain. pd's resistance is M2's diode over M1's source with both body effects, (1 + gm2 / (gm1 + gmbs1)) / (gm2 + gmbs2). Its capacitance is M2's gate to source, the follower's gate with its gate-source part reduced by the follower's gain, the reference line's wire estimate (5 fF) with the line-side diffusions of all 16 reference switches, and the junctions on pd. Each capacitance counts in full at its node, which places both poles a little low.
 
-The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 nA and 1 uA, with the store at the correction and an ideal 5 uA sink on the column. Its b, pd and column agree with the stack within 10 mV at every corner. A second operating point holds the OTA's pair and load with an ideal 4 nA tail, both inputs at vref and the output at the correction. Its tail, mirror node and cascode source agree with the stack within 12 mV, and the current into the held output over the output-side input's gm gives the loop error in the table. Rows from the stack are estimates, the loop error and the leakage come from the operating points, and no bench ran for this page. The stack leaves out the OTA's offset and any error of the reference current. The benches measure the real figures: logresp the column across the photocurrent range, calloop the loop, and column the calibrated pixel.
+The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 nA and 1 uA, with the store at the correction and an ideal 5 uA sink on the column. Its b, pd and column agree with the stack within 9 mV at every corner. A second operating point holds the OTA's pair and load with an ideal 4 nA tail, both inputs at vref and the output at the correction. Its tail, mirror node and cascode source agree with the stack within 12 mV, and the current into the held output over the output-side input's gm gives the loop error in the table. Rows from the stack are estimates, the loop error and the leakage come from the operating points, and no bench ran for this page. The stack leaves out the OTA's offset and any error of the reference current. The benches measure the real figures: logresp the column across the photocurrent range, calloop the loop, and column the calibrated pixel.
 
 | Device | Instance | Kind | W/L (um) | Body |
 |---|---|---|---|---|
 | M1 | XM1 | nfet_03v3_nvt | 10/0.5 in 2 fingers | vss |
 | M2 | XM2 | nfet_01v8_lvt | 20/0.25 in 4 fingers | vss |
-| follower | XMSF | nfet_01v8_lvt | 40/0.5 in 8 fingers | vss |
+| follower | XMSF | nfet_01v8_lvt | 20/0.35 in 4 fingers | vss |
 | select, NMOS half | XMSELN | nfet_01v8_lvt | 2/0.15 | vss |
 | select, PMOS half | XMSELP | pfet_01v8_lvt | 2/0.35 | vdd |
 | reference switch | XMREF | pfet_01v8 | 0.42/0.5 | vdd |
@@ -35,46 +35,46 @@ The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 
 
 | Figure | tt, 1.8 V | slow, 1.62 V | fast, 1.98 V | fast_low, 1.62 V | Limit |
 |---|---|---|---|---|---|
-| vref from vref_gen | 0.569 V | 0.429 V | 0.729 V | 0.527 V | inside the window below |
-| correction at 1 nA | 1.05 V | 1.12 V | 0.91 V | 0.66 V | inside the OTA output range |
-| OTA output range | 0.51 to 1.24 V | 0.56 to 1.15 V | 0.46 to 1.32 V | 0.45 to 1.09 V | each end keeps its device saturated |
+| vref from vref_gen | 0.556 V | 0.427 V | 0.702 V | 0.514 V | inside the window below |
+| correction at 1 nA | 1.06 V | 1.16 V | 0.91 V | 0.67 V | inside the OTA output range |
+| OTA output range | 0.51 to 1.23 V | 0.56 to 1.15 V | 0.46 to 1.30 V | 0.45 to 1.08 V | each end keeps its device saturated |
 | OTA mirror node, where both sides balance | 0.90 V | 1.02 V | 0.74 V | 0.74 V | inside the OTA output range, which keeps the diode side saturated |
-| correction less the balance point | +146 mV | +100 mV | +174 mV | -82 mV | reported, the OTA's gain divides it into the loop's error |
-| loop error at the column, OTA operating point | -0.26 mV | -0.45 mV | -0.20 mV | +0.13 mV | reported, calloop measures the loop |
-| OTA tail | 1.38 V | 1.28 V | 1.47 V | 1.24 V | at most vdd less the tail source's compliance (1.60 / 1.43 / 1.76 / 1.40 V) |
-| vdd less b at 10 pA | 227 mV | 113 mV | 346 mV | 236 mV | at least 4 UT (103 / 94 / 118 / 118 mV), so M1 stays saturated |
-| pd, 10 pA to 1 uA | 1.36 to 0.70 V | 1.22 to 0.63 V | 1.52 to 0.76 V | 1.29 to 0.54 V |  |
-| column, 10 pA to 1 uA | 0.79 to 0.22 V | 0.63 to 0.12 V | 0.99 to 0.33 V | 0.78 to 0.14 V | at most the FVF ceiling at 10 pA, at least 0.1 V for the column sink at 1 uA |
+| correction less the balance point | +162 mV | +137 mV | +169 mV | -66 mV | reported, the OTA's gain divides it into the loop's error |
+| loop error at the column, OTA operating point | -0.30 mV | -0.83 mV | -0.20 mV | +0.11 mV | reported, calloop measures the loop |
+| OTA tail | 1.37 V | 1.28 V | 1.45 V | 1.23 V | at most vdd less the tail source's compliance (1.60 / 1.43 / 1.76 / 1.40 V) |
+| vdd less b at 10 pA | 214 mV | 80 mV | 351 mV | 224 mV | at least 4 UT (103 / 94 / 118 / 118 mV), so M1 stays saturated |
+| pd, 10 pA to 1 uA | 1.37 to 0.71 V | 1.25 to 0.66 V | 1.52 to 0.76 V | 1.30 to 0.55 V |  |
+| column, 10 pA to 1 uA | 0.78 to 0.21 V | 0.63 to 0.12 V | 0.96 to 0.30 V | 0.77 to 0.12 V | at most the FVF ceiling at 10 pA, at least 0.1 V for the column sink at 1 uA |
 | FVF ceiling | 1.15 V | 0.84 V | 1.49 V | 1.13 V | vdd less 0.1 V for the source into out and Vsg of MIN at 10 uA |
-| reference line at 1 nA | 1.10 V | 0.99 V | 1.22 V | 1.00 V | at least the reference sink's compliance (0.14 / 0.13 / 0.16 / 0.16 V) |
+| reference line at 1 nA | 1.11 V | 1.01 V | 1.22 V | 1.01 V | at least the reference sink's compliance (0.14 / 0.13 / 0.16 / 0.16 V) |
 | floating store following b | 1.5%, +1 / -2 mV | 1.6%, +1 / -2 mV | 1.3%, +1 / -2 mV | 1.3%, +1 / -2 mV | column at 10 pA stays under the FVF ceiling |
 
-The correction keeps only 28 mV inside the OTA's output range at the slow corner. M1 keeps only 18 mV beyond 4 UT of drain voltage at 10 pA at the slow corner. The column at 1 uA keeps only 23 mV above the column sink's 0.1 V at the slow and fast_low corners.
+The correction leaves the OTA's output range by 11 mV at the slow corner. M1 has 14 mV less than 4 UT of drain voltage at 10 pA at the slow corner. The column at 1 uA keeps only 22 mV above the column sink's 0.1 V at the slow and fast_low corners.
 
 | At 1 nA in calibration | tt | slow | fast | fast_low |
 |---|---|---|---|---|
 | b, UT over 1 nA | 26 Mohm | 24 Mohm | 30 Mohm | 30 Mohm |
 | b, 1 / (gm1 + gmbs1) | 32 Mohm | 29 Mohm | 37 Mohm | 37 Mohm |
 | b, gates | 9.9 fF | 10.3 fF | 9.5 fF | 9.8 fF |
-| b, junctions | 6.3 fF | 7.2 fF | 5.3 fF | 5.6 fF |
-| b, pole at UT over 1 nA | 380 kHz | 385 kHz | 364 kHz | 350 kHz |
-| b, pole at 1 / (gm1 + gmbs1) | 308 kHz | 316 kHz | 291 kHz | 277 kHz |
+| b, junctions | 6.3 fF | 7.2 fF | 5.3 fF | 5.5 fF |
+| b, pole at UT over 1 nA | 381 kHz | 386 kHz | 364 kHz | 350 kHz |
+| b, pole at 1 / (gm1 + gmbs1) | 308 kHz | 316 kHz | 291 kHz | 278 kHz |
 | pd, resistance | 60 Mohm | 53 Mohm | 69 Mohm | 69 Mohm |
-| pd, gates | 24.3 fF | 25.6 fF | 23.3 fF | 24.4 fF |
+| pd, gates | 11.3 fF | 11.8 fF | 10.9 fF | 11.3 fF |
 | pd, reference line | 8.5 fF | 8.8 fF | 8.2 fF | 8.4 fF |
-| pd, junctions | 4.5 fF | 5.3 fF | 3.7 fF | 4.0 fF |
-| pd, pole | 72 kHz | 75 kHz | 65 kHz | 63 kHz |
+| pd, junctions | 4.5 fF | 5.3 fF | 3.7 fF | 3.9 fF |
+| pd, pole | 110 kHz | 115 kHz | 101 kHz | 98 kHz |
 
 | Out of pd at 10 pA (pA) | tt | slow | fast | fast_low |
 |---|---|---|---|---|
 | photodiode, 2 um by 2 um of n+ | 0.012 | 0.0016 | 1.2 | 1.2 |
 | M2's source diffusion | 0.0072 | 0.0014 | 0.65 | 0.65 |
-| photodiode switch, both diffusions | 0.004 | 0.0025 | 0.15 | 0.15 |
+| photodiode switch, both diffusions | 0.0041 | 0.0025 | 0.15 | 0.15 |
 | reference switch, p+ in its well at vdd | under 0.001 | under 0.001 | -0.065 | -0.065 |
 | reference switch, channel to the line | under 0.001 | under 0.001 | under 0.001 | under 0.001 |
-| cathode clamp, channel and p+ from vdd | -0.001 | under 0.001 | -0.067 | -0.067 |
-| total | 0.022 | 0.0046 | 1.8 | 1.8 |
-| share of 10 pA | 0.22% | 0.046% | 18% | 18% |
+| cathode clamp, channel and p+ from vdd | under 0.001 | under 0.001 | -0.067 | -0.067 |
+| total | 0.022 | 0.0048 | 1.8 | 1.8 |
+| share of 10 pA | 0.22% | 0.048% | 18% | 18% |
 
 The leakage counts with the photocurrent at the darkest pixel and lowers its lowest decade. A positive entry draws current out of pd. The wells of the reference switch and the clamp feed pd instead.
 
@@ -82,36 +82,36 @@ The leakage counts with the photocurrent at the darkest pixel and lowers its low
 
 vref sets where the column sits at 1 nA, so every bias point of the stack moves with it. Each condition below allows vref only on one side of a level, found by restacking the column at trial levels of vref. The lowest vref keeps the bright column above the column sink's compliance and the correction above the OTA's floor, and the highest keeps M1 saturated at 10 pA, the dark column under the FVF's ceiling, the correction under the OTA's ceiling and the tail under its source's compliance. vref_gen's level comes from an ngspice operating point of spice/vref_gen.sp at each corner, without mismatch. "none" marks a condition that does not bind between 0.15 and 1 V.
 
-| vref | tt, tt, 1.8 V, 27 C | slow, ss, 1.62 V, 0 C | fast, ff, 1.98 V, 70 C | fast_low, ff, 1.62 V, 70 C |
+| vref | tt (tt, 1.8 V, 27 C) | slow (ss, 1.62 V, 0 C) | fast (ff, 1.98 V, 70 C) | fast_low (ff, 1.62 V, 70 C) |
 |---|---|---|---|---|
-| lowest, bright column at 1 uA keeps the column sink's 0.1 V | 0.443 V | 0.409 V | 0.495 V | 0.490 V |
-| lowest, correction above the OTA's floor | 0.211 V | none | 0.416 V | 0.393 V |
-| highest, M1's drain at 10 pA keeps 4 UT | 0.671 V | 0.443 V | 0.923 V | 0.628 V |
-| highest, column at 10 pA under the FVF ceiling | 0.762 V | 0.524 V | none | 0.729 V |
-| highest, correction under the OTA's ceiling | 0.836 V | 0.465 V | none | 0.834 V |
+| lowest, bright column at 1 uA keeps the column sink's 0.1 V | 0.442 V | 0.406 V | 0.494 V | 0.490 V |
+| lowest, correction above the OTA's floor | 0.187 V | none | 0.393 V | 0.369 V |
+| highest, M1's drain at 10 pA keeps 4 UT | 0.647 V | 0.418 V | 0.900 V | 0.604 V |
+| highest, column at 10 pA under the FVF ceiling | 0.738 V | 0.498 V | none | 0.706 V |
+| highest, correction under the OTA's ceiling | 0.796 V | 0.413 V | none | 0.811 V |
 | highest, OTA tail under its source's compliance | 0.843 V | 0.617 V | none | 0.727 V |
-| from vref_gen | 0.569 V | 0.429 V | 0.729 V | 0.527 V |
-| margin to the lowest | 126 mV | 21 mV | 234 mV | 37 mV |
-| margin to the highest | 102 mV | 13 mV | 194 mV | 101 mV |
+| from vref_gen | 0.556 V | 0.427 V | 0.702 V | 0.514 V |
+| margin to the lowest | 114 mV | 21 mV | 208 mV | 24 mV |
+| margin to the highest | 91 mV | -14 mV | 198 mV | 90 mV |
 
 The crossings put the slow process at the high supply, the typical process at each end of the temperature range, and the resistors and capacitors against the transistors. Passives change only vref_gen's currents here, since the stack holds no resistor.
 
-| vref | slow_high_supply, ss, 1.98 V, 0 C | typical_cold, tt, 1.8 V, 0 C | typical_hot, tt, 1.8 V, 70 C | fast_high_passives, ff, 1.98 V, 70 C | slow_low_passives, ss, 1.62 V, 0 C |
+| vref | slow_high_supply (ss, 1.98 V, 0 C) | typical_cold (tt, 1.8 V, 0 C) | typical_hot (tt, 1.8 V, 70 C) | fast_high_passives (ff, 1.98 V, 70 C) | slow_low_passives (ss, 1.62 V, 0 C) |
 |---|---|---|---|---|---|
-| lowest, bright column at 1 uA keeps the column sink's 0.1 V | 0.411 V | 0.415 V | 0.486 V | 0.495 V | 0.409 V |
-| lowest, correction above the OTA's floor | none | none | 0.336 V | 0.416 V | none |
-| highest, M1's drain at 10 pA keeps 4 UT | 0.736 V | 0.635 V | 0.727 V | 0.923 V | 0.443 V |
-| highest, column at 10 pA under the FVF ceiling | 0.820 V | 0.719 V | 0.830 V | none | 0.524 V |
-| highest, correction under the OTA's ceiling | 0.640 V | 0.720 V | 0.928 V | none | 0.465 V |
+| lowest, bright column at 1 uA keeps the column sink's 0.1 V | 0.411 V | 0.414 V | 0.486 V | 0.494 V | 0.406 V |
+| lowest, correction above the OTA's floor | none | none | 0.311 V | 0.393 V | none |
+| highest, M1's drain at 10 pA keeps 4 UT | 0.711 V | 0.612 V | 0.702 V | 0.900 V | 0.418 V |
+| highest, column at 10 pA under the FVF ceiling | 0.795 V | 0.696 V | 0.805 V | none | 0.498 V |
+| highest, correction under the OTA's ceiling | 0.578 V | 0.670 V | 0.904 V | none | 0.413 V |
 | highest, OTA tail under its source's compliance | 0.977 V | 0.804 V | 0.896 V | none | 0.617 V |
-| from vref_gen | 0.624 V | 0.547 V | 0.603 V | 0.742 V | 0.421 V |
-| margin to the lowest | 213 mV | 133 mV | 117 mV | 247 mV | 12 mV |
-| margin to the highest | 16 mV | 88 mV | 124 mV | 181 mV | 22 mV |
+| from vref_gen | 0.609 V | 0.536 V | 0.586 V | 0.714 V | 0.420 V |
+| margin to the lowest | 198 mV | 122 mV | 100 mV | 220 mV | 13 mV |
+| margin to the highest | -31 mV | 76 mV | 116 mV | 187 mV | -6 mV |
 
-vref_gen keeps at least 5 mV to each end of the window at every corner and crossing.
+vref_gen keeps less than 5 mV to an end of the window at slow (-14 mV), slow_high_supply (-31 mV), slow_low_passives (-6 mV).
 
-vref_gen copies M2 and the follower in series from vdd and weighs their output with vdd and vss through poly bars, so vref falls as the nfet thresholds rise. No share of the supply alone fits, because the slow process and the fast process at 1.62 V need vref about 0.1 V apart at the same supply. A quarter of vdd, which the column used before, gives slow -4 mV above the lowest and 38 mV below the highest; fast_low -85 mV above the lowest and 223 mV below the highest, so it fails at slow (4 mV short) and fast_low (85 mV short).
+vref_gen copies M2 and the follower in series from vdd and weighs their output with vdd and vss through poly bars, so vref falls as the nfet thresholds rise. No share of the supply alone fits, because the slow process and the fast process at 1.62 V need vref about 0.1 V apart at the same supply. A quarter of vdd, which the column used before, sits 1 mV under the lowest at slow and 85 mV under the lowest at fast_low.
 
 ## The follower's width
 
-The stack above the column left no window at the slow corner with the follower at W/L 20. At W/L 80 its Vgs at 5 uA is 56 mV lower there, and the window at the slow corner grows from -38 mV to 34 mV. The price is the follower's gate on pd: with M2's gate it puts 24.3 / 25.6 / 23.3 / 24.4 fF on pd at tt, slow, fast, fast_low, slows pd after each select edge, which the readout and recovery benches measure at the 8 MHz sample.
+The stack above the column left no window at the slow corner with the follower at 10/0.5. At 20/0.35 its Vgs at 5 uA is 26 mV lower there, and the window at the slow corner grows from -38 mV to 7 mV. Wider followers opened it further but kicked the dark row's pd on each select through their larger gates, and the step missed 125 ns at fast_low (Design failures). The gate area stays near the narrow follower's, and with M2's gate it puts 11.3 / 11.8 / 10.9 / 11.3 fF on pd at tt, slow, fast, fast_low. The junction table above leaves out the pfet half of the photodiode switch, whose p+ in the well at vdd feeds pd.
