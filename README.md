@@ -119,7 +119,7 @@ transistors and the bars.
 | fvf_buffer | 31.7 by 23.5 | 744.7 | 159.1 |
 | cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |
 | ref_mirror | 55.4 by 10.7 | 594.7 | 107.5 |
-| vref_gen | 48.4 by 16.6 | 804.6 | 70.4 |
+| vref_gen | 45.0 by 16.6 | 748.7 | 65.3 |
 
 Areas and wiring capacitance are the figures of `signoff run signoff/core.toml`. Magic's extraction also
 gives metal4-to-metal3 capacitance over each MIM's own area, besides the MIM device (8.8 fF on the pixel's

@@ -31,7 +31,7 @@ voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
 ```
 
 Every block is drawn by layout/draw.py. The pixel is 13.4 by 14.51 um and the column's six blocks
-cover about 0.0065 mm2 with 16 pixels and the reference pixel. Areas are the figures of the drawn
+cover about 0.0064 mm2 with 16 pixels and the reference pixel. Areas are the figures of the drawn
 blocks' sign-off.
 
 ![The drawn blocks](core_layout.png)
@@ -43,7 +43,7 @@ blocks' sign-off.
 | ref_mirror | 55.4 by 10.7 | 594.7 |
 | col_source | 34.5 by 15.0 | 517.9 |
 | fvf_buffer | 31.7 by 23.5 | 744.7 |
-| vref_gen | 48.4 by 16.6 | 804.6 |
+| vref_gen | 45.0 by 16.6 | 748.7 |
 
 ## Ports
 
