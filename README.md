@@ -34,53 +34,62 @@ The six blocks as drawn, with their sizes under Layout:
 
 ## Results
 
-Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone, in 16.2
-minutes on 8 cores. Every block of the column is drawn and every bench simulates its extracted netlist
-(Magic's capacitance, no resistance), so every analog figure is extracted. The model bench fits the
-real-number model to the extracted blocks at each corner, and its figures other than the agreement come
-from the model. seqreset and seqbench are logic simulations, and seqflow is the OpenROAD flow. The run
-column names the bench. Mismatch rows give the worst of three fixed-seed samples at each corner, and the
-OTA offset the range of three samples at tt. The datasheet (doc/datasheet.md) gathers these figures with
-the curves, the sequence and the guidance on vref and on the recalibration interval.
+Figures from the whole sign-off of both configurations (`signoff run`) on the drawn blocks, at tt,
+slow, fast and fast_low, in 16.3 minutes on 8 cores. Every block of the column is drawn and every bench
+simulates its extracted netlist (Magic's capacitance, no resistance), so every analog figure is
+extracted. The model bench fits the real-number model to the extracted blocks at each corner, and its
+figures other than the agreement come from the model. seqreset and seqbench are logic simulations, and
+seqflow is the OpenROAD flow. The run column names the bench. Mismatch rows give the worst of three
+fixed-seed samples at each corner, the OTA offset the range of three samples at tt, and vref's spread
+the sigma of 20 samples. The datasheet (doc/datasheet.md) gathers these figures with the curves, the
+sequence and the guidance on the recalibration interval.
 
-| Row | Limit | tt | slow | fast | Run | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| function, calibration error at the column | within 10 mV | -0.23 mV | -0.59 mV | -1.40 mV | column | extracted | met |
-| residual FPN at 1 nA | 5% of a decade | 0.09% | 0.29% | 0.10% | fpn | extracted | met |
-| uncalibrated spread | reported | 5.1% | 8.0% | 4.4% | fpn | extracted | reported |
-| log response, worst decade | 10% | 0.70% | 3.95% | 6.53% | logresp | extracted | met |
-| buffer settling to 1 mV | 125 ns | 84.7 ns | 86.8 ns | 85.3 ns | step | extracted | met |
-| loop settling to 0.5 mV | 40 us | 29.6 us | 20.6 us | 29.0 us | calloop | extracted | met |
-| droop over 20 us | 2 mV | 0.24 mV | 0.20 mV | 0.31 mV | droop | extracted | met |
-| column power | 0.5 mW | 0.30 mW | | | column | extracted | met |
-| loop phase margin | 45 deg | 67.2 | 73.1 | 62.1 | calloop_ac | extracted | met |
-| buffer phase margin | 45 deg | 65.9 | 67.3 | 65.0 | buffer_ac | extracted | met |
-| start-up | 200 us | 153 us | 189 us | 133 us | startup | extracted | met |
-| OTA offset | reported | -2.6 to 4.8 mV | | | ota | extracted | reported |
-| residual FPN (stretch) | 3% of a decade | 0.09% | 0.29% | 0.10% | fpn | extracted | met |
-| slope variation (stretch) | 1% | 0.07% | | | slopevar | extracted | met |
-| model against transistors, calibrated column | 1.5 mV | 0.038 mV | 0.057 mV | 0.011 mV | model | extracted and model | met |
-| sequencer bench, failed checks | 0 | 0 | | | seqbench | logic on the model | met |
-| sequencer outputs unknown after reset | 0 | 0 | | | seqreset | logic | met |
-| sequencer, violations after routing | 0 | 0 | | | seqflow | flow | met |
-| sequencer, worst setup slack at slow and fast | 0 ns or more | 0.85 ns | | | seqflow | flow | met |
-| sequencer, worst hold slack at slow and fast | 0 ns or more | 0.26 ns | | | seqflow | flow | met |
-| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 5.1% | 5.9% | 7.2% | model | model | met |
-| read noise at 1 nA with kT/C (own row) | reported | 484 uV | 464 uV | 533 uV | noise | estimate from .noise | reported |
-| log response, store floating (own row) | 10% | 1.6% | 4.7% | 7.6% | logfloat | extracted | met |
-| log response, 8 MHz samples (own row) | 10% | 0.8% | 5.9% | 7.1% | readout | extracted | met |
-| sample margin after settling (own row) | above 0 | 32.5 ns | 30.4 ns | 31.9 ns | step | extracted | met |
-| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.03% | recovery | extracted | met |
-| drawn column calibrates row 0 (core's row) | within 10 mV | -0.21 mV | -0.57 mV | -1.37 mV | core | extracted | met |
+| Row | Limit | tt | slow | fast | fast_low | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| function, calibration error at the column | within 10 mV | 0.05 mV | -0.47 mV | -0.39 mV | -0.50 mV | column | extracted | met |
+| residual FPN at 1 nA | 5% of a decade | 0.09% | 0.11% | 0.12% | 0.11% | fpn | extracted | met |
+| uncalibrated spread | reported | 4.6% | 11.1% | 4.6% | 4.8% | fpn | extracted | reported |
+| log response, worst decade | 10% | 3.39% | 4.48% | 8.20% | 8.52% | logresp | extracted | met |
+| buffer settling to 1 mV | 125 ns | 88.7 ns | 87.1 ns | 91.5 ns | 91.1 ns | step | extracted | met |
+| loop settling to 0.5 mV | 40 us | 32.2 us | 19.0 us | 30.3 us | 32.3 us | calloop | extracted | met |
+| droop over 20 us | 2 mV | 0.22 mV | 0.19 mV | 0.27 mV | 0.29 mV | droop | extracted | met |
+| column power | 0.5 mW | 0.31 mW | | | | column | extracted | met |
+| loop phase margin | 45 deg | 65.6 | 70.6 | 60.2 | 61.3 | calloop_ac | extracted | met |
+| buffer phase margin | 45 deg | 65.9 | 67.3 | 65.0 | 64.3 | buffer_ac | extracted | met |
+| start-up | 200 us | 161 us | 189 us | 135 us | 136 us | startup | extracted | met |
+| OTA offset | reported | -2.3 to 7.7 mV | | | | ota | extracted | reported |
+| residual FPN (stretch) | 3% of a decade | 0.09% | 0.11% | 0.12% | 0.11% | fpn | extracted | met |
+| slope variation (stretch) | 1% | 0.04% | | | | slopevar | extracted | met |
+| model against transistors, calibrated column | 1.5 mV | 0.035 mV | 0.161 mV | 0.041 mV | 0.069 mV | model | extracted and model | met |
+| sequencer bench, failed checks | 0 | 0 | | | | seqbench | logic on the model | met |
+| sequencer outputs unknown after reset | 0 | 0 | | | | seqreset | logic | met |
+| sequencer, violations after routing | 0 | 0 | | | | seqflow | flow | met |
+| sequencer, worst setup slack at slow and fast | 0 ns or more | 0.85 ns | | | | seqflow | flow | met |
+| sequencer, worst hold slack at slow and fast | 0 ns or more | 0.26 ns | | | | seqflow | flow | met |
+| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.18 mV | 0.49 mV | 0.04 mV | 0.29 mV | model | extracted and model | met |
+| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.10 mV | 0.16 mV | 0.10 mV | 0.10 mV | model | extracted and model | met |
+| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 11.2% | 10.2% | 6.1% | 8.9% | model | model | open |
+| read noise at 1 nA with kT/C (own row) | reported | 450 uV | 421 uV | 497 uV | 486 uV | noise | estimate from .noise | reported |
+| log response, store floating (own row) | 10% | 4.1% | 5.2% | 9.3% | 9.7% | logfloat | extracted | met |
+| log response, 8 MHz samples (own row) | 10% | 1.95% | 3.11% | 8.12% | 6.03% | readout | extracted | met |
+| sample margin after settling (own row) | above 0 | 28.5 ns | 30.1 ns | 25.7 ns | 26.1 ns | step | extracted | met |
+| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.04% | 0.04% | recovery | extracted | met |
+| vref's noise from 1 kHz to 25 kHz (own row) | 100 uV | 4.1 uV | 4.2 uV | 4.2 uV | 4.2 uV | vref | estimate from .noise | met |
+| vref (own row) | reported | 0.556 V | 0.426 V | 0.703 V | 0.515 V | vref | extracted | reported |
+| vref's sigma over 20 mismatch samples (own row) | 11 mV | 1.6 mV | | | | vref | extracted | met |
+| drawn column calibrates row 0 (core's row) | within 10 mV | 0.08 mV | -0.45 mV | -0.39 mV | -0.51 mV | core | extracted | met |
 
 Rows marked own row are the project's, from the design review and the model, and hold the same limit as
-the specification's row they extend. The core's row is the one row of signoff/core.toml, which also passes
-DRC (KLayout and Magic), LVS and extraction on every block. Four planted faults are caught: the
-amplifier's inputs swapped in schematic and layout (the core's row), the store's via to its MIM left out
-(LVS), the follower's own sink switched by sel instead of selb (the model's reading error over the frames,
-which the model bench on a patched copy put at 310% of a decade at tt) and the falling-edge deselect dropped from the
-sequencer (its bench). One case stands open in signoff/pending: the log response at the fast process and
-1.62 V (30.1% on the schematic), a crossing run outside CI (Crossings). The documents Datasheet, Design
+the specification's row they extend, or a limit of their own for vref. The core's row is the one row of
+signoff/core.toml, which also passes DRC (KLayout and Magic), LVS and extraction on every block. Three
+of the four planted faults are caught: the amplifier's inputs swapped in schematic and layout (the
+core's row), the store's via to its MIM left out (LVS) and the falling-edge deselect dropped from the
+sequencer (its bench). The fourth, the follower's own sink switched by sel instead of selb, is aimed at
+the model's reading error over the frames, which misses 10% on the drawn pixel without the fault, so it
+cannot be judged. That row and its fault stand open in signoff/pending with their cause, beside the
+window for vref at the slow corner, which the headroom estimate puts 9 to 14 mV narrower than vref_gen
+needs there, while every bench at the slow corner meets its row. With those items open, the column's
+sign-off ends SIGNOFF OPEN, and the drawn blocks' ends SIGNOFF PASS. The documents Datasheet, Design
 review, Design failures, Headroom, Crossings, CPU time per bench and Model sweeps are in doc.
 
 ![Row 0 calibrates and reads back](doc/column_demo.png)
@@ -155,19 +164,20 @@ timed as the half-cycle path it is.
 | Command | What it does |
 |---|---|
 | `make demo` | draws the blocks, then runs the whole column at the typical corner with the drawn blocks extracted: the sequencer presets the stores, row 0 calibrates and is read back, and doc/column_demo.png is drawn from the transient (about 15 minutes) |
-| `make test` | builds the gm/ID tables, the blocks' GDS, the sequencer's co-simulation object and the Verilator models, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this, in 16.2 minutes on 8 cores at the last run |
+| `make test` | builds the gm/ID tables, the blocks' GDS, the sequencer's co-simulation object and the Verilator models, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this |
 | `make seqbench` | runs the sequencer's self-checking bench on the column model and prints its failed checks |
 | `make seqflow` | takes the sequencer through the stock OpenROAD flow on sky130hd and prints the violations after routing and the worse setup and hold slack of the slow and fast corners (about two minutes) |
 | `make model-sweeps` | fits the model at three corners and runs it over 32 columns, longer recalibration intervals at 70 C and shorter recovery waits, into doc/model_sweeps.md (about 15 minutes) |
+| `make crossings` | runs the short benches at the crossings of the supply, temperature and passive ranges outside CI and writes doc/crossings.md (about 10 minutes) |
 | `make datasheet-plots` | runs the logresp, fpn, calloop and step benches and draws the datasheet's curves into doc (about 2 minutes) |
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the
-specification at the typical, slow and fast corners. signoff/core.toml holds the drawn blocks to DRC (the
+specification at the typical, slow, fast and fast_low corners. signoff/core.toml holds the drawn blocks to DRC (the
 kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and its own row, and
 signoff/shoal.toml holds the whole column to the specification. Each run's last line is the verdict, and
 only SIGNOFF PASS is signed off. A row of the specification that stands in signoff/pending makes the
-column's run end SIGNOFF OPEN. The last run ended SIGNOFF PASS for both configurations, and `make test`
-printed the one open case of signoff/pending, a crossing run outside CI, beside it.
+column's run end SIGNOFF OPEN. The last run ended SIGNOFF PASS for the drawn blocks and SIGNOFF OPEN for
+the column, with the open items of signoff/pending that `make test` prints before it.
 
 It also needs ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog, Verilator 5,
 Magic, netgen and KLayout (which signoff runs), OpenROAD and Yosys with OpenROAD-flow-scripts under
