@@ -121,7 +121,7 @@ DATASHEET_CORES ?= 2
 # signoff sim draws two mismatch samples at least, so fpn runs two and its picture shows the first.
 # --samples reaches every bench of a call, so fpn runs on its own.
 datasheet-plots: venv layout
-	$(WITH_VENV) signoff sim signoff/shoal.toml logresp --corner tt,slow,fast -j $(DATASHEET_CORES) --out $(DATASHEET)/logresp
+	$(WITH_VENV) signoff sim signoff/shoal.toml logresp --corner tt,slow,fast,fast_low -j $(DATASHEET_CORES) --out $(DATASHEET)/logresp
 	$(WITH_VENV) signoff sim signoff/shoal.toml fpn --corner tt --samples 2 -j $(DATASHEET_CORES) --out $(DATASHEET)/fpn
 	$(WITH_VENV) signoff sim signoff/shoal.toml calloop step --corner tt -j $(DATASHEET_CORES) --out $(DATASHEET)/tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(DATASHEET) doc

@@ -15,7 +15,7 @@ from shoal import post_fpn, post_logresp, post_step  # noqa: E402
 from shoal.measure import (MeasureError, log_slope_deviation, read_wrdata,  # noqa: E402
                            rms_in_decades, settle_time)
 
-CORNERS = ("tt", "slow", "fast")
+CORNERS = ("tt", "slow", "fast", "fast_low")
 
 # signoff sim draws two mismatch samples at least, and the FPN curve shows the first (seed 1)
 FPN_SAMPLE = 1

@@ -59,7 +59,6 @@ blocks' sign-off.
 | preset | digital in | vdd, active high | the amplifier drives every closed store to the preset level |
 | iref | analog in | 1 nA | pushed into the pin |
 | ibias | analog in | 5 uA | pushed into the pin |
-| vref | analog in | vdd / 4 | calibration target of the column |
 | out | analog out | 0.5 to 1.3 V | buffered column, into 2 pF |
 
 ## Operating conditions
@@ -71,78 +70,87 @@ blocks' sign-off.
 | Photocurrent | 0.01 | | 1000 | nA |
 | Reference current iref | | 1 | | nA |
 | Bias current ibias | | 5 | | uA |
-| vref | | vdd / 4 | | V |
 | Load on out | | 2 | | pF |
 | Sequencer clock | | 64 | | MHz |
 
 The corners of every figure below are tt (typical process, 1.8 V, 27 C), slow (slow process, 1.62 V,
-0 C, high resistance and capacitance) and fast (fast process, 1.98 V, 70 C, low resistance and
-capacitance).
+0 C, high resistance and capacitance), fast (fast process, 1.98 V, 70 C, low resistance and
+capacitance) and fast_low (fast process, 1.62 V, 70 C, low resistance and capacitance).
 
 ## Electrical characteristics
 
-Min and max are over the three corners and typical is tt. The run is the bench of the sign-off
+Min and max are over the four corners and typical is tt. The run is the bench of the sign-off
 configuration signoff/shoal.toml that made the figure, or the model sweep (`make model-sweeps`,
 doc/model_sweeps.md). Extracted figures simulate every drawn block with Magic's capacitance. Mismatch
 figures are the worst of three fixed-seed samples at each corner.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Calibration error at the column, one row | -1.40 | -0.23 | -0.23 | mV | within 10 | column | extracted |
-| Residual FPN at 1 nA, after calibration | 0.09 | 0.09 | 0.29 | % of a decade | 5 | fpn | extracted |
-| Spread at 1 nA before calibration | 4.4 | 5.1 | 8.0 | % of a decade | reported | fpn | extracted |
-| Log slope at out | 97.5 | 110.1 | 123.9 | mV a decade | | logresp | extracted |
-| Log response, worst decade, 10 pA to 1 uA | 0.70 | 0.70 | 6.53 | % | 10 | logresp | extracted |
-| Worst point off one line, 8 points a decade | 0.69 | 0.69 | 7.74 | % of a decade | | model sweeps | extracted |
-| Log response on 8 MHz samples | 0.8 | 0.8 | 7.1 | % | 10 | readout | extracted |
-| Log response with the store floating | 1.6 | 1.6 | 7.6 | % | 10 | logfloat | extracted |
-| Slope variation, pixel to pixel | | 0.07 | | % RMS | 1 | slopevar | extracted |
-| 500 mV step settled to 1 mV at out | 84.7 | 84.7 | 86.8 | ns | 125 | step | extracted |
-| Sample margin after settling | 30.4 | 32.5 | 32.5 | ns | above 0 | step | extracted |
-| Loop settled to 0.5 mV | 20.6 | 29.6 | 29.6 | us | 40 | calloop | extracted |
-| Loop phase margin | 62.1 | 67.2 | 73.1 | deg | 45 | calloop_ac | extracted |
-| Buffer phase margin | 65.0 | 65.9 | 67.3 | deg | 45 | buffer_ac | extracted |
-| Droop over 20 us, line moved 0.1 V | 0.20 | 0.24 | 0.31 | mV | 2 | droop | extracted |
-| Start-up from the supply ramp | 133 | 153 | 189 | us | 200 | startup | extracted |
-| Column power | | 0.30 | | mW | 0.5 | column | extracted |
-| Amplifier offset, three samples at tt | -2.6 | | 4.8 | mV | reported | ota | extracted |
-| Dark and bright rows after the recovery wait | 0.00 | 0.00 | 0.03 | % of a decade | 5 | recovery | extracted |
-| Read noise at out with kT/C, 1 nA | 464 | 484 | 533 | uV RMS | reported | noise | estimate from .noise |
-| Model against transistors, calibrated column | 0.011 | 0.038 | 0.057 | mV | 1.5 | model | model and extracted |
-| Worst row of a burst, calibration error | -1.39 | -0.23 | -0.23 | mV | within 10 | model | model |
-| Reading error over 256 frames, 10 pA and 1 uA rows | 5.1 | 5.1 | 7.2 | % of a decade | 10 | model | model |
-| Residual FPN in the second frame after the wait | 0.03 | 0.03 | 0.17 | % of a decade | | model | model |
-| pd off its level at the first frame, 10 pA rows | 0.0003 | 0.0003 | 0.027 | % of a decade | | model | model |
-| Store droop over the 6.63 ms recalibration interval | 0.026 | 0.026 | 2.63 | mV | | model | model |
+| Calibration error at the column, one row | -0.50 | 0.05 | 0.05 | mV | within 10 | column | extracted |
+| Residual FPN at 1 nA, after calibration | 0.09 | 0.09 | 0.12 | % of a decade | 5 | fpn | extracted |
+| Spread at 1 nA before calibration | 4.6 | 4.6 | 11.1 | % of a decade | reported | fpn | extracted |
+| Log slope at out | 97.5 | 110.7 | 127.1 | mV a decade | | logresp | extracted |
+| Log response, worst decade, 10 pA to 1 uA | 3.39 | 3.39 | 8.52 | % | 10 | logresp | extracted |
+| Log response on 8 MHz samples | 1.95 | 1.95 | 8.12 | % | 10 | readout | extracted |
+| Log response with the store floating | 4.1 | 4.1 | 9.7 | % | 10 | logfloat | extracted |
+| Slope variation, pixel to pixel | | 0.04 | | % RMS | 1 | slopevar | extracted |
+| 500 mV step settled to 1 mV at out | 87.1 | 88.7 | 91.5 | ns | 125 | step | extracted |
+| Sample margin after settling | 25.7 | 28.5 | 30.1 | ns | above 0 | step | extracted |
+| Loop settled to 0.5 mV | 19.0 | 32.2 | 32.3 | us | 40 | calloop | extracted |
+| Loop phase margin | 60.2 | 65.6 | 70.6 | deg | 45 | calloop_ac | extracted |
+| Buffer phase margin | 64.3 | 65.9 | 67.3 | deg | 45 | buffer_ac | extracted |
+| Droop over 20 us, line moved 0.1 V | 0.19 | 0.22 | 0.29 | mV | 2 | droop | extracted |
+| Start-up from the supply ramp | 135 | 161 | 189 | us | 200 | startup | extracted |
+| Column power | | 0.31 | | mW | 0.5 | column | extracted |
+| Amplifier offset, three samples at tt | -2.3 | | 7.7 | mV | reported | ota | extracted |
+| vref from vref_gen | 0.426 | 0.556 | 0.703 | V | reported | vref | extracted |
+| vref's sigma, 20 samples at tt | | 1.6 | | mV | 11 | vref | extracted |
+| vref's noise from 1 kHz to 25 kHz | 4.1 | 4.1 | 4.2 | uV RMS | 100 | vref | estimate from .noise |
+| Dark and bright rows after the recovery wait | 0.00 | 0.00 | 0.04 | % of a decade | 5 | recovery | extracted |
+| Read noise at out with kT/C, 1 nA | 421 | 450 | 497 | uV RMS | reported | noise | estimate from .noise |
+| Model against transistors, calibrated column | 0.035 | 0.035 | 0.161 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 10 pA | 0.04 | 0.18 | 0.49 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 1 uA | 0.10 | 0.10 | 0.16 | mV | 1.5 | model | model and extracted |
+| Worst row of a burst, calibration error | -0.49 | 0.15 | 0.15 | mV | within 10 | model | model |
+| Reading error over 256 frames, 10 pA and 1 uA rows | 6.1 | 11.2 | 11.2 | % of a decade | 10, open | model | model |
+| Residual FPN in the second frame after the wait | 0.03 | 0.03 | 0.11 | % of a decade | | model | model |
+| pd off its level at the first frame, 10 pA rows | 0.0005 | 0.0005 | 0.036 | % of a decade | | model | model |
+| Store droop over the 6.63 ms recalibration interval | 0.029 | 0.029 | 2.65 | mV | | model | model |
 
-The loop settling's typical figure is also its worst. The model's burst and FPN figures draw the pixels'
-offsets at the fpn bench's uncalibrated spread at tt, 5.07% of a decade RMS, and its reading error
-includes the select kick on pd that a dark row has not recovered from at the sample, 4.5 mV at tt.
+The model's burst and FPN figures draw the pixels' offsets at the fpn bench's uncalibrated spread at
+the corner, and its reading error includes the select kicks on pd that the select deck fits on the
+drawn pixel, +2.55 and -2.42 mV at tt. Their small net gain pushes a dark row's pd above its level,
+where its restoring current cannot exceed 10 pA, and the reading error misses 10% at tt and slow. That
+row stands open (README). The sign-off that made these figures is the one that the README's table
+names.
 
 ## Curves
 
-![Log response at three corners](log_response.png)
+The curves come from `make datasheet-plots` on the extracted blocks, which ran the benches named below
+on the same netlists as the sign-off.
+
+![Log response at four corners](log_response.png)
 
 Buffer output of row 0 against photocurrent from 10 pA to 1 uA, with the hold closed and the correction
-line held by the reference pixel's loop (logresp bench, extracted, tt, slow and fast). The output falls
-by 110.1 mV a decade at tt, 97.5 at slow and 123.9 at fast.
+line held by the reference pixel's loop (logresp bench, extracted, tt, slow, fast and fast_low). The
+output falls by 110.7 mV a decade at tt, 97.5 at slow, 127.1 at fast and 121.8 at fast_low.
 
 ![FPN before and after calibration](fpn.png)
 
 The 16 pixels' outputs at 1 nA before and after each calibrates, less the column mean (fpn bench,
-extracted, tt, mismatch sample 1). The spread falls from 5.07% of a decade RMS to 0.088%. The transient
+extracted, tt, mismatch sample 1). The spread falls from 3.93% of a decade RMS to 0.074%. The transient
 is noiseless, so the store's kT/C is not in it.
 
 ![Loop settling](loop_settling.png)
 
-Row 0's store while the row calibrates, started 30 mV below and above its final 0.948 V (calloop bench,
-extracted, tt). It stays within 0.5 mV after 29.2 us from below and 29.6 us from above.
+Row 0's store while the row calibrates, started 30 mV below and above its final 1.065 V (calloop bench,
+extracted, tt). It stays within 0.5 mV after 31.6 us from below and 32.2 us from above.
 
 ![Buffer step](buffer_step.png)
 
 Buffer output into 2 pF while a dark row at 10 pA and a bright row at 1 uA are read in turn at the
-sequencer's pixel rate (step bench, extracted, tt). The 551 mV rising step settles within 1 mV in
-84.7 ns and the falling one in 52.9 ns, so the sample at 109.4 ns has 32.5 ns to spare.
+sequencer's pixel rate (step bench, extracted, tt). The 555 mV rising step settles within 1 mV in
+88.7 ns and the falling one in 52.5 ns, so the sample at 109.4 ns has 28.5 ns to spare.
 
 ## Sequence
 
@@ -175,16 +183,18 @@ self-checking bench runs it on the column model (`make seqbench`).
 
 ## Application notes
 
-**vref.** Keep vref at a quarter of vdd, from a divider with about 1 pF of decoupling. The column's
-window moves with the supply, and the bright end at 1 uA sits 0.1 V or more above the column sinks'
-compliance at every corner. At the fast process and 1.62 V no vref that follows the supply alone fits
-both the bright column and M1's headroom at 10 pA, and the log response misses its limit there (30.1%
-on the schematic, Crossings). A vref taken from a replica of the pixel's stack would close that case.
+**vref.** vref_gen makes vref inside the column from a replica of M2 and the follower in series from
+vdd, weighed with vdd and vss through poly bars, so it falls as the nfet thresholds rise: 0.426 V at
+slow, 0.556 V at tt, 0.703 V at fast and 0.515 V at fast_low (vref bench), with 1.6 mV of sigma over
+mismatch and 4 uV of noise in the calibration loop's band. It draws 5.8 to 14 uW. The column has no vref
+pin, and every figure above was made through vref_gen. The headroom page sets vref against every window
+condition at the four corners and five crossings. At the slow corner the window is 7 mV wide by that
+estimate and vref sits 9 to 14 mV above its top (an open item), while every bench there meets its row.
 
 **Recalibration interval.** Between bursts each store leaks through its hold switch's junctions, a
 few millivolts over the default 6.63 ms interval at 70 C and microvolts at 27 C (model bench, fast and
 tt). The leak is nearly the same in every pixel, so it shifts the column's response rather than
-spreading it. In Model sweeps, at 70 C, readings drift by 0.15% of a decade over the default interval
+spreading it. In Model sweeps, which ran before vref_gen, the 20/0.35 follower and the photodiode switch's pfet half, at 70 C, readings drift by 0.15% of a decade over the default interval
 and by 1.2% over 11.2 ms, while the pixels' spread stays at 0.06 to 0.08%. Keep the interval at the
 default 6.63 ms or below where the absolute level matters at 70 C, and up to about 11 ms where only the
 fixed pattern does. The spread across columns, 2.9 to 3.7% of a decade, comes from each column's
@@ -194,9 +204,11 @@ column offset correction downstream.
 **Low light.** After its calibration at 1 nA a dark pixel's node relaxes to its own photocurrent's
 level. At 10 pA the model puts pd within 0.03% of a decade of its level after a 1 ms wait at every
 corner, against 4.9% after 0.25 ms (Model sweeps), so the default 5 ms wait has a margin of five. Each
-select kicks a dark pixel's pd by about 4.5 mV, which a 10 pA pixel has not recovered from at the sample
-109 ns later, so the darkest rows read up to 5.1% of a decade off their settled level at tt and 7.2% at
-fast (model bench), within the 10% of the log response's limit.
+select kicks a dark pixel's pd by about +2.5 mV and each deselect by about -2.4 mV on the drawn pixel
+(model bench, tt). The small net gain accumulates on a 10 pA pixel, whose restoring current cannot
+exceed its photocurrent, so the darkest rows read up to 11.2% of a decade off their settled level at tt,
+10.2% at slow, 6.1% at fast and 8.9% at fast_low (model bench). That misses the 10% of the log
+response's limit at tt and slow and stands open.
 
 **Noise.** The read noise is an estimate from .noise on the extracted column with row 0 read at 1 nA,
 integrated from 1 kHz to 1 GHz at out, and the store's kT/C sampled as its hold opens, carried to out by
@@ -209,20 +221,20 @@ large as the residual FPN of the noiseless transient.
 ## Verification
 
 The whole sign-off (`make test`, run by `.ci/run`) judges every row of the specification on the extracted
-blocks at tt, slow and fast, and the drawn blocks' DRC, LVS and extraction (signoff/core.toml). It plants
-four faults and checks that each is caught. They are the amplifier's inputs swapped (circuit, caught by the drawn
-core's calibration), the store's via to its MIM left out (layout, caught by LVS), the follower's own sink
-switched by sel instead of selb (circuit, caught by the model's reading error over the frames) and the
-falling-edge deselect dropped (logic, caught by the sequencer's bench). The last run passed both
-configurations on a clean clone in 16.2 minutes on 8 cores, and every figure in the tables above that
-names a sign-off bench is that run's.
+blocks at tt, slow, fast and fast_low, and the drawn blocks' DRC, LVS and extraction (signoff/core.toml).
+It plants four faults. The amplifier's inputs swapped (circuit, caught by the drawn core's calibration),
+the store's via to its MIM left out (layout, caught by LVS) and the falling-edge deselect dropped (logic,
+caught by the sequencer's bench) are caught. The follower's own sink switched by sel instead of selb
+(circuit) is aimed at the model's reading error over the frames, which misses without it, so it stands
+open with that row. Every figure in the tables above that names a sign-off bench comes from the run
+that the README's table names.
 
 Not verified:
 
 - Noise in the time domain. The figures above are noiseless transients, and the read noise is the
   .noise estimate of the Noise note.
-- The crossings of supply and temperature beyond the three corners are run outside CI (Crossings), and
-  the fast process at 1.62 V misses the log response there.
+- The crossings of supply, temperature and passives beyond the four corners are run outside CI
+  (Crossings), where every figure with a limit meets it.
 - Mismatch of the charge injection, of the droop and of the select kick between pixels. The model draws
   only the pixels' offsets and the amplifier's.
 - The photodiode is a bench part, a 2 by 2 um n+ junction with a current source across it, and its own
