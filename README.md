@@ -105,7 +105,8 @@ lines (sel, selb, cal and hold) run in metal1 across it. The hold capacitor's me
 and lies between the store, on its metal4 top plate, and the lines below. The ref line runs between two
 col tracks: while a row calibrates, col follows pd, so the line's capacitance hardly loads pd (Design
 failures). The photodiode is a bench part, and a 2.5 um square at the pixel's corner is kept free for it,
-with the cathode port at its edge. The reference pixel sits beside the column lines at the foot, so its
+with the cathode port at its edge. The follower stands in a band of its own across the cell, its four
+fingers turned a quarter so that the band is 2.8 um tall. The reference pixel sits beside the column lines at the foot, so its
 col and ref ports reach refcol and refpix there.
 
 The amplifier's input pair is one common-centroid row (dummy, A A B B B B A A, dummy) and its load an
@@ -116,7 +117,7 @@ capacitor a MIM over the transistors. The shunt's gate is a port of its own, whi
 joins to x, so that the stability bench can break the drawn buffer's loop there.
 
 The reference generator's two replica transistors each stand in a row of 5 um fingers with a shorted
-dummy at each end. Its 61 bars of high-resistance poly stand upright in one row beside them, with a
+dummy at each end. Its 55 bars of high-resistance poly stand upright in one row beside them, with a
 shorted dummy bar at each end, and metal1 joins them head to head into the three chains. Each bar is the
 kit's l=10 bar, and Magic extracts it as such. A substrate tap rings the block and runs between the
 transistors and the bars.
@@ -167,7 +168,7 @@ timed as the half-cycle path it is.
 | `make test` | builds the gm/ID tables, the blocks' GDS, the sequencer's co-simulation object and the Verilator models, runs the unit tests, prints the open items and runs the whole sign-off of both configurations; CI runs exactly this |
 | `make seqbench` | runs the sequencer's self-checking bench on the column model and prints its failed checks |
 | `make seqflow` | takes the sequencer through the stock OpenROAD flow on sky130hd and prints the violations after routing and the worse setup and hold slack of the slow and fast corners (about two minutes) |
-| `make model-sweeps` | fits the model at three corners and runs it over 32 columns, longer recalibration intervals at 70 C and shorter recovery waits, into doc/model_sweeps.md (about 15 minutes) |
+| `make model-sweeps` | fits the model at three corners (tt, slow and fast) and runs it over 32 columns, longer recalibration intervals at 70 C and shorter recovery waits, into doc/model_sweeps.md (about 15 minutes) |
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and passive ranges outside CI and writes doc/crossings.md (about 10 minutes) |
 | `make datasheet-plots` | runs the logresp, fpn, calloop and step benches and draws the datasheet's curves into doc (about 2 minutes) |
 
