@@ -62,6 +62,9 @@ PHOTODIODE_P_X = 6.81
 # vdd contacts on M1's drains, well above pd's wire at the band's foot
 DRAIN_Y = BAND + 2.5
 
+# right end of the vss shield under sel
+SHIELD_END = 10.5
+
 # free area for the photodiode, with no metal or device over it
 PHOTODIODE = Rect(10.85, 11.97, 13.35, 14.47)
 
@@ -241,6 +244,12 @@ def draw_follower(layout, band):
     metal1(layout, drain_x - 0.145, regions[3].cy - 0.145, drain_x + 0.145, regions[1].cy + 0.145)
     metal1(layout, drain_x, regions[1].cy - 0.145, TRACKS["vdd"][0], regions[1].cy + 0.145)
     track(layout, "vdd", regions[1].cy)
+
+    # vss shield under sel, from the follower's sources to past pd's li strip. Without it the
+    # follower's gate sees sel and not selb, and each select kicks pd by 2.5 mV.
+    shield_y0, shield_y1 = regions[1].cy + 0.3, LINES["sel"] - LINE_WIDTH / 2 - 0.14
+    metal1(layout, source_x + 0.285, shield_y0, SHIELD_END, shield_y1)
+    layout.box("via1", centred(TRACKS["vss"][0], (shield_y0 + shield_y1) / 2, 0.15, 0.15))
 
     # gate to pd
     bar = follower.gate
