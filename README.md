@@ -123,7 +123,7 @@ transistors and the bars.
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
-| pixel | 13.4 by 14.51 | 194.4 | 54.0 |
+| pixel | 13.4 by 14.51 | 194.4 | 55.3 |
 | col_source | 34.5 by 15.0 | 517.9 | 49.7 |
 | fvf_buffer | 31.7 by 23.5 | 744.7 | 159.1 |
 | cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |

@@ -140,6 +140,30 @@ the pixel. The stack now stretches a square pad upright always.
 that carries the hold shield up to the plate as unrelated metal3 within 1.34 um of the capm of the row
 below. The extension now stops short of the cell's foot, 1.34 um from that capm.
 
+**Select kick from sel on the follower's gate.** In the extracted pixel pd had 0.128 fF to sel and
+0.033 fF to selb. sel runs 0.45 um above the follower's top gate finger with nothing between them, and
+selb lies one track further up, behind sel. The model bench fitted kicks on pd of +2.55 mV at the select
+and -2.42 mV at the deselect at tt, and the reading error over 256 frames read 11.2% of a decade at tt
+and 10.2% at slow, against 10%. Two layouts were tried, with these figures from the model bench on the
+extracted pixel.
+
+| Layout | Kicks at tt (mV) | Frames error at tt | Kicks at slow (mV) | Frames error at slow |
+|---|---|---|---|---|
+| vss shield under sel | -2.36, +2.45 | 4.8% | -1.74, +1.86 | 7.3% |
+| the shield, and a vss guard beside own's lane | -0.45, +0.57 | 8.5% | -0.30, +0.42 | 8.3% |
+
+The shield is metal1 at vss between the follower and sel, from the follower's sources to past pd's li
+strip. It brings pd to 0.038 fF to sel and 0.033 fF to selb, and the follower's output to 0.153 and
+0.165 fF. The kick then changes sign, because most of what is left comes from own, which falls from the
+follower's output to vss as the row is selected. The li lane that carries own up past the ends of the
+follower's gate fingers gave pd 0.114 fF to it. The second layout moved the follower 0.3 um right and
+put a vss li guard between it and the lane, which took pd's capacitance to own to 0.028 fF and the kicks
+to about 0.5 mV. The error over the frames grew, though. In all three layouts the net kick is about
++0.1 mV a frame, and it moves a dark row's pd off its level over the frames. A negative kick at the
+select seems to take part of that offset off the reading, which is sampled 109 ns after the edge. The
+pixel keeps the shield alone. The net kick, which none of these layouts changed, is the next thing to
+find.
+
 ## Sequencer and co-simulation
 
 **Second sample one clock early.** It sat on the hold-fall edge. It now comes READBACK_CYCLES clocks (20 us)
