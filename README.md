@@ -60,15 +60,15 @@ sequence and the guidance on the recalibration interval.
 | OTA offset | reported | -2.3 to 7.7 mV | | | | ota | extracted | reported |
 | residual FPN (stretch) | 3% of a decade | 0.09% | 0.11% | 0.12% | 0.11% | fpn | extracted | met |
 | slope variation (stretch) | 1% | 0.04% | | | | slopevar | extracted | met |
-| model against transistors, calibrated column | 1.5 mV | 0.035 mV | 0.161 mV | 0.041 mV | 0.069 mV | model | extracted and model | met |
+| model against transistors, calibrated column | 1.5 mV | 0.036 mV | 0.170 mV | 0.044 mV | 0.073 mV | model | extracted and model | met |
 | sequencer bench, failed checks | 0 | 0 | | | | seqbench | logic on the model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | | seqreset | logic | met |
 | sequencer, violations after routing | 0 | 0 | | | | seqflow | flow | met |
 | sequencer, worst setup slack at slow and fast | 0 ns or more | 0.85 ns | | | | seqflow | flow | met |
 | sequencer, worst hold slack at slow and fast | 0 ns or more | 0.26 ns | | | | seqflow | flow | met |
-| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.18 mV | 0.49 mV | 0.04 mV | 0.29 mV | model | extracted and model | met |
-| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.10 mV | 0.16 mV | 0.10 mV | 0.10 mV | model | extracted and model | met |
-| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 11.2% | 10.2% | 6.1% | 8.9% | model | model | open |
+| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.18 mV | 0.50 mV | 0.04 mV | 0.29 mV | model | extracted and model | met |
+| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.10 mV | 0.17 mV | 0.09 mV | 0.09 mV | model | extracted and model | met |
+| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 4.8% | 7.3% | 2.7% | 6.8% | model | model | open |
 | read noise at 1 nA with kT/C (own row) | reported | 450 uV | 421 uV | 497 uV | 486 uV | noise | estimate from .noise | reported |
 | log response, store floating (own row) | 10% | 4.1% | 5.2% | 9.3% | 9.7% | logfloat | extracted | met |
 | log response, 8 MHz samples (own row) | 10% | 1.95% | 3.11% | 8.12% | 6.03% | readout | extracted | met |
