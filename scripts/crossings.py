@@ -26,33 +26,25 @@ PASSIVES = (
 BENCHES = ("vref", "calloop", "calloop_ac", "step", "buffer_ac", "droop", "startup", "logresp", "ota")
 PASSIVE_BENCHES = ("vref", "calloop", "calloop_ac", "step", "droop", "logresp")
 
-# figure, its bench, its label on the page and its limit
+# bench, figure, its label on the page, its limit, and the test of that limit where it has one
 FIGURES = (
-    ("vref", "vref_v", "vref (V)", "inside the window (Headroom)"),
-    ("calloop", "settle_us", "loop settling (us)", "at most 40"),
-    ("calloop_ac", "phase_margin_deg", "loop phase margin (deg)", "at least 45"),
-    ("step", "settle_ns", "buffer settling (ns)", "at most 125"),
-    ("step", "sample_margin_ns", "sample margin (ns)", "above 0"),
-    ("step", "column_bright_v", "column at 1 uA (V)", "at least 0.1"),
-    ("buffer_ac", "phase_margin_deg", "buffer phase margin (deg)", "at least 45"),
-    ("droop", "droop_mv", "droop (mV)", "at most 2"),
-    ("startup", "settle_us", "start-up (us)", "at most 200"),
-    ("logresp", "deviation_pct", "log response (%)", "at most 10"),
-    ("logresp", "vds_m2_10pa_mv", "Vds of M2 at 10 pA (mV)", "at least 3 UT"),
-    ("logresp", "vds_m1_10pa_mv", "Vds of M1 at 10 pA (mV)", "at least 4 UT"),
-    ("ota", "offset_mv", "OTA offset, three samples (mV)", "reported"),
+    ("vref", "vref_v", "vref (V)", "inside the window (Headroom)", None),
+    ("calloop", "settle_us", "loop settling (us)", "at most 40", lambda value: value <= 40),
+    ("calloop_ac", "phase_margin_deg", "loop phase margin (deg)", "at least 45",
+     lambda value: value >= 45),
+    ("step", "settle_ns", "buffer settling (ns)", "at most 125", lambda value: value <= 125),
+    ("step", "sample_margin_ns", "sample margin (ns)", "above 0", lambda value: value > 0),
+    ("step", "column_bright_v", "column at 1 uA (V)", "at least 0.1", lambda value: value >= 0.1),
+    ("buffer_ac", "phase_margin_deg", "buffer phase margin (deg)", "at least 45",
+     lambda value: value >= 45),
+    ("droop", "droop_mv", "droop (mV)", "at most 2", lambda value: value <= 2),
+    ("startup", "settle_us", "start-up (us)", "at most 200", lambda value: value <= 200),
+    ("logresp", "deviation_pct", "log response (%)", "at most 10", lambda value: value <= 10),
+    ("logresp", "vds_m2_10pa_mv", "Vds of M2 at 10 pA (mV)", "at least 3 UT", None),
+    ("logresp", "vds_m1_10pa_mv", "Vds of M1 at 10 pA (mV)", "at least 4 UT", None),
+    ("ota", "offset_mv", "OTA offset, three samples (mV)", "reported", None),
 )
-LIMIT_CHECKS = {
-    ("calloop", "settle_us"): lambda value: value <= 40,
-    ("calloop_ac", "phase_margin_deg"): lambda value: value >= 45,
-    ("step", "settle_ns"): lambda value: value <= 125,
-    ("step", "sample_margin_ns"): lambda value: value > 0,
-    ("step", "column_bright_v"): lambda value: value >= 0.1,
-    ("buffer_ac", "phase_margin_deg"): lambda value: value >= 45,
-    ("droop", "droop_mv"): lambda value: value <= 2,
-    ("startup", "settle_us"): lambda value: value <= 200,
-    ("logresp", "deviation_pct"): lambda value: value <= 10,
-}
+LIMIT_CHECKS = {(bench, name): check for bench, name, _, _, check in FIGURES if check}
 LINE = re.compile(r"^(\w+) (\w+)(?: (.*?))?( mismatch)?: (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PAIR = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
@@ -138,7 +130,7 @@ def table(columns):
     labels = list(columns)
     rows = ["| Bench, figure | " + " | ".join(labels) + " | Limit |",
             "|---" * (len(labels) + 2) + "|"]
-    for bench, name, text, limit in FIGURES:
+    for bench, name, text, limit, _ in FIGURES:
         if not any(bench in columns[label] for label in labels):
             continue
         rows.append(f"| {bench}, {text} | "
