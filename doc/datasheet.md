@@ -86,43 +86,40 @@ figures are the worst of three fixed-seed samples at each corner.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Calibration error at the column, one row | -0.50 | 0.05 | 0.05 | mV | within 10 | column | extracted |
+| Calibration error at the column, one row | -0.51 | 0.05 | 0.05 | mV | within 10 | column | extracted |
 | Residual FPN at 1 nA, after calibration | 0.09 | 0.09 | 0.12 | % of a decade | 5 | fpn | extracted |
-| Spread at 1 nA before calibration | 4.6 | 4.6 | 11.1 | % of a decade | reported | fpn | extracted |
+| Spread at 1 nA before calibration | 4.5 | 4.6 | 11.6 | % of a decade | reported | fpn | extracted |
 | Log slope at out | 97.5 | 110.7 | 127.1 | mV a decade | | logresp | extracted |
 | Log response, worst decade, 10 pA to 1 uA | 3.39 | 3.39 | 8.52 | % | 10 | logresp | extracted |
-| Log response on 8 MHz samples | 1.95 | 1.95 | 8.12 | % | 10 | readout | extracted |
+| Log response on 8 MHz samples | 2.42 | 2.42 | 7.49 | % | 10 | readout | extracted |
 | Log response with the store floating | 4.1 | 4.1 | 9.7 | % | 10 | logfloat | extracted |
 | Slope variation, pixel to pixel | | 0.04 | | % RMS | 1 | slopevar | extracted |
-| 500 mV step settled to 1 mV at out | 87.1 | 88.7 | 91.5 | ns | 125 | step | extracted |
-| Sample margin after settling | 25.7 | 28.5 | 30.1 | ns | above 0 | step | extracted |
-| Loop settled to 0.5 mV | 19.0 | 32.2 | 32.3 | us | 40 | calloop | extracted |
-| Loop phase margin | 60.2 | 65.6 | 70.6 | deg | 45 | calloop_ac | extracted |
+| 500 mV step settled to 1 mV at out | 87.1 | 88.6 | 91.5 | ns | 125 | step | extracted |
+| Sample margin after settling | 25.7 | 28.6 | 30.1 | ns | above 0 | step | extracted |
+| Loop settled to 0.5 mV | 19.0 | 32.4 | 32.4 | us | 40 | calloop | extracted |
+| Loop phase margin | 60.1 | 65.6 | 70.6 | deg | 45 | calloop_ac | extracted |
 | Buffer phase margin | 64.3 | 65.9 | 67.3 | deg | 45 | buffer_ac | extracted |
 | Droop over 20 us, line moved 0.1 V | 0.19 | 0.22 | 0.29 | mV | 2 | droop | extracted |
 | Start-up from the supply ramp | 135 | 161 | 189 | us | 200 | startup | extracted |
 | Column power | | 0.31 | | mW | 0.5 | column | extracted |
 | Amplifier offset, three samples at tt | -2.3 | | 7.7 | mV | reported | ota | extracted |
 | vref from vref_gen | 0.426 | 0.556 | 0.703 | V | reported | vref | extracted |
-| vref's sigma, 20 samples at tt | | 1.6 | | mV | 11 | vref | extracted |
+| vref's sigma over 20 samples | 1.5 | 1.6 | 1.8 | mV | 11 | vref | extracted |
 | vref's noise from 1 kHz to 25 kHz | 4.1 | 4.1 | 4.2 | uV RMS | 100 | vref | estimate from .noise |
 | Dark and bright rows after the recovery wait | 0.00 | 0.00 | 0.04 | % of a decade | 5 | recovery | extracted |
 | Read noise at out with kT/C, 1 nA | 421 | 450 | 497 | uV RMS | reported | noise | estimate from .noise |
-| Model against transistors, calibrated column | 0.035 | 0.035 | 0.161 | mV | 1.5 | model | model and extracted |
-| Model against transistors, row read at 10 pA | 0.04 | 0.18 | 0.49 | mV | 1.5 | model | model and extracted |
-| Model against transistors, row read at 1 uA | 0.10 | 0.10 | 0.16 | mV | 1.5 | model | model and extracted |
+| Model against transistors, calibrated column | 0.036 | 0.036 | 0.170 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 10 pA | 0.04 | 0.18 | 0.50 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 1 uA | 0.09 | 0.10 | 0.17 | mV | 1.5 | model | model and extracted |
 | Worst row of a burst, calibration error | -0.49 | 0.15 | 0.15 | mV | within 10 | model | model |
-| Reading error over 256 frames, 10 pA and 1 uA rows | 6.1 | 11.2 | 11.2 | % of a decade | 10, open | model | model |
+| Reading error over 256 frames, 10 pA and 1 uA rows | 2.7 | 4.8 | 7.3 | % of a decade | 10 | model | model |
 | Residual FPN in the second frame after the wait | 0.03 | 0.03 | 0.11 | % of a decade | | model | model |
 | pd off its level at the first frame, 10 pA rows | 0.0005 | 0.0005 | 0.036 | % of a decade | | model | model |
 | Store droop over the 6.63 ms recalibration interval | 0.029 | 0.029 | 2.65 | mV | | model | model |
 
 The model's burst and FPN figures draw the pixels' offsets at the fpn bench's uncalibrated spread at
 the corner, and its reading error includes the select kicks on pd that the select deck fits on the
-drawn pixel, +2.55 and -2.42 mV at tt. Their small net gain pushes a dark row's pd above its level,
-where its restoring current cannot exceed 10 pA, and the reading error misses 10% at tt and slow. That
-row stands open (README). The sign-off that made these figures is the one that the README's table
-names.
+drawn pixel, -2.36 and +2.45 mV at tt at the select and deselect edges.
 
 ## Curves
 
@@ -204,11 +201,11 @@ column offset correction downstream.
 **Low light.** After its calibration at 1 nA a dark pixel's node relaxes to its own photocurrent's
 level. At 10 pA the model puts pd within 0.03% of a decade of its level after a 1 ms wait at every
 corner, against 4.9% after 0.25 ms (Model sweeps), so the default 5 ms wait has a margin of five. Each
-select kicks a dark pixel's pd by about +2.5 mV and each deselect by about -2.4 mV on the drawn pixel
-(model bench, tt). The small net gain accumulates on a 10 pA pixel, whose restoring current cannot
-exceed its photocurrent, so the darkest rows read up to 11.2% of a decade off their settled level at tt,
-10.2% at slow, 6.1% at fast and 8.9% at fast_low (model bench). That misses the 10% of the log
-response's limit at tt and slow and stands open.
+select kicks a dark pixel's pd by about -2.4 mV and each deselect by about +2.4 mV on the drawn pixel
+(model bench, tt). A vss shield under the sel line keeps the row line's coupling off pd (Design
+failures). The small net kick accumulates on a 10 pA pixel, whose restoring current cannot exceed its
+photocurrent, so the darkest rows read up to 4.8% of a decade off their settled level at tt, 7.3% at
+slow, 2.7% at fast and 6.8% at fast_low (model bench), within the 10% of the log response's limit.
 
 **Noise.** The read noise is an estimate from .noise on the extracted column with row 0 read at 1 nA,
 integrated from 1 kHz to 1 GHz at out, and the store's kT/C sampled as its hold opens, carried to out by
@@ -222,12 +219,12 @@ large as the residual FPN of the noiseless transient.
 
 The whole sign-off (`make test`, run by `.ci/run`) judges every row of the specification on the extracted
 blocks at tt, slow, fast and fast_low, and the drawn blocks' DRC, LVS and extraction (signoff/core.toml).
-It plants four faults. The amplifier's inputs swapped (circuit, caught by the drawn core's calibration),
-the store's via to its MIM left out (layout, caught by LVS) and the falling-edge deselect dropped (logic,
-caught by the sequencer's bench) are caught. The follower's own sink switched by sel instead of selb
-(circuit) is aimed at the model's reading error over the frames, which misses without it, so it stands
-open with that row. Every figure in the tables above that names a sign-off bench comes from the run
-that the README's table names.
+It plants four faults and checks that each is caught. They are the amplifier's inputs swapped
+(circuit, caught by the drawn core's calibration), the store's via to its MIM left out (layout, caught
+by LVS), the follower's own sink switched by sel instead of selb (circuit, caught by the model's reading
+error over the frames, above 300% of a decade) and the falling-edge deselect dropped (logic, caught by
+the sequencer's bench). The last run passed both configurations on a clean clone in 18.4 minutes on 8
+cores, and every figure in the tables above that names a sign-off bench is that run's.
 
 Not verified:
 
