@@ -34,7 +34,7 @@ XM1 vdd store b vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=2 ad=2.85 as=1.4 p
 XM2 b b pd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=4.25 as=2.8 pd=31.7 ps=21.12
 
 * source follower
-* W/L 57 takes 27 mV off its Vgs at the slow corner against W/L 20, which the window between M1's
+* W/L 57 takes 26 mV off its Vgs at the slow corner against 10/0.5, which the window between M1's
 * drain at 10 pA and the column sink at 1 uA needs there (Headroom). Its gate area stays near the
 * narrow one's: a wider gate kicked the dark row's pd so far on each select that the step bench
 * missed 125 ns at fast_low (Design failures).
