@@ -7,25 +7,25 @@ runs every bench at four corners in parallel.
 
 | Bench | CPU time at tt (s) | Run |
 |---|---|---|
-| column | 357 | ran |
-| fpn | 129 | ran |
-| readout | 321 | ran |
-| recovery | 147 | ran |
-| slopevar | 205 | ran |
-| logfloat | 39 | ran |
-| step | 24 | ran |
-| calloop | 35 | ran |
-| startup | 23 | ran |
-| droop | 20 | ran |
-| logresp | 11 | ran |
-| calloop_ac | 10 | ran |
+| column | 471 | ran |
+| fpn | 131 | ran |
+| readout | 319 | ran |
+| recovery | 165 | ran |
+| slopevar | 230 | ran |
+| logfloat | 43 | ran |
+| step | 31 | ran |
+| calloop | 39 | ran |
+| startup | 26 | ran |
+| droop | 24 | ran |
+| logresp | 12 | ran |
+| calloop_ac | 12 | ran |
 | buffer_ac | 3 | ran |
-| ota | 5 | ran |
-| vref | 8 | ran |
-| model | 112 | ran, a row missed |
-| noise | 14 | ran |
+| ota | 6 | ran |
+| vref | 9 | ran |
+| model | 123 | ran |
+| noise | 21 | ran |
 | seqreset | 1 | ran |
-| seqbench | 8 | ran |
-| seqflow | 182 | ran |
+| seqbench | 10 | ran |
+| seqflow | 204 | ran |
 
-Total at tt: 1656 s.
+Total at tt: 1879 s.
