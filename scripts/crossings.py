@@ -8,6 +8,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from shoal.kit import CONDITIONS  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "shoal.toml"
 LIMITS = ROOT / "signoff" / "shoal.limits.toml"
 WORK = ROOT / "build" / "crossings"
@@ -20,8 +25,8 @@ SUPPLY_TEMPERATURE = (
 )
 # passives against transistors, each at its process corner's supply and temperature
 PASSIVES = (
-    ("fast, high RC", "fast_high_passives", "ff", 1.98, 70, "high"),
-    ("slow, low RC", "slow_low_passives", "ss", 1.62, 0, "low"),
+    ("fast, high RC", "fast_high_passives"),
+    ("slow, low RC", "slow_low_passives"),
 )
 BENCHES = ("vref", "calloop", "calloop_ac", "step", "buffer_ac", "droop", "startup", "logresp", "ota")
 PASSIVE_BENCHES = ("vref", "calloop", "calloop_ac", "step", "droop", "logresp")
@@ -90,7 +95,8 @@ def passive_config():
     """A private copy of the configuration with the two passive corners added."""
     WORK.mkdir(parents=True, exist_ok=True)
     limits = LIMITS.read_text()
-    for _, name, process, vdd, temperature, passives in PASSIVES:
+    for _, name in PASSIVES:
+        process, vdd, temperature, passives, _ = CONDITIONS[name]
         limits += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\n'
                    f'temp = {temperature}\nres = "{passives}"\ncap = "{passives}"\n')
     limits_copy = WORK / "passives.limits.toml"
@@ -187,7 +193,7 @@ def main():
                                              cores=arguments.j)
         config = passive_config()
         passive_columns = {}
-        for label, corner, *_ in PASSIVES:
+        for label, corner in PASSIVES:
             out = WORK / corner
             passive_columns[label] = simulate(PASSIVE_BENCHES, corner, extra, out, config,
                                               cores=arguments.j)
