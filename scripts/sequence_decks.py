@@ -325,6 +325,83 @@ def recovery_deck():
     return text
 
 
+# darkcal: a row at 10 pA calibrates after a row at 1 uA, as the sequencer times it
+LIT_ROW = 1
+DARK_ROW_CALIBRATED = 2
+# Three shipped holds, after which the store has settled for tens of microseconds
+FINAL_HOLD_CYCLES = 3 * Counts().hold
+FINAL_WINDOW_CYCLES = 5 * MICROSECOND_CYCLES
+DARKCAL_MAX_STEP = "100n"
+
+
+def darkcal_schedule():
+    """Lines from the preset state through the calibrations of rows 1 and 2, with row 2's hold long.
+
+    The pass is cut after its preset and joined again where row 1 starts, and cut again where row
+    2's hold would open. Row 2's hold then stays closed for FINAL_HOLD_CYCLES. Returns the counts,
+    the lines and the cycles at which row 2's hold closes, would open, and opens.
+    """
+    counts = Counts(preset=PRESET_CYCLES, frames=0)
+    lines, _ = row_drive.schedule(counts)
+    preset_end = counts.preset + 1
+    resume = row_start(counts, LIT_ROW)
+    shift = resume - preset_end
+    close = row_start(counts, DARK_ROW_CALIBRATED) + counts.settle + 3
+    shipped_open = close + counts.hold
+
+    for line in lines.values():
+        line.edges = [(cycle if cycle <= preset_end else cycle - shift, level)
+                      for cycle, level in line.edges
+                      if cycle <= preset_end or resume < cycle < shipped_open]
+    close -= shift
+    shipped_open -= shift
+    opens = close + FINAL_HOLD_CYCLES
+    lines[f"hold{DARK_ROW_CALIBRATED}"].change(opens, 0)
+    check_lines(lines)
+    return counts, lines, close, shipped_open, opens
+
+
+def darkcal_deck():
+    counts, lines, close, shipped_open, opens = darkcal_schedule()
+    row = DARK_ROW_CALIBRATED
+    store = f"v(xdut.xpixels.xrow{row}.store)"
+    pixel = f"v(xdut.xpixels.xrow{row}.pd)"
+    currents = ["1u" if lit % 2 else "10p" for lit in range(ROWS)]
+
+    text = header("loop settling of a row at 10 pA calibrated after a row at 1 uA", "darkcal")
+    text += supplies("1n")
+    text += photodiodes("photodiodes as a read phase leaves them, odd rows at 1 uA and even rows "
+                        "at 10 pA", currents)
+    text += ["", "* row lines, each through 1 kohm"]
+    text += comment(f"Timed by scripts/row_drive.py {row_drive.options_text(counts)}, with the "
+                    f"calibration of row 0 cut out. After a short preset, row {LIT_ROW} calibrates "
+                    f"and reads back, and row {row} follows with its select, the row settle, "
+                    f"cal_en and its hold. Row {row}'s hold stays closed for "
+                    f"{FINAL_HOLD_CYCLES} clocks instead of {counts.hold}, so one run gives both "
+                    "the store at the moment the sequencer opens the hold and its final value. "
+                    "Up to that moment the run is the shipped sequence, since the later opening "
+                    "cannot move the store before it.")
+    text += line_sources(lines)
+    text += instance()
+    text += [""]
+    text += comment("Every hold line is high at time zero, so the operating point finds the preset "
+                    f"state with each store on the correction line and row {row}'s pd settled at "
+                    "10 pA, and the stores need no .ic.")
+    text += ["", ".control",
+             f"save {store} {pixel}",
+             f"tran 50n {time_text(opens)} 0 {DARKCAL_MAX_STEP}",
+             "set wr_vecnames",
+             f"wrdata darkcal_row.txt {store} {pixel}",
+             'echo "* what, time (s)" > darkcal_points.txt',
+             f'echo "close {seconds_text(close)}" >> darkcal_points.txt',
+             f'echo "shipped_open {seconds_text(shipped_open)}" >> darkcal_points.txt',
+             f'echo "final_from {seconds_text(opens - FINAL_WINDOW_CYCLES)}" >> darkcal_points.txt',
+             f'echo "final_to {seconds_text(opens)}" >> darkcal_points.txt',
+             ".endc",
+             ".end"]
+    return text
+
+
 # core
 
 
@@ -369,7 +446,8 @@ def core_deck():
     return text
 
 
-DECKS = {"core": core_deck, "fpn": fpn_deck, "recovery": recovery_deck}
+DECKS = {"core": core_deck, "darkcal": darkcal_deck, "fpn": fpn_deck,
+         "recovery": recovery_deck}
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""The core, fpn and recovery decks are generated; the committed decks must be what the generator prints."""
+"""The core, darkcal, fpn and recovery decks are generated; the committed decks must be what the generator prints."""
 
 import subprocess
 import sys
@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "scripts" / "sequence_decks.py"
 
 
-@pytest.mark.parametrize("deck", ["core", "fpn", "recovery"])
+@pytest.mark.parametrize("deck", ["core", "darkcal", "fpn", "recovery"])
 def test_committed_deck_is_generated(deck):
     result = subprocess.run([sys.executable, str(GENERATOR), deck], capture_output=True,
                             text=True, check=True)
