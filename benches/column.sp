@@ -72,7 +72,7 @@ Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 .control
 * Icarus cannot step back. The step is held at 1 ns, the Verilog time unit, so that a rejected analog
 * step never lands more than one unit behind the digital time.
-tran 1n 75u 0 1n
+tran 1n 95u 0 1n
 * second sample of row 0: the row is read at the reference current after its hold opened
 meas tran sample_time when v(sample)=0.9 rise=2
 meas tran column_at_sample find v(xdut.col) at=sample_time

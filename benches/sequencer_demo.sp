@@ -90,7 +90,7 @@ cload_sample sample 0 100f
 .control
 set norefvalue
 save sel0 selb0 cal0 hold0 sel1 cal_en preset sample
-tran 10n 70u
+tran 10n 95u
 meas tran preset_fall when v(preset)=0.9 fall=1
 meas tran hold0_preset_fall when v(hold0)=0.9 fall=1
 meas tran sel0_rise when v(sel0)=0.9 rise=1

@@ -236,3 +236,9 @@ benches named in the last column; the README holds the current table of results.
      - the window tables (Headroom); log_response, log_response_floating and log_response_sampled at
        tt, slow, fast and fast_low; vref_spread over 20 mismatch samples at every corner; the
        crossings (Crossings)
+   * - 29
+     - A 10 pA row after a 1 uA row leaves its 10 us settle with pd still high, and its store misses
+       0.5 mV at 40 us.
+     - serious
+     - The row settle is 30 us (Design failures).
+     - darkcal (loop_settling_dark), every corner, three samples

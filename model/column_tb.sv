@@ -23,12 +23,9 @@ module column_tb #(
     logic        cal_en, preset, sample;
     real         col, out;
 
-    // The drawn core's deck presets for 64 cycles.
+    // The drawn core's deck presets for 64 cycles. The row's counts are the RTL's own.
     sequencer #(
         .PRESET_CYCLES   (64),
-        .SETTLE_CYCLES   (640),
-        .HOLD_CYCLES     (2560),
-        .READBACK_CYCLES (1280),
         .RECOVERY_CYCLES (RECOVERY_CYCLES),
         .READ_FRAMES     (READ_FRAMES)
     ) row_sequencer (
@@ -225,7 +222,9 @@ module column_tb #(
 
     // Limit by cycles: the sequence plus a margin of one burst
     initial begin
-        repeat (2 * 16 * 4484 + 64 + RECOVERY_CYCLES + READ_FRAMES * 128 + 1000) @(posedge clk);
+        repeat (2 * 16 * (row_sequencer.SETTLE_CYCLES + row_sequencer.HOLD_CYCLES
+                          + row_sequencer.READBACK_CYCLES + 4)
+                + 64 + RECOVERY_CYCLES + READ_FRAMES * 128 + 1000) @(posedge clk);
         $display("column_tb: the next burst did not begin");
         $fatal(1);
     end

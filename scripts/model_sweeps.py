@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from shoal.measure import MeasureError, rms_in_decades  # noqa: E402
 from shoal.model_fit import FitError, figures, run_deck, slope, spiceinit  # noqa: E402
+from row_drive import Counts  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 SOURCES = ["rtl/sequencer.sv", "model/column_model.sv", "model/column_tb.sv"]
@@ -99,7 +100,7 @@ def array_fpn(columns, decade):
 
 def interval_ms(recovery, frames):
     """From a row's calibration to its next: a burst, the wait and the frames."""
-    burst = 16 * 4484
+    burst = 16 * Counts().row_cycles
     return (burst + recovery + frames * 128) / CLOCK_MHZ / 1000
 
 

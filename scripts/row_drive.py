@@ -23,7 +23,7 @@ class Counts:
     """Cycle counts of the sequencer, with the RTL's defaults."""
 
     preset: int = 6400
-    settle: int = 640
+    settle: int = 1920
     hold: int = 2560
     readback: int = 1280
     recovery: int = 320000

@@ -45,8 +45,8 @@ def test_array_fpn_orders_do_not_matter():
 
 
 def test_interval_of_the_default_sequence():
-    # a burst of 16 rows of 4484 cycles, the 5 ms wait and 256 frames of 128 cycles at 64 MHz
-    assert model_sweeps.interval_ms(320000, 256) == pytest.approx(6.633, abs=1e-3)
+    # a burst of 16 rows of 5764 cycles, the 5 ms wait and 256 frames of 128 cycles at 64 MHz
+    assert model_sweeps.interval_ms(320000, 256) == pytest.approx(6.953, abs=1e-3)
     assert model_sweeps.interval_ms(320000, 2560) > model_sweeps.interval_ms(320000, 256)
 
 

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import subprocess
 from fractions import Fraction
@@ -44,25 +45,25 @@ def source(lines, name):
 def test_row_zero_edges(capsys):
     lines = printed(capsys, "--preset-cycles", "64")
     # Row 0 starts at clock 65, after 64 clocks of preset. It is selected a clock later, enabled
-    # at 642 and held from 643 for 2560 clocks, read back 1280 clocks after the hold falls and
+    # at 1987 and held from 1988 for 2560 clocks, read back 1280 clocks after the hold falls and
     # deselected a clock after that.
     assert source(lines, "sel0") == (
-        "pwl(0 0 1.03125u 0 1.03225u {vdd} 71.078125u {vdd} 71.079125u 0)")
+        "pwl(0 0 1.03125u 0 1.03225u {vdd} 91.078125u {vdd} 91.079125u 0)")
     assert source(lines, "selb0") == (
-        "pwl(0 {vdd} 1.03125u {vdd} 1.03225u 0 71.078125u 0 71.079125u {vdd})")
+        "pwl(0 {vdd} 1.03125u {vdd} 1.03225u 0 91.078125u 0 91.079125u {vdd})")
     assert source(lines, "cal0") == source(lines, "sel0")
     assert source(lines, "hold0") == (
-        "pwl(0 {vdd} 1u {vdd} 1.001u 0 11.0625u 0 11.0635u {vdd} 51.0625u {vdd} 51.0635u 0)")
+        "pwl(0 {vdd} 1u {vdd} 1.001u 0 31.0625u 0 31.0635u {vdd} 71.0625u {vdd} 71.0635u 0)")
     assert source(lines, "cal_en").startswith(
-        "pwl(0 0 11.046875u 0 11.047875u {vdd} 71.078125u {vdd} 71.079125u 0 ")
+        "pwl(0 0 31.046875u 0 31.047875u {vdd} 91.078125u {vdd} 91.079125u 0 ")
     assert source(lines, "preset") == "pwl(0 {vdd} 1.015625u {vdd} 1.016625u 0)"
     assert "Rline_sel0 sel0 drive_sel0 1k" in lines
 
 
 def test_row_zero_samples(capsys):
     lines = printed(capsys, "--preset-cycles", "64", "--samples")
-    assert "* first row 0 at 11.03125u" in lines
-    assert "* readback row 0 at 71.0625u" in lines
+    assert "* first row 0 at 31.03125u" in lines
+    assert "* readback row 0 at 91.0625u" in lines
 
 
 def test_read_frame_selects_for_seven_and_a_half_clocks(capsys):
@@ -108,6 +109,17 @@ def test_garbled_option_fails(capsys, argv):
 
 
 # against the RTL
+
+def test_defaults_are_the_rtl_defaults():
+    text = (ROOT / "rtl" / "sequencer.sv").read_text()
+    found = dict(re.findall(r"parameter int (\w+_CYCLES)\s*=\s*(\d+)", text))
+    counts = row_drive().Counts()
+    assert {name: int(value) for name, value in found.items()} == {
+        "PRESET_CYCLES": counts.preset, "SETTLE_CYCLES": counts.settle,
+        "HOLD_CYCLES": counts.hold, "READBACK_CYCLES": counts.readback,
+        "RECOVERY_CYCLES": counts.recovery}
+
+
 
 def rtl_edges(tmp_path, counts):
     """Changes of each line in femtoseconds from an Icarus run of rtl/sequencer.sv."""

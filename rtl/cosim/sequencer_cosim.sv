@@ -11,7 +11,7 @@
 // already sees the reset state.
 module sequencer_cosim #(
     parameter int  PRESET_CYCLES   = 64,
-    parameter int  SETTLE_CYCLES   = 640,
+    parameter int  SETTLE_CYCLES   = 1920,
     parameter int  HOLD_CYCLES     = 2560,
     parameter int  READBACK_CYCLES = 1280,
     parameter int  RECOVERY_CYCLES = 64,

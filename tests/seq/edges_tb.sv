@@ -3,7 +3,7 @@
 
 module edges_tb #(
     parameter int PRESET_CYCLES   = 6400,
-    parameter int SETTLE_CYCLES   = 640,
+    parameter int SETTLE_CYCLES   = 1920,
     parameter int HOLD_CYCLES     = 2560,
     parameter int READBACK_CYCLES = 1280,
     parameter int RECOVERY_CYCLES = 320000,

@@ -48,38 +48,39 @@ sequence and the guidance on the recalibration interval.
 
 | Row | Limit | tt | slow | fast | fast_low | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| function, calibration error at the column | within 10 mV | 0.05 mV | -0.48 mV | -0.39 mV | -0.51 mV | column | extracted | met |
-| residual FPN at 1 nA | 5% of a decade | 0.09% | 0.12% | 0.12% | 0.12% | fpn | extracted | met |
-| uncalibrated spread | reported | 4.6% | 11.6% | 4.5% | 4.8% | fpn | extracted | reported |
+| function, calibration error at the column | within 10 mV | 0.08 mV | -0.32 mV | -0.33 mV | -0.42 mV | column | extracted | met |
+| residual FPN at 1 nA | 5% of a decade | 0.09% | 0.11% | 0.08% | 0.08% | fpn | extracted | met |
+| uncalibrated spread | reported | 4.3% | 4.4% | 4.1% | 4.1% | fpn | extracted | reported |
 | log response, worst decade | 10% | 3.39% | 4.48% | 8.20% | 8.52% | logresp | extracted | met |
 | buffer settling to 1 mV | 125 ns | 88.6 ns | 87.1 ns | 91.5 ns | 91.1 ns | step | extracted | met |
 | loop settling to 0.5 mV | 40 us | 32.4 us | 19.0 us | 30.5 us | 32.4 us | calloop | extracted | met |
+| loop settling, store of a 10 pA row after a 1 uA row at 40 us (own row) | 0.5 mV | 0.06 mV | 0.05 mV | 0.14 mV | 0.09 mV | darkcal | extracted | met |
 | droop over 20 us | 2 mV | 0.22 mV | 0.19 mV | 0.27 mV | 0.29 mV | droop | extracted | met |
 | column power | 0.5 mW | 0.31 mW | | | | column | extracted | met |
 | loop phase margin | 45 deg | 65.6 | 70.6 | 60.1 | 61.3 | calloop_ac | extracted | met |
 | buffer phase margin | 45 deg | 65.9 | 67.3 | 65.0 | 64.3 | buffer_ac | extracted | met |
 | start-up | 200 us | 161 us | 189 us | 135 us | 136 us | startup | extracted | met |
 | OTA offset | reported | -2.3 to 7.7 mV | | | | ota | extracted | reported |
-| residual FPN (stretch) | 3% of a decade | 0.09% | 0.12% | 0.12% | 0.12% | fpn | extracted | met |
+| residual FPN (stretch) | 3% of a decade | 0.09% | 0.11% | 0.08% | 0.08% | fpn | extracted | met |
 | slope variation (stretch) | 1% | 0.04% | | | | slopevar | extracted | met |
-| model against transistors, calibrated column | 1.5 mV | 0.036 mV | 0.170 mV | 0.044 mV | 0.073 mV | model | extracted and model | met |
+| model against transistors, calibrated column | 1.5 mV | 0.009 mV | 0.007 mV | 0.010 mV | 0.014 mV | model | extracted and model | met |
 | sequencer bench, failed checks | 0 | 0 | | | | seqbench | logic on the model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | | seqreset | logic | met |
 | sequencer, violations after routing | 0 | 0 | | | | seqflow | flow | met |
-| sequencer, worst setup slack at slow and fast | 0 ns or more | 0.85 ns | | | | seqflow | flow | met |
-| sequencer, worst hold slack at slow and fast | 0 ns or more | 0.26 ns | | | | seqflow | flow | met |
-| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.18 mV | 0.50 mV | 0.04 mV | 0.29 mV | model | extracted and model | met |
-| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.10 mV | 0.17 mV | 0.09 mV | 0.09 mV | model | extracted and model | met |
+| sequencer, worst setup slack at slow and fast | 0 ns or more | 0.98 ns | | | | seqflow | flow | met |
+| sequencer, worst hold slack at slow and fast | 0 ns or more | 0.25 ns | | | | seqflow | flow | met |
+| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.14 mV | 0.35 mV | 0.01 mV | 0.21 mV | model | extracted and model | met |
+| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.13 mV | 0.02 mV | 0.15 mV | 0.16 mV | model | extracted and model | met |
 | reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 4.8% | 7.3% | 2.7% | 6.8% | model | model | met |
 | read noise at 1 nA with kT/C (own row) | reported | 450 uV | 421 uV | 497 uV | 486 uV | noise | estimate from .noise | reported |
 | log response, store floating (own row) | 10% | 4.1% | 5.2% | 9.3% | 9.7% | logfloat | extracted | met |
 | log response, 8 MHz samples (own row) | 10% | 2.42% | 3.52% | 7.49% | 6.22% | readout | extracted | met |
 | sample margin after settling (own row) | above 0 | 28.6 ns | 30.1 ns | 25.7 ns | 26.1 ns | step | extracted | met |
-| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.04% | 0.04% | recovery | extracted | met |
+| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.03% | 0.04% | recovery | extracted | met |
 | vref's noise from 1 kHz to 25 kHz (own row) | 100 uV | 4.1 uV | 4.2 uV | 4.2 uV | 4.2 uV | vref | estimate from .noise | met |
 | vref (own row) | reported | 0.556 V | 0.426 V | 0.703 V | 0.515 V | vref | extracted | reported |
 | vref's sigma over 20 mismatch samples (own row) | 11 mV | 1.6 mV | 1.5 mV | 1.8 mV | 1.6 mV | vref | extracted | met |
-| drawn column calibrates row 0 (core's row) | within 10 mV | 0.08 mV | -0.45 mV | -0.39 mV | -0.51 mV | core | extracted | met |
+| drawn column calibrates row 0 (core's row) | within 10 mV | 0.10 mV | -0.30 mV | -0.34 mV | -0.42 mV | core | extracted | met |
 
 Rows marked own row are the project's, from the design review and the model, and hold the same limit as
 the specification's row they extend, or a limit of their own for vref. The core's row is the one row of

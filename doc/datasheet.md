@@ -86,9 +86,9 @@ figures are the worst of three fixed-seed samples at each corner.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Calibration error at the column, one row | -0.51 | 0.05 | 0.05 | mV | within 10 | column | extracted |
-| Residual FPN at 1 nA, after calibration | 0.09 | 0.09 | 0.12 | % of a decade | 5 | fpn | extracted |
-| Spread at 1 nA before calibration | 4.5 | 4.6 | 11.6 | % of a decade | reported | fpn | extracted |
+| Calibration error at the column, one row | -0.42 | 0.08 | 0.08 | mV | within 10 | column | extracted |
+| Residual FPN at 1 nA, after calibration | 0.08 | 0.09 | 0.11 | % of a decade | 5 | fpn | extracted |
+| Spread at 1 nA before calibration | 4.1 | 4.3 | 4.4 | % of a decade | reported | fpn | extracted |
 | Log slope at out | 97.5 | 110.7 | 127.1 | mV a decade | | logresp | extracted |
 | Log response, worst decade, 10 pA to 1 uA | 3.39 | 3.39 | 8.52 | % | 10 | logresp | extracted |
 | Log response on 8 MHz samples | 2.42 | 2.42 | 7.49 | % | 10 | readout | extracted |
@@ -97,6 +97,7 @@ figures are the worst of three fixed-seed samples at each corner.
 | 500 mV step settled to 1 mV at out | 87.1 | 88.6 | 91.5 | ns | 125 | step | extracted |
 | Sample margin after settling | 25.7 | 28.6 | 30.1 | ns | above 0 | step | extracted |
 | Loop settled to 0.5 mV | 19.0 | 32.4 | 32.4 | us | 40 | calloop | extracted |
+| Store of a 10 pA row after a 1 uA row, 40 us after its hold closes, off its final value | 0.05 | 0.06 | 0.14 | mV | 0.5 | darkcal | extracted |
 | Loop phase margin | 60.1 | 65.6 | 70.6 | deg | 45 | calloop_ac | extracted |
 | Buffer phase margin | 64.3 | 65.9 | 67.3 | deg | 45 | buffer_ac | extracted |
 | Droop over 20 us, line moved 0.1 V | 0.19 | 0.22 | 0.29 | mV | 2 | droop | extracted |
@@ -108,14 +109,14 @@ figures are the worst of three fixed-seed samples at each corner.
 | vref's noise from 1 kHz to 25 kHz | 4.1 | 4.1 | 4.2 | uV RMS | 100 | vref | estimate from .noise |
 | Dark and bright rows after the recovery wait | 0.00 | 0.00 | 0.04 | % of a decade | 5 | recovery | extracted |
 | Read noise at out with kT/C, 1 nA | 421 | 450 | 497 | uV RMS | reported | noise | estimate from .noise |
-| Model against transistors, calibrated column | 0.036 | 0.036 | 0.170 | mV | 1.5 | model | model and extracted |
-| Model against transistors, row read at 10 pA | 0.04 | 0.18 | 0.50 | mV | 1.5 | model | model and extracted |
-| Model against transistors, row read at 1 uA | 0.09 | 0.10 | 0.17 | mV | 1.5 | model | model and extracted |
-| Worst row of a burst, calibration error | -0.49 | 0.15 | 0.15 | mV | within 10 | model | model |
+| Model against transistors, calibrated column | 0.007 | 0.009 | 0.014 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 10 pA | 0.01 | 0.14 | 0.35 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 1 uA | 0.02 | 0.13 | 0.16 | mV | 1.5 | model | model and extracted |
+| Worst row of a burst, calibration error | -0.48 | 0.16 | 0.16 | mV | within 10 | model | model |
 | Reading error over 256 frames, 10 pA and 1 uA rows | 2.7 | 4.8 | 7.3 | % of a decade | 10 | model | model |
 | Residual FPN in the second frame after the wait | 0.03 | 0.03 | 0.11 | % of a decade | | model | model |
 | pd off its level at the first frame, 10 pA rows | 0.0005 | 0.0005 | 0.036 | % of a decade | | model | model |
-| Store droop over the 6.63 ms recalibration interval | 0.029 | 0.029 | 2.65 | mV | | model | model |
+| Store droop over the 6.95 ms recalibration interval | 0.031 | 0.031 | 2.77 | mV | | model | model |
 
 The model's burst and FPN figures draw the pixels' offsets at the fpn bench's uncalibrated spread at
 the corner, and its reading error includes the select kicks on pd that the select deck fits on the
@@ -135,19 +136,19 @@ output falls by 110.7 mV a decade at tt, 97.5 at slow, 127.1 at fast and 121.8 a
 ![FPN before and after calibration](fpn.png)
 
 The 16 pixels' outputs at 1 nA before and after each calibrates, less the column mean (fpn bench,
-extracted, tt, mismatch sample 1). The spread falls from 3.93% of a decade RMS to 0.074%. The transient
+extracted, tt, mismatch sample 1). The spread falls from 3.53% of a decade RMS to 0.068%. The transient
 is noiseless, so the store's kT/C is not in it.
 
 ![Loop settling](loop_settling.png)
 
 Row 0's store while the row calibrates, started 30 mV below and above its final 1.065 V (calloop bench,
-extracted, tt). It stays within 0.5 mV after 31.6 us from below and 32.2 us from above.
+extracted, tt). It stays within 0.5 mV after 31.8 us from below and 32.4 us from above.
 
 ![Buffer step](buffer_step.png)
 
 Buffer output into 2 pF while a dark row at 10 pA and a bright row at 1 uA are read in turn at the
 sequencer's pixel rate (step bench, extracted, tt). The 555 mV rising step settles within 1 mV in
-88.7 ns and the falling one in 52.5 ns, so the sample at 109.4 ns has 28.5 ns to spare.
+88.6 ns and the falling one in 52.7 ns, so the sample at 109.4 ns has 28.6 ns to spare.
 
 ## Sequence
 
@@ -159,22 +160,26 @@ self-checking bench runs it on the column model (`make seqbench`).
 | Step | Cycles | Time | What happens |
 |---|---|---|---|
 | Preset | 6400 | 100 us | preset high, every hold closed, the amplifier drives every store to the preset level |
-| Row settle | 640 | 10 us | sel, selb and cal of the row switch, pd settles on 1 nA, the row is sampled uncalibrated |
+| Row settle | 1920 | 30 us | sel, selb and cal of the row switch, pd settles on 1 nA, the row is sampled uncalibrated |
 | Enable | 2 | 31 ns | cal_en rises one clock before the row's hold |
 | Hold | 2560 | 40 us | the row's loop closes through its hold switch |
 | Readback | 1280 | 20 us | hold open, pd settles on the held correction, the row is sampled again |
-| Row | 4484 | 70.06 us | one row's calibration |
-| Burst | 71744 | 1.121 ms | rows 0 to 15 |
+| Row | 5764 | 90.06 us | one row's calibration |
+| Burst | 92224 | 1.441 ms | rows 0 to 15 |
 | Recovery wait | 320000 | 5.0 ms | no row selected, each pd relaxes from 1 nA to its own photocurrent |
 | Read frame | 128 | 2.0 us | rows 0 to 15 at 8 MHz, each sampled 109 ns after its select edge |
 | Read frames | 32768 | 512 us | 256 frames |
-| Recalibration interval | 424512 | 6.63 ms | burst, wait and frames |
+| Recalibration interval | 444992 | 6.953 ms | burst, wait and frames |
+
+The row settle is set by a dark row that follows a bright one. Only the 1 nA reference current pulls
+its pd down from its 10 pA level to the calibration level, which takes about 25 us at fast_low, and a
+loop that closes on a pixel still settling ends its hold off its final value (darkcal bench).
 
 | Flow figure | Value | Limit | Run |
 |---|---|---|---|
 | Violations after detailed routing | 0 | 0 | seqflow |
-| Worst setup slack, slow and fast with 5% derate | 0.85 ns | 0 or more | seqflow |
-| Worst hold slack, slow and fast with 5% derate | 0.26 ns | 0 or more | seqflow |
+| Worst setup slack, slow and fast with 5% derate | 0.98 ns | 0 or more | seqflow |
+| Worst hold slack, slow and fast with 5% derate | 0.25 ns | 0 or more | seqflow |
 | Failed checks of the self-checking bench | 0 | 0 | seqbench |
 | Unknown outputs after reset | 0 | 0 | seqreset |
 
@@ -189,11 +194,11 @@ condition at the four corners and five crossings. At the slow corner the window 
 estimate and vref sits 9 to 14 mV above its top (an open item), while every bench there meets its row.
 
 **Recalibration interval.** Between bursts each store leaks through its hold switch's junctions, a
-few millivolts over the default 6.63 ms interval at 70 C and microvolts at 27 C (model bench, fast and
+few millivolts over the default 6.95 ms interval at 70 C and microvolts at 27 C (model bench, fast and
 tt). The leak is nearly the same in every pixel, so it shifts the column's response rather than
-spreading it. In Model sweeps, which ran before vref_gen, the 20/0.35 follower and the photodiode switch's pfet half, at 70 C, readings drift by 0.15% of a decade over the default interval
-and by 1.2% over 11.2 ms, while the pixels' spread stays at 0.06 to 0.08%. Keep the interval at the
-default 6.63 ms or below where the absolute level matters at 70 C, and up to about 11 ms where only the
+spreading it. In Model sweeps, which ran before vref_gen, the 20/0.35 follower and the photodiode switch's pfet half, at 70 C, readings drift by 0.15% of a decade over the 6.6 ms
+interval of that sequence and by 1.2% over 11.2 ms, while the pixels' spread stays at 0.06 to 0.08%. Keep the interval at the
+default 6.95 ms or below where the absolute level matters at 70 C, and up to about 11 ms where only the
 fixed pattern does. The spread across columns, 2.9 to 3.7% of a decade, comes from each column's
 amplifier offset (3.7 mV RMS at tt), which no interval changes. An imager that tiles columns needs a
 column offset correction downstream.

@@ -183,6 +183,21 @@ stayed unknown until the first clock. The wrapper assigns reset in an initial bl
 shim reported time reversal when a rejected analog step fell more than 1 ns (the Verilog time unit)
 behind the digital time, which voids the run. The column bench steps at 1 ns.
 
+**Dark row late to its calibration level.** With a row settle of 10 us (640 clocks), a row at 10 pA
+calibrated after a row at 1 uA had only the 1 nA reference current to pull its pd about 285 mV down to
+its calibration level. Charge sharing with the ref line took about 150 mV at once, and pd was still 15
+to 31 mV above its final level when the hold closed. The loop chased the settling pixel, so 40 us later
+the store sat 0.32 mV (tt), 0.09 mV (slow), 0.61 mV (fast) and 0.76 mV (fast_low) off its final value,
+the worst of three mismatch samples (darkcal bench, extracted). calloop never saw this, because it
+starts with pd already on the reference current and only the store off. At fast_low pd closes on its
+level with a time constant of about 4 us, 2.3 mV short 20 us after the select and 0.6 mV short at 25
+us. A 20 us settle (1280 clocks) met the row with 0.17 mV at fast and fast_low but left pd up to 7 mV
+from its final level at the hold, and a weaker mirror sample stretches that. The row settle is now 30
+us (1920 clocks), and the store is at most 0.14 mV off at 40 us at every corner. The burst grew to
+1.441 ms and the recalibration interval to 6.953 ms. The uncalibrated sample at the end of the settle
+now reads a settled pixel, so the fpn bench's uncalibrated spread fell from 4.5 to 11.6% of a decade
+to 4.1 to 4.4%. The slow corner's old 11.6% took in pd still on its way to the reference level.
+
 ## Tables
 
 **Tables silently constant.** A single `save` line of about 2,700 vectors was dropped by ngspice without
