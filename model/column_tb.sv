@@ -49,8 +49,8 @@ module column_tb #(
     logic mixed;
     real temperature;
 
-    // Pixel offsets: standard normal draws (Python's random.gauss, seed 1) scaled to the
-    // uncalibrated spread of the fpn bench at tt, 5.07% of a decade RMS. Row 0 stays
+    // Pixel offsets: standard normal draws (Python's random.gauss, seed 1) scaled to 5.07%
+    // of a decade RMS, above the fpn bench's uncalibrated spread at every corner. Row 0 stays
     // nominal, so its readback compares with the drawn core's.
     localparam real SPREAD_OF_DECADE = 0.0507;
     // A column of an array draws its own offsets, and its amplifier's at the ota bench's

@@ -85,6 +85,38 @@ def read_wrdata(path, names):
     return scale, vectors
 
 
+def read_points(path, keys):
+    """Values of the lines 'WORDS value' that a bench writes, one for each key (a tuple of words).
+
+    Lines starting with '*' are comments. Returns a dict of the key's words joined by spaces to
+    the value.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        key = tuple(fields[:-1])
+        if key not in keys:
+            raise MeasureError(f"{path}:{number}: not a line of the bench: {line!r}")
+        if key in values:
+            raise MeasureError(f"{path}:{number}: {' '.join(key)} given twice")
+        try:
+            value = float(fields[-1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: non-finite value: {line!r}")
+        values[key] = value
+    missing = [" ".join(key) for key in keys if key not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return {" ".join(key): value for key, value in values.items()}
+
+
 def settle_time(t, v, t_start, tolerance, final=None):
     """Time after t_start at which v enters and stays within tolerance of final.
 

@@ -1,6 +1,5 @@
 """Loop settling of a dark row calibrated after a bright one, against the store's final value."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from shoal.measure import MeasureError, read_wrdata, settle_time
+from shoal.measure import read_points as read_keyed_points
 
 ROW = "darkcal_row.txt"
 POINTS = "darkcal_points.txt"
@@ -22,29 +22,8 @@ FINAL_SPREAD = 0.1e-3
 
 
 def read_points(path):
-    """Times of the lines 'what value' that the bench writes, in seconds."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if len(fields) != 2 or fields[0] not in KEYS:
-            raise MeasureError(f"{path}:{number}: not a line of the bench: {line!r}")
-        if fields[0] in values:
-            raise MeasureError(f"{path}:{number}: {fields[0]} given twice")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: non-finite value: {line!r}")
-        values[fields[0]] = value
-    missing = [key for key in KEYS if key not in values]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    """Times of the lines 'what value' that the bench writes, in seconds, in the order of KEYS."""
+    values = read_keyed_points(path, [(key,) for key in KEYS])
     times = [values[key] for key in KEYS]
     if not all(early < late for early, late in zip(times, times[1:])):
         raise MeasureError(f"{path}: the times are not in the order {', '.join(KEYS)}")

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from shoal.measure import MeasureError, read_wrdata
+from shoal.measure import read_points as read_keyed_points
 
 POINTS = "recovery_points.txt"
 PIXELS = "recovery_pixels.txt"
@@ -29,30 +30,7 @@ SHARING = 1e-6
 
 def read_points(path):
     """Values of the lines 'what row value' and 'frame value' that the bench writes."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        key = tuple(fields[:-1])
-        if key not in KEYS:
-            raise MeasureError(f"{path}:{number}: not a line of the bench: {line!r}")
-        if key in values:
-            raise MeasureError(f"{path}:{number}: {' '.join(key)} given twice")
-        try:
-            value = float(fields[-1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: non-finite value: {line!r}")
-        values[key] = value
-    missing = [" ".join(key) for key in KEYS if key not in values]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return {" ".join(key): value for key, value in values.items()}
+    return read_keyed_points(path, KEYS)
 
 
 def slopes(points):

@@ -8,6 +8,7 @@ from shoal.measure import (
     MeasureError,
     log_slope_deviation,
     phase_margin,
+    read_points,
     read_wrdata,
     rms_in_decades,
     settle_time,
@@ -291,3 +292,31 @@ def test_phase_margin_without_crossing_fails():
 def test_phase_margin_garbled_input_fails(freq, gain):
     with pytest.raises(MeasureError):
         phase_margin(freq, gain)
+
+
+# keyed points
+
+def test_points_by_key(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("* comment\nstore dark 1.25\nframe 2e-6\n")
+    assert read_points(path, [("store", "dark"), ("frame",)]) == {
+        "store dark": 1.25, "frame": 2e-6}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("store dark 1.25\n", "no frame"),
+    ("store dark 1.25\nframe 2e-6\nframe 3e-6\n", "given twice"),
+    ("store dark 1.25\nframe two\n", "not a number"),
+    ("store dark 1.25\nframe nan\n", "non-finite"),
+    ("store bright 1.25\nframe 2e-6\n", "not a line of the bench"),
+])
+def test_garbled_points_fail(tmp_path, text, message):
+    path = tmp_path / "points.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_points(path, [("store", "dark"), ("frame",)])
+
+
+def test_missing_points_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_points(tmp_path / "points.txt", [("frame",)])

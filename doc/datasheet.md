@@ -118,8 +118,8 @@ figures are the worst of three fixed-seed samples at each corner.
 | pd off its level at the first frame, 10 pA rows | 0.0005 | 0.0005 | 0.036 | % of a decade | | model | model |
 | Store droop over the 6.95 ms recalibration interval | 0.031 | 0.031 | 2.77 | mV | | model | model |
 
-The model's burst and FPN figures draw the pixels' offsets at the fpn bench's uncalibrated spread at
-the corner, and its reading error includes the select kicks on pd that the select deck fits on the
+The model's burst and FPN figures draw the pixels' offsets at 5.07% of a decade RMS, above the fpn
+bench's uncalibrated spread at every corner, and its reading error includes the select kicks on pd that the select deck fits on the
 drawn pixel, -2.36 and +2.45 mV at tt at the select and deselect edges.
 
 ## Curves
