@@ -123,6 +123,21 @@ def row_start(counts, row):
     return counts.preset + 1 + row * counts.row_cycles
 
 
+def join_after_preset(counts, lines, row, stop=None):
+    """Cut the pass after its preset and join it again where `row` starts, and drop every edge
+    from cycle `stop` of the pass on. Returns the move of a cycle of the pass to the cut one."""
+    preset_end = counts.preset + 1
+    resume = row_start(counts, row)
+
+    def moved(cycle):
+        return cycle if cycle <= preset_end else cycle - (resume - preset_end)
+
+    for line in lines.values():
+        line.edges = [(moved(cycle), level) for cycle, level in line.edges
+                      if cycle <= preset_end or resume < cycle and (stop is None or cycle < stop)]
+    return moved
+
+
 def sample_cycle(samples, kind, row, frame=None):
     matches = [cycle for sample_kind, sample_row, sample_frame, cycle in samples
                if (sample_kind, sample_row, sample_frame) == (kind, row, frame)]
@@ -209,18 +224,10 @@ def recovery_schedule():
     counts = Counts(preset=PRESET_CYCLES, frames=1)
     lines, samples = row_drive.schedule(counts)
     preset_end = counts.preset + 1
-    resume = row_start(counts, DARK_ROW)
-    shift = resume - preset_end
-
-    def moved(cycle):
-        return cycle if cycle <= preset_end else cycle - shift
-
-    for line in lines.values():
-        line.edges = [(moved(cycle), level) for cycle, level in line.edges
-                      if cycle <= preset_end or cycle > resume]
+    moved = join_after_preset(counts, lines, DARK_ROW)
     check_lines(lines)
     samples = [(kind, row, frame, moved(cycle)) for kind, row, frame, cycle in samples
-               if cycle > resume]
+               if cycle > row_start(counts, DARK_ROW)]
     deselects = {DARK_ROW: preset_end + counts.row_cycles,
                  BRIGHT_ROW: preset_end + 2 * counts.row_cycles}
     reading = deselects[BRIGHT_ROW] + counts.recovery
@@ -343,18 +350,10 @@ def darkcal_schedule():
     """
     counts = Counts(preset=PRESET_CYCLES, frames=0)
     lines, _ = row_drive.schedule(counts)
-    preset_end = counts.preset + 1
-    resume = row_start(counts, LIT_ROW)
-    shift = resume - preset_end
     close = row_start(counts, DARK_ROW_CALIBRATED) + counts.settle + 3
     shipped_open = close + counts.hold
-
-    for line in lines.values():
-        line.edges = [(cycle if cycle <= preset_end else cycle - shift, level)
-                      for cycle, level in line.edges
-                      if cycle <= preset_end or resume < cycle < shipped_open]
-    close -= shift
-    shipped_open -= shift
+    moved = join_after_preset(counts, lines, LIT_ROW, stop=shipped_open)
+    close, shipped_open = moved(close), moved(shipped_open)
     opens = close + FINAL_HOLD_CYCLES
     lines[f"hold{DARK_ROW_CALIBRATED}"].change(opens, 0)
     check_lines(lines)
