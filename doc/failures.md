@@ -190,13 +190,14 @@ to 31 mV above its final level when the hold closed. The loop chased the settlin
 the store sat 0.32 mV (tt), 0.09 mV (slow), 0.61 mV (fast) and 0.76 mV (fast_low) off its final value,
 the worst of three mismatch samples (darkcal bench, extracted). calloop never saw this, because it
 starts with pd already on the reference current and only the store off. At fast_low pd closes on its
-level with a time constant of about 4 us, 2.3 mV short 20 us after the select and 0.6 mV short at 25
-us. A 20 us settle (1280 clocks) met the row with 0.17 mV at fast and fast_low but left pd up to 7 mV
-from its final level at the hold, and a weaker mirror sample stretches that. The row settle is now 30
-us (1920 clocks), and the store is at most 0.14 mV off at 40 us at every corner. The burst grew to
-1.441 ms and the recalibration interval to 6.953 ms. The uncalibrated sample at the end of the settle
-now reads a settled pixel, so the fpn bench's uncalibrated spread fell from 4.5 to 11.6% of a decade
-to 4.1 to 4.4%. The slow corner's old 11.6% took in pd still on its way to the reference level.
+level with a time constant of about 4 us, 2.3 mV short 20 us after the select and 0.6 mV short at
+25 us. A 20 us settle (1280 clocks) met the row with 0.17 mV at fast and 0.14 mV at fast_low but left
+pd up to 7 mV from its final level at the hold, and a weaker mirror sample stretches that. The row
+settle is now 30 us (1920 clocks), and the store is at most 0.14 mV off at 40 us at every corner. The
+burst grew to 1.441 ms and the recalibration interval to 6.953 ms. The uncalibrated sample at the end
+of the settle now reads a settled pixel, so the fpn bench's uncalibrated spread fell from 4.5 to 11.6%
+of a decade to 4.1 to 4.4%. The slow corner's old 11.6% took in pd still on its way to the reference
+level.
 
 ## Tables
 
