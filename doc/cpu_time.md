@@ -7,25 +7,26 @@ runs every bench at four corners in parallel.
 
 | Bench | CPU time at tt (s) | Run |
 |---|---|---|
-| column | 471 | ran |
-| fpn | 131 | ran |
-| readout | 319 | ran |
-| recovery | 165 | ran |
-| slopevar | 230 | ran |
-| logfloat | 43 | ran |
-| step | 31 | ran |
-| calloop | 39 | ran |
-| startup | 26 | ran |
-| droop | 24 | ran |
-| logresp | 12 | ran |
-| calloop_ac | 12 | ran |
+| column | 491 | ran |
+| fpn | 167 | ran |
+| readout | 393 | ran |
+| recovery | 128 | ran |
+| slopevar | 187 | ran |
+| logfloat | 39 | ran |
+| step | 24 | ran |
+| calloop | 33 | ran |
+| darkcal | 47 | ran |
+| startup | 24 | ran |
+| droop | 19 | ran |
+| logresp | 10 | ran |
+| calloop_ac | 10 | ran |
 | buffer_ac | 3 | ran |
-| ota | 6 | ran |
-| vref | 9 | ran |
-| model | 123 | ran |
-| noise | 21 | ran |
+| ota | 5 | ran |
+| vref | 6 | ran |
+| model | 99 | ran |
+| noise | 14 | ran |
 | seqreset | 1 | ran |
-| seqbench | 10 | ran |
-| seqflow | 204 | ran |
+| seqbench | 8 | ran |
+| seqflow | 177 | ran |
 
-Total at tt: 1879 s.
+Total at tt: 1885 s.

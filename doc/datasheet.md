@@ -196,16 +196,16 @@ estimate and vref sits 9 to 14 mV above its top (an open item), while every benc
 **Recalibration interval.** Between bursts each store leaks through its hold switch's junctions, a
 few millivolts over the default 6.95 ms interval at 70 C and microvolts at 27 C (model bench, fast and
 tt). The leak is nearly the same in every pixel, so it shifts the column's response rather than
-spreading it. In Model sweeps, which ran before vref_gen, the 20/0.35 follower and the photodiode switch's pfet half, at 70 C, readings drift by 0.15% of a decade over the 6.6 ms
-interval of that sequence and by 1.2% over 11.2 ms, while the pixels' spread stays at 0.06 to 0.08%. Keep the interval at the
-default 6.95 ms or below where the absolute level matters at 70 C, and up to about 11 ms where only the
-fixed pattern does. The spread across columns, 2.9 to 3.7% of a decade, comes from each column's
+spreading it. In Model sweeps at 70 C, readings drift by 0.05 to 0.06% of a decade over the default
+interval and by 1.0 to 1.1% over 11.6 ms, while the pixels' spread stays at 0.09%. Keep the interval at
+the default 6.95 ms or below where the absolute level matters at 70 C, and up to about 11.6 ms where
+only the fixed pattern does. The spread across columns, 2.9 to 3.8% of a decade, comes from each column's
 amplifier offset (3.7 mV RMS at tt), which no interval changes. An imager that tiles columns needs a
 column offset correction downstream.
 
 **Low light.** After its calibration at 1 nA a dark pixel's node relaxes to its own photocurrent's
-level. At 10 pA the model puts pd within 0.03% of a decade of its level after a 1 ms wait at every
-corner, against 4.9% after 0.25 ms (Model sweeps), so the default 5 ms wait has a margin of five. Each
+level. At 10 pA the model puts pd within 0.13% of a decade of its level after a 1 ms wait at every
+corner, against up to 8.1% after 0.25 ms (Model sweeps), so the default 5 ms wait has a margin of five. Each
 select kicks a dark pixel's pd by about -2.4 mV and each deselect by about +2.4 mV on the drawn pixel
 (model bench, tt). A vss shield under the sel line keeps the row line's coupling off pd (Design
 failures). The small net kick accumulates on a 10 pA pixel, whose restoring current cannot exceed its
