@@ -37,7 +37,7 @@ The six blocks as drawn, with their sizes under Layout:
 ## Results
 
 Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone with an empty
-HOME, at tt, slow, fast and fast_low, in 18.4 minutes on 8 cores. Every block of the column is drawn and
+HOME, at tt, slow, fast and fast_low, in 16.9 minutes on 8 cores. Every block of the column is drawn and
 every bench simulates its extracted netlist (Magic's capacitance, no resistance), so every analog figure
 is extracted. The model bench fits the real-number model to the extracted blocks at each corner, and its
 figures other than the agreement come from the model. seqreset and seqbench are logic simulations, and
