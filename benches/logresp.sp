@@ -128,8 +128,15 @@ Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 * The other rows' stores float, but they neither reach col nor the correction line in this state.
 
 .control
-echo "* photocurrent and buffer output, one decade a line" > logresp_points.txt
-foreach current 1e-11 1e-10 1e-9 1e-8 1e-7 1e-6
+* six points a decade, so that the fitted slope is the curve's
+echo "* photocurrent and buffer output, six points a decade" > logresp_points.txt
+set sweep = ( 1e-11 1.468e-11 2.154e-11 3.162e-11 4.642e-11 6.813e-11 )
+set sweep = ( $sweep 1e-10 1.468e-10 2.154e-10 3.162e-10 4.642e-10 6.813e-10 )
+set sweep = ( $sweep 1e-09 1.468e-09 2.154e-09 3.162e-09 4.642e-09 6.813e-09 )
+set sweep = ( $sweep 1e-08 1.468e-08 2.154e-08 3.162e-08 4.642e-08 6.813e-08 )
+set sweep = ( $sweep 1e-07 1.468e-07 2.154e-07 3.162e-07 4.642e-07 6.813e-07 )
+set sweep = ( $sweep 1e-06 )
+foreach current $sweep
   alter Iph0 $current
   op
   echo "$current $&v(out)" >> logresp_points.txt

@@ -58,8 +58,8 @@ def read_log_response(runs):
     curves, kinds = {}, set()
     for corner in CORNERS:
         folder = run_folder(runs, "logresp", "logresp", corner)
-        volts = post_logresp.read_points(folder / "logresp_points.txt")
-        slope, worst, _ = log_slope_deviation(post_logresp.DECADES, volts)
+        volts = post_logresp.read_points(folder / "logresp_points.txt", post_logresp.SWEEP)
+        slope, worst, _ = log_slope_deviation(post_logresp.SWEEP, volts)
         curves[corner] = {"volts": volts, "slope": slope, "worst_pct": worst}
         kinds.add(netlist_kind(folder))
     if len(kinds) > 1:
@@ -117,7 +117,7 @@ def plot_log_response(data, target):
         curve = data["curves"][corner]
         label = (f"{corner}: {1000 * curve['slope']:.1f} mV a decade, "
                  f"worst decade {curve['worst_pct']:.2f}%")
-        axis.semilogx(post_logresp.DECADES, curve["volts"], "o-", label=label)
+        axis.semilogx(post_logresp.SWEEP, curve["volts"], ".-", label=label)
         print(f"logresp {corner}: slope {1000 * curve['slope']:.2f} mV a decade, worst decade "
               f"{curve['worst_pct']:.2f}%, {curve['volts'][0]:.4f} V at 10 pA, "
               f"{curve['volts'][-1]:.4f} V at 1 uA")

@@ -56,14 +56,14 @@ def runs(tmp_path):
 
 
 def test_log_response(runs):
-    # four decades of 100 mV and one of 115 mV: slope 715 / 7 mV, the top decade 12.59% off
+    # four decades of 100 mV and one of 115 mV: slope 101.69 mV, the top decade 13.08% off
     data = plot.read_log_response(runs)
     assert data["kind"] == "extracted"
     for corner in plot.CORNERS:
         curve = data["curves"][corner]
-        assert curve["volts"] == [0.786, 0.886, 0.986, 1.086, 1.186, 1.301]
-        assert 1000 * curve["slope"] == pytest.approx(715 / 7, abs=0.01)
-        assert curve["worst_pct"] == pytest.approx(12.59, abs=0.01)
+        assert curve["volts"][::6] == [0.786, 0.886, 0.986, 1.086, 1.186, 1.301]
+        assert 1000 * curve["slope"] == pytest.approx(101.69, abs=0.01)
+        assert curve["worst_pct"] == pytest.approx(13.08, abs=0.01)
 
 
 def test_fpn(runs):
