@@ -242,3 +242,8 @@ benches named in the last column; the README holds the current table of results.
      - serious
      - The row settle is 30 us (Design failures).
      - darkcal (loop_settling_dark), every corner, three samples
+   * - 30
+     - At the slow process, 1.62 V and 70 C, leakage into pd left the lowest decade 10.32% short.
+     - moderate
+     - A p+ comb in the photodiode switch's well feeds pd the load pair's leakage (Design failures).
+     - logresp (log_response_slow_hot)

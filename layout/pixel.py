@@ -59,6 +59,15 @@ OUTPUT_X = 5.355
 # the photodiode switch's pfet half in the lower row, its well 0.34 from the inverter's nfet
 PHOTODIODE_P_X = 6.81
 
+# dark-current comb: two teeth of the pfet half's pd region down into its well, between the
+# contacts of the follower's gate bar and the photodiode switch, under the row lines. The left one
+# stops clear of the pfet half's gate contact, and the right one climbs into its pd region. The
+# well's foot keeps 0.34 from M2's diffusion.
+LEFT_TOOTH = 6.95
+TOOTH = 0.15
+COMB_FOOT = 7.87
+COMB_TOP = 11.3
+
 # vdd contacts on M1's drains, well above pd's wire at the band's foot
 DRAIN_Y = BAND + 2.5
 
@@ -337,6 +346,7 @@ def draw_switches(layout, band):
     photodiode_pfet = transistor(layout, "XMPDP", "pfet_01v8", PHOTODIODE_P_X, y, 0.42, 0.5,
                                  gate_side="bottom", well=False)
     well = photodiode_pfet.diff.grow(0.18)
+    draw_comb(layout, photodiode_pfet)
 
     # select pfet beside its nfet, its well 0.34 from the nfet's diffusion. Both are low-threshold,
     # under one lvtn.
@@ -469,6 +479,22 @@ def draw_switches(layout, band):
     metal1(layout, x - 0.145, cathode_y, x + 0.145, upper + 0.21)
     layout.port("met1", Rect(PHOTODIODE.x0 - 0.29, cathode_y - 0.145, PHOTODIODE.x0,
                              cathode_y + 0.145), "cathode")
+
+
+def draw_comb(layout, pfet):
+    """The pfet half's pd region run on as a comb of 0.15 um teeth in an arm of its well.
+
+    Their edge in the well at vdd feeds pd about what the load pair's n+ regions on pd and b
+    draw at 70 C. The kit's junction leakage is almost all edge, so thin teeth give the most for
+    the least capacitance.
+    """
+    right = pfet.diff.x1 - TOOTH
+    layout.rect("diff", LEFT_TOOTH, COMB_FOOT, pfet.diff.x1, COMB_FOOT + TOOTH)
+    layout.rect("diff", LEFT_TOOTH, COMB_FOOT, LEFT_TOOTH + TOOTH, COMB_TOP)
+    layout.rect("diff", right, COMB_FOOT, pfet.diff.x1, pfet.diff.y0)
+    layout.rect("psdm", LEFT_TOOTH - 0.125, COMB_FOOT - 0.125, pfet.diff.x1 + 0.125,
+                pfet.diff.y0 - 0.125)
+    layout.rect("nwell", LEFT_TOOTH - 0.18, COMB_FOOT - 0.18, pfet.diff.x1 + 0.18, pfet.diff.y0)
 
 
 def draw_capacitor(layout):

@@ -125,7 +125,7 @@ def plot_log_response(data, target):
     axis.set_ylabel("buffer output (V)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
-    axis.set_title(f"Row 0 log response (logresp bench, tt, slow and fast, {data['kind']})",
+    axis.set_title(f"Row 0 log response (logresp bench, tt, slow, fast and fast_low, {data['kind']})",
                    fontsize=9)
     save(figure, target)
 

@@ -17,19 +17,24 @@ XMREF pd calb ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1197 as=0.1197 p
 * In read mode a transmission gate joins the cathode to pd. The nfet half alone turned into a cascode
 * once pd at 10 pA rose within a threshold of its gate, so each select kick on pd drew charge out of
 * the cathode, which came back over hundreds of nanoseconds and missed the step at tt (Design
-* failures). The pfet half keeps the cathode on pd up to vdd, and its junctions in the well at vdd
-* feed pd a little instead of draining it. While cal is high the clamp holds the isolated cathode at
-* vdd, so the photocurrent comes from vdd, the cathode never forward-biases into the substrate, and
-* both halves of the off gate see at least 0.37 V of reverse drive.
+* failures). While cal is high the clamp holds the isolated cathode at vdd, so the photocurrent comes
+* from vdd, the cathode never forward-biases into the substrate, and both halves of the off gate see
+* at least 0.37 V of reverse drive.
 XMPD cathode calb pd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-XMPDP cathode cal pd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+* The pfet half keeps the cathode on pd up to vdd. Its pd region runs on as a comb of two 0.15 um
+* teeth in its well (17.75 um of edge, 1.35 um2, as drawn), whose leakage from the well at vdd feeds
+* pd about what the load pair's n+ regions on pd and b draw at 70 C. The kit's junction leakage is
+* almost all edge on p+ and does not move with the process corner, so the comb tracks those regions
+* over process and temperature. It leaves the photodiode's own dark current in place.
+XMPDP cathode cal pd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1197 as=1.345 pd=1.41 ps=17.75
 XMCLAMP cathode calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 
 * log load pair
 * M1 is native, so its gate on the store sits between 0.6 and 1.2 V over the corners. M2 at W/L 80
 * keeps the top decade near weak inversion, and its short fingers keep pd's and b's junctions small:
-* their leakage at 70 C bends the lowest decade as the photodiode's dark current does. pd is the
-* inner diffusion of M2 and b the outer, and M1's source at b is its inner one.
+* their leakage at 70 C bends the lowest decade as the photodiode's dark current does, and the
+* photodiode switch's comb feeds it back. pd is the inner diffusion of M2 and b the outer, and M1's
+* source at b is its inner one.
 XM1 vdd store b vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=2 ad=2.85 as=1.4 pd=21.14 ps=10.56
 XM2 b b pd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=4.25 as=2.8 pd=31.7 ps=21.12
 

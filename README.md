@@ -37,46 +37,49 @@ The six blocks as drawn, with their sizes under Layout:
 ## Results
 
 Figures from the whole sign-off that `.ci/run` made through `make test` on a clean clone with an empty
-HOME, at tt, slow, fast and fast_low, in 16.9 minutes on 8 cores. Every block of the column is drawn and
+HOME on 8 cores, at tt, slow, fast and fast_low. Every block of the column is drawn and
 every bench simulates its extracted netlist (Magic's capacitance, no resistance), so every analog figure
 is extracted. The model bench fits the real-number model to the extracted blocks at each corner, and its
 figures other than the agreement come from the model. seqreset and seqbench are logic simulations, and
 seqflow is the OpenROAD flow. The run column names the bench. Mismatch rows give the worst of three
 fixed-seed samples at each corner, the OTA offset the range of three samples at tt, and vref's spread
-the sigma of 20 samples. The datasheet (doc/datasheet.md) gathers these figures with the curves, the
-sequence and the guidance on the recalibration interval.
+the sigma of 20 samples. The log response is fitted over six points a decade. No locked corner pairs
+the slow process with 70 C, where junction leakage into pd is largest, so an own row runs the logresp
+bench at the slow corner at 70 C. The datasheet (doc/datasheet.md) gathers these figures with the
+curves, the sequence and the guidance on the recalibration interval.
 
 | Row | Limit | tt | slow | fast | fast_low | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | function, calibration error at the column | within 10 mV | 0.08 mV | -0.32 mV | -0.33 mV | -0.42 mV | column | extracted | met |
-| residual FPN at 1 nA | 5% of a decade | 0.09% | 0.11% | 0.08% | 0.08% | fpn | extracted | met |
+| residual FPN at 1 nA | 5% of a decade | 0.09% | 0.11% | 0.09% | 0.08% | fpn | extracted | met |
 | uncalibrated spread | reported | 4.3% | 4.4% | 4.1% | 4.1% | fpn | extracted | reported |
-| log response, worst decade | 10% | 3.39% | 4.48% | 8.20% | 8.52% | logresp | extracted | met |
-| buffer settling to 1 mV | 125 ns | 88.6 ns | 87.1 ns | 91.5 ns | 91.1 ns | step | extracted | met |
-| loop settling to 0.5 mV | 40 us | 32.4 us | 19.0 us | 30.5 us | 32.4 us | calloop | extracted | met |
-| loop settling, store of a 10 pA row after a 1 uA row at 40 us (own row) | 0.5 mV | 0.06 mV | 0.05 mV | 0.14 mV | 0.09 mV | darkcal | extracted | met |
-| droop over 20 us | 2 mV | 0.22 mV | 0.19 mV | 0.27 mV | 0.29 mV | droop | extracted | met |
+| log response, worst decade | 10% | 3.52% | 4.56% | 5.49% | 6.24% | logresp | extracted | met |
+| buffer settling to 1 mV | 125 ns | 88.6 ns | 87.1 ns | 91.7 ns | 91.2 ns | step | extracted | met |
+| loop settling to 0.5 mV | 40 us | 32.8 us | 31.0 us | 30.7 us | 32.7 us | calloop | extracted | met |
+| loop settling, store of a 10 pA row after a 1 uA row at 40 us (own row) | 0.5 mV | 0.07 mV | 0.06 mV | 0.16 mV | 0.10 mV | darkcal | extracted | met |
+| droop over 20 us | 2 mV | 0.22 mV | 0.19 mV | 0.28 mV | 0.29 mV | droop | extracted | met |
 | column power | 0.5 mW | 0.31 mW | | | | column | extracted | met |
-| loop phase margin | 45 deg | 65.6 | 70.6 | 60.1 | 61.3 | calloop_ac | extracted | met |
+| loop phase margin | 45 deg | 65.1 | 70.1 | 59.6 | 60.7 | calloop_ac | extracted | met |
 | buffer phase margin | 45 deg | 65.9 | 67.3 | 65.0 | 64.3 | buffer_ac | extracted | met |
-| start-up | 200 us | 161 us | 189 us | 135 us | 136 us | startup | extracted | met |
+| start-up | 200 us | 161 us | 188 us | 135 us | 137 us | startup | extracted | met |
 | OTA offset | reported | -2.3 to 7.7 mV | | | | ota | extracted | reported |
-| residual FPN (stretch) | 3% of a decade | 0.09% | 0.11% | 0.08% | 0.08% | fpn | extracted | met |
+| residual FPN (stretch) | 3% of a decade | 0.09% | 0.11% | 0.09% | 0.08% | fpn | extracted | met |
 | slope variation (stretch) | 1% | 0.04% | | | | slopevar | extracted | met |
-| model against transistors, calibrated column | 1.5 mV | 0.009 mV | 0.007 mV | 0.010 mV | 0.014 mV | model | extracted and model | met |
+| model against transistors, calibrated column | 1.5 mV | 0.009 mV | 0.007 mV | 0.009 mV | 0.012 mV | model | extracted and model | met |
 | sequencer bench, failed checks | 0 | 0 | | | | seqbench | logic on the model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | | seqreset | logic | met |
 | sequencer, violations after routing | 0 | 0 | | | | seqflow | flow | met |
 | sequencer, worst setup slack at slow and fast | 0 ns or more | 0.98 ns | | | | seqflow | flow | met |
 | sequencer, worst hold slack at slow and fast | 0 ns or more | 0.25 ns | | | | seqflow | flow | met |
-| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.14 mV | 0.35 mV | 0.01 mV | 0.21 mV | model | extracted and model | met |
-| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.13 mV | 0.02 mV | 0.15 mV | 0.16 mV | model | extracted and model | met |
-| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 4.8% | 7.3% | 2.7% | 6.8% | model | model | met |
-| read noise at 1 nA with kT/C (own row) | reported | 450 uV | 421 uV | 497 uV | 486 uV | noise | estimate from .noise | reported |
-| log response, store floating (own row) | 10% | 4.1% | 5.2% | 9.3% | 9.7% | logfloat | extracted | met |
-| log response, 8 MHz samples (own row) | 10% | 2.42% | 3.52% | 7.49% | 6.22% | readout | extracted | met |
-| sample margin after settling (own row) | above 0 | 28.6 ns | 30.1 ns | 25.7 ns | 26.1 ns | step | extracted | met |
-| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.00% | 0.00% | 0.03% | 0.04% | recovery | extracted | met |
+| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.15 mV | 0.34 mV | 0.04 mV | 0.17 mV | model | extracted and model | met |
+| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.12 mV | 0.02 mV | 0.12 mV | 0.18 mV | model | extracted and model | met |
+| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 5.2% | 7.3% | 3.6% | 3.8% | model | model | met |
+| read noise at 1 nA with kT/C (own row) | reported | 443 uV | 413 uV | 490 uV | 479 uV | noise | estimate from .noise | reported |
+| log response, store floating (own row) | 10% | 4.1% | 5.1% | 6.4% | 6.9% | logfloat | extracted | met |
+| log response, 8 MHz samples (own row) | 10% | 2.40% | 3.54% | 4.56% | 3.67% | readout | extracted | met |
+| log response at the slow process, 1.62 V and 70 C, high passives (own row) | 10% | | 7.38% | | | logresp | extracted | met |
+| sample margin after settling (own row) | above 0 | 28.6 ns | 30.1 ns | 25.5 ns | 26.0 ns | step | extracted | met |
+| dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.01% | 0.00% | 0.04% | 0.04% | recovery | extracted | met |
 | vref's noise from 1 kHz to 25 kHz (own row) | 100 uV | 4.1 uV | 4.2 uV | 4.2 uV | 4.2 uV | vref | estimate from .noise | met |
 | vref (own row) | reported | 0.556 V | 0.426 V | 0.703 V | 0.515 V | vref | extracted | reported |
 | vref's sigma over 20 mismatch samples (own row) | 11 mV | 1.6 mV | 1.5 mV | 1.8 mV | 1.6 mV | vref | extracted | met |
@@ -107,7 +110,9 @@ lines (sel, selb, cal and hold) run in metal1 across it. The hold capacitor's me
 and lies between the store, on its metal4 top plate, and the lines below. The ref line runs between two
 col tracks: while a row calibrates, col follows pd, so the line's capacitance hardly loads pd (Design
 failures). The photodiode is a bench part, and a 2.5 um square at the pixel's corner is kept free for it,
-with the cathode port at its edge. The follower stands in a band of its own across the cell, its four
+with the cathode port at its edge. The photodiode switch's pfet half runs its pd region down an arm of
+its well as a comb of two 0.15 um teeth, whose p+ edge feeds pd the load pair's junction leakage at
+70 C (Design failures). The follower stands in a band of its own across the cell, its four
 fingers turned a quarter so that the band is 2.8 um tall. The reference pixel sits beside the column lines at the foot, so its
 col and ref ports reach refcol and refpix there.
 
@@ -126,7 +131,7 @@ transistors and the bars.
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
-| pixel | 13.4 by 14.51 | 194.4 | 55.3 |
+| pixel | 13.4 by 14.51 | 194.4 | 55.9 |
 | col_source | 34.5 by 15.0 | 517.9 | 49.7 |
 | fvf_buffer | 31.7 by 23.5 | 744.7 | 159.1 |
 | cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |

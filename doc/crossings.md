@@ -11,17 +11,17 @@ give the lowest and highest offset.
 | Bench, figure | slow, 1.98 V | tt, 0 C | tt, 70 C | Limit |
 |---|---|---|---|---|
 | vref, vref (V) | 0.605 to 0.612 | 0.5334 to 0.5399 | 0.583 to 0.5898 | inside the window (Headroom) |
-| calloop, loop settling (us) | 29.87 | 30.12 | 34.52 | at most 40 |
-| calloop_ac, loop phase margin (deg) | 69.67 | 66.91 | 63.33 | at least 45 |
-| step, buffer settling (ns) | 86.36 | 84.76 | 93.8 | at most 125 |
-| step, sample margin (ns) | 30.83 | 32.43 | 23.39 | above 0 |
+| calloop, loop settling (us) | 31.08 | 30.87 | 35.12 | at most 40 |
+| calloop_ac, loop phase margin (deg) | 69.13 | 66.38 | 62.7 | at least 45 |
+| step, buffer settling (ns) | 86.19 | 84.54 | 93.92 | at most 125 |
+| step, sample margin (ns) | 31 | 32.64 | 23.26 | above 0 |
 | step, column at 1 uA (V) | 0.2946 | 0.2236 | 0.2007 | at least 0.1 |
 | buffer_ac, buffer phase margin (deg) | 68.16 | 66.07 | 65.19 | at least 45 |
-| droop, droop (mV) | 0.179 | 0.213 | 0.2403 | at most 2 |
-| startup, start-up (us) | 193.7 | 170.5 | 145 | at most 200 |
-| logresp, log response (%) | 4.15 | 3.99 | 8.4 | at most 10 |
-| logresp, Vds of M2 at 10 pA (mV) | 311.4 | 270.8 | 140 | at least 3 UT |
-| logresp, Vds of M1 at 10 pA (mV) | 216.8 | 184.3 | 261.3 | at least 4 UT |
+| droop, droop (mV) | 0.18 | 0.214 | 0.2417 | at most 2 |
+| startup, start-up (us) | 193.3 | 170.2 | 144.9 | at most 200 |
+| logresp, log response (%) | 4.36 | 4.17 | 5.73 | at most 10 |
+| logresp, Vds of M2 at 10 pA (mV) | 311.4 | 270.8 | 137 | at least 3 UT |
+| logresp, Vds of M1 at 10 pA (mV) | 216.8 | 184.3 | 258.7 | at least 4 UT |
 | ota, OTA offset, three samples (mV) | -2.005 to 8.449 | -2.03 to 8.384 | -2.728 to 6.568 | reported |
 
 For passives against transistors, a private copy of the configuration adds two corners, fast
@@ -31,15 +31,15 @@ supply and temperature of its process corner.
 | Bench, figure | fast, high RC | slow, low RC | Limit |
 |---|---|---|---|
 | vref, vref (V) | 0.7145 | 0.419 | inside the window (Headroom) |
-| calloop, loop settling (us) | 34.2 | 30.86 | at most 40 |
-| calloop_ac, loop phase margin (deg) | 63.98 | 67.09 | at least 45 |
-| step, buffer settling (ns) | 102.4 | 77.9 | at most 125 |
-| step, sample margin (ns) | 14.75 | 39.29 | above 0 |
-| step, column at 1 uA (V) | 0.3191 | 0.1158 | at least 0.1 |
-| droop, droop (mV) | 0.2038 | 0.253 | at most 2 |
-| logresp, log response (%) | 8.27 | 4.18 | at most 10 |
-| logresp, Vds of M2 at 10 pA (mV) | 117.5 | 292.6 | at least 3 UT |
-| logresp, Vds of M1 at 10 pA (mV) | 340.9 | 95.18 | at least 4 UT |
+| calloop, loop settling (us) | 34.8 | 31.55 | at most 40 |
+| calloop_ac, loop phase margin (deg) | 63.38 | 66.56 | at least 45 |
+| step, buffer settling (ns) | 102.4 | 77.85 | at most 125 |
+| step, sample margin (ns) | 14.76 | 39.33 | above 0 |
+| step, column at 1 uA (V) | 0.319 | 0.1158 | at least 0.1 |
+| droop, droop (mV) | 0.205 | 0.254 | at most 2 |
+| logresp, log response (%) | 5.55 | 4.26 | at most 10 |
+| logresp, Vds of M2 at 10 pA (mV) | 114.5 | 292.6 | at least 3 UT |
+| logresp, Vds of M1 at 10 pA (mV) | 338.2 | 95.18 | at least 4 UT |
 
 Every figure with a limit meets it at every crossing.
 

@@ -89,38 +89,39 @@ figures are the worst of three fixed-seed samples at each corner.
 | Calibration error at the column, one row | -0.42 | 0.08 | 0.08 | mV | within 10 | column | extracted |
 | Residual FPN at 1 nA, after calibration | 0.08 | 0.09 | 0.11 | % of a decade | 5 | fpn | extracted |
 | Spread at 1 nA before calibration | 4.1 | 4.3 | 4.4 | % of a decade | reported | fpn | extracted |
-| Log slope at out | 97.5 | 110.7 | 127.1 | mV a decade | | logresp | extracted |
-| Log response, worst decade, 10 pA to 1 uA | 3.39 | 3.39 | 8.52 | % | 10 | logresp | extracted |
-| Log response on 8 MHz samples | 2.42 | 2.42 | 7.49 | % | 10 | readout | extracted |
-| Log response with the store floating | 4.1 | 4.1 | 9.7 | % | 10 | logfloat | extracted |
+| Log slope at out | 97.4 | 110.6 | 128.1 | mV a decade | | logresp | extracted |
+| Log response, worst decade, 10 pA to 1 uA, slope fitted over six points a decade | 3.52 | 3.52 | 6.24 | % | 10 | logresp | extracted |
+| Log response at the slow process, 1.62 V and 70 C, high passives | | 7.38 | | % | 10 | logresp | extracted |
+| Log response on 8 MHz samples | 2.40 | 2.40 | 4.56 | % | 10 | readout | extracted |
+| Log response with the store floating | 4.1 | 4.1 | 6.9 | % | 10 | logfloat | extracted |
 | Slope variation, pixel to pixel | | 0.04 | | % RMS | 1 | slopevar | extracted |
-| 500 mV step settled to 1 mV at out | 87.1 | 88.6 | 91.5 | ns | 125 | step | extracted |
-| Sample margin after settling | 25.7 | 28.6 | 30.1 | ns | above 0 | step | extracted |
-| Loop settled to 0.5 mV | 19.0 | 32.4 | 32.4 | us | 40 | calloop | extracted |
-| Store of a 10 pA row after a 1 uA row, 40 us after its hold closes, off its final value | 0.05 | 0.06 | 0.14 | mV | 0.5 | darkcal | extracted |
-| Loop phase margin | 60.1 | 65.6 | 70.6 | deg | 45 | calloop_ac | extracted |
+| 500 mV step settled to 1 mV at out | 87.1 | 88.6 | 91.7 | ns | 125 | step | extracted |
+| Sample margin after settling | 25.5 | 28.6 | 30.1 | ns | above 0 | step | extracted |
+| Loop settled to 0.5 mV | 30.7 | 32.8 | 32.8 | us | 40 | calloop | extracted |
+| Store of a 10 pA row after a 1 uA row, 40 us after its hold closes, off its final value | 0.06 | 0.07 | 0.16 | mV | 0.5 | darkcal | extracted |
+| Loop phase margin | 59.6 | 65.1 | 70.1 | deg | 45 | calloop_ac | extracted |
 | Buffer phase margin | 64.3 | 65.9 | 67.3 | deg | 45 | buffer_ac | extracted |
 | Droop over 20 us, line moved 0.1 V | 0.19 | 0.22 | 0.29 | mV | 2 | droop | extracted |
-| Start-up from the supply ramp | 135 | 161 | 189 | us | 200 | startup | extracted |
+| Start-up from the supply ramp | 135 | 161 | 188 | us | 200 | startup | extracted |
 | Column power | | 0.31 | | mW | 0.5 | column | extracted |
 | Amplifier offset, three samples at tt | -2.3 | | 7.7 | mV | reported | ota | extracted |
 | vref from vref_gen | 0.426 | 0.556 | 0.703 | V | reported | vref | extracted |
 | vref's sigma over 20 samples | 1.5 | 1.6 | 1.8 | mV | 11 | vref | extracted |
 | vref's noise from 1 kHz to 25 kHz | 4.1 | 4.1 | 4.2 | uV RMS | 100 | vref | estimate from .noise |
-| Dark and bright rows after the recovery wait | 0.00 | 0.00 | 0.04 | % of a decade | 5 | recovery | extracted |
-| Read noise at out with kT/C, 1 nA | 421 | 450 | 497 | uV RMS | reported | noise | estimate from .noise |
-| Model against transistors, calibrated column | 0.007 | 0.009 | 0.014 | mV | 1.5 | model | model and extracted |
-| Model against transistors, row read at 10 pA | 0.01 | 0.14 | 0.35 | mV | 1.5 | model | model and extracted |
-| Model against transistors, row read at 1 uA | 0.02 | 0.13 | 0.16 | mV | 1.5 | model | model and extracted |
-| Worst row of a burst, calibration error | -0.48 | 0.16 | 0.16 | mV | within 10 | model | model |
-| Reading error over 256 frames, 10 pA and 1 uA rows | 2.7 | 4.8 | 7.3 | % of a decade | 10 | model | model |
-| Residual FPN in the second frame after the wait | 0.03 | 0.03 | 0.11 | % of a decade | | model | model |
-| pd off its level at the first frame, 10 pA rows | 0.0005 | 0.0005 | 0.036 | % of a decade | | model | model |
+| Dark and bright rows after the recovery wait | 0.00 | 0.01 | 0.04 | % of a decade | 5 | recovery | extracted |
+| Read noise at out with kT/C, 1 nA | 413 | 443 | 490 | uV RMS | reported | noise | estimate from .noise |
+| Model against transistors, calibrated column | 0.007 | 0.009 | 0.012 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 10 pA | 0.04 | 0.15 | 0.34 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 1 uA | 0.02 | 0.12 | 0.18 | mV | 1.5 | model | model and extracted |
+| Worst row of a burst, calibration error | -0.48 | 0.15 | 0.15 | mV | within 10 | model | model |
+| Reading error over 256 frames, 10 pA and 1 uA rows | 3.6 | 5.2 | 7.3 | % of a decade | 10 | model | model |
+| Residual FPN in the second frame after the wait | 0.02 | 0.02 | 0.11 | % of a decade | | model | model |
+| pd off its level at the first frame, 10 pA rows | 0.0005 | 0.0005 | 0.042 | % of a decade | | model | model |
 | Store droop over the 6.95 ms recalibration interval | 0.031 | 0.031 | 2.77 | mV | | model | model |
 
 The model's burst and FPN figures draw the pixels' offsets at 5.07% of a decade RMS, above the fpn
 bench's uncalibrated spread at every corner, and its reading error includes the select kicks on pd that the select deck fits on the
-drawn pixel, -2.36 and +2.45 mV at tt at the select and deselect edges.
+drawn pixel, -2.18 and +2.27 mV at tt at the select and deselect edges.
 
 ## Curves
 
@@ -129,20 +130,21 @@ on the same netlists as the sign-off.
 
 ![Log response at four corners](log_response.png)
 
-Buffer output of row 0 against photocurrent from 10 pA to 1 uA, with the hold closed and the correction
-line held by the reference pixel's loop (logresp bench, extracted, tt, slow, fast and fast_low). The
-output falls by 110.7 mV a decade at tt, 97.5 at slow, 127.1 at fast and 121.8 at fast_low.
+Buffer output of row 0 against photocurrent from 10 pA to 1 uA at six points a decade, with the hold
+closed and the correction line held by the reference pixel's loop (logresp bench, extracted, tt, slow,
+fast and fast_low). The output falls by 110.6 mV a decade at tt, 97.4 at slow, 128.1 at fast and 123.2
+at fast_low.
 
 ![FPN before and after calibration](fpn.png)
 
 The 16 pixels' outputs at 1 nA before and after each calibrates, less the column mean (fpn bench,
-extracted, tt, mismatch sample 1). The spread falls from 3.53% of a decade RMS to 0.068%. The transient
+extracted, tt, mismatch sample 1). The spread falls from 3.53% of a decade RMS to 0.070%. The transient
 is noiseless, so the store's kT/C is not in it.
 
 ![Loop settling](loop_settling.png)
 
 Row 0's store while the row calibrates, started 30 mV below and above its final 1.065 V (calloop bench,
-extracted, tt). It stays within 0.5 mV after 31.8 us from below and 32.4 us from above.
+extracted, tt). It stays within 0.5 mV after 32.3 us from below and 32.8 us from above.
 
 ![Buffer step](buffer_step.png)
 
@@ -196,27 +198,32 @@ estimate and vref sits 9 to 14 mV above its top (an open item), while every benc
 **Recalibration interval.** Between bursts each store leaks through its hold switch's junctions, a
 few millivolts over the default 6.95 ms interval at 70 C and microvolts at 27 C (model bench, fast and
 tt). The leak is nearly the same in every pixel, so it shifts the column's response rather than
-spreading it. In Model sweeps at 70 C, readings drift by 0.05 to 0.06% of a decade over the default
-interval and by 1.0 to 1.1% over 11.6 ms, while the pixels' spread stays at 0.09%. Keep the interval at
+spreading it. In Model sweeps at 70 C, readings drift by 0.06 to 0.07% of a decade over the default
+interval and by 1.06 to 1.09% over 11.6 ms, while the pixels' spread stays at 0.09%. Keep the interval at
 the default 6.95 ms or below where the absolute level matters at 70 C, and up to about 11.6 ms where
 only the fixed pattern does. The spread across columns, 2.9 to 3.8% of a decade, comes from each column's
 amplifier offset (3.7 mV RMS at tt), which no interval changes. An imager that tiles columns needs a
 column offset correction downstream.
 
-**Low light.** After its calibration at 1 nA a dark pixel's node relaxes to its own photocurrent's
-level. At 10 pA the model puts pd within 0.13% of a decade of its level after a 1 ms wait at every
-corner, against up to 8.1% after 0.25 ms (Model sweeps), so the default 5 ms wait has a margin of five. Each
-select kicks a dark pixel's pd by about -2.4 mV and each deselect by about +2.4 mV on the drawn pixel
+**Low light.** At 70 C junction leakage adds to the photocurrent and shortens the lowest decade. The
+pixel feeds pd the leakage of its own load pair through a comb of p+ edge in the photodiode switch's
+well, which leaves the photodiode's dark current, 1.17 pA for the bench's 2 um square of n+. A larger
+photodiode leaks in proportion and shortens the lowest decade further. The comb's balance rests on the
+kit's junction figures, which are the same at every process corner, and is not measured in silicon.
+After its calibration at 1 nA a dark pixel's node relaxes to its own photocurrent's level. At 10 pA
+the model puts pd within 0.24% of a decade of its level after a 1 ms wait at every corner, against up
+to 10.9% after 0.25 ms (Model sweeps), so the default 5 ms wait has a margin of five. Each
+select kicks a dark pixel's pd by about -2.2 mV and each deselect by about +2.3 mV on the drawn pixel
 (model bench, tt). A vss shield under the sel line keeps the row line's coupling off pd (Design
 failures). The small net kick accumulates on a 10 pA pixel, whose restoring current cannot exceed its
-photocurrent, so the darkest rows read up to 4.8% of a decade off their settled level at tt, 7.3% at
-slow, 2.7% at fast and 6.8% at fast_low (model bench), within the 10% of the log response's limit.
+photocurrent, so the darkest rows read up to 5.2% of a decade off their settled level at tt, 7.3% at
+slow, 3.6% at fast and 3.8% at fast_low (model bench), within the 10% of the log response's limit.
 
 **Noise.** The read noise is an estimate from .noise on the extracted column with row 0 read at 1 nA,
 integrated from 1 kHz to 1 GHz at out, and the store's kT/C sampled as its hold opens, carried to out by
 the store-to-output gain of 0.66 (noise bench). ngspice has no periodic noise analysis and its devices
-are silent in transient, so no figure above includes noise except this one. At tt the total is 484 uV RMS
-at 1 nA and 398 uV at 10 pA, about 0.44% and 0.36% of a decade. The kT/C part, 104 uV, is frozen on
+are silent in transient, so no figure above includes noise except this one. At tt the total is 443 uV RMS
+at 1 nA and 343 uV at 10 pA, about 0.40% and 0.31% of a decade. The kT/C part, 104 uV, is frozen on
 the store at each calibration and stays as an offset of that pixel until its next calibration. It is as
 large as the residual FPN of the noiseless transient.
 
@@ -228,15 +235,16 @@ It plants four faults and checks that each is caught. They are the amplifier's i
 (circuit, caught by the drawn core's calibration), the store's via to its MIM left out (layout, caught
 by LVS), the follower's own sink switched by sel instead of selb (circuit, caught by the model's reading
 error over the frames, above 300% of a decade) and the falling-edge deselect dropped (logic, caught by
-the sequencer's bench). The last run passed both configurations on a clean clone in 18.4 minutes on 8
-cores, and every figure in the tables above that names a sign-off bench is that run's.
+the sequencer's bench). The last run passed both configurations on a clean clone on 8 cores, and every
+figure in the tables above that names a sign-off bench is that run's.
 
 Not verified:
 
 - Noise in the time domain. The figures above are noiseless transients, and the read noise is the
   .noise estimate of the Noise note.
 - The crossings of supply, temperature and passives beyond the four corners are run outside CI
-  (Crossings), where every figure with a limit meets it.
+  (Crossings), where every figure with a limit meets it. The log response alone also runs in CI at the
+  slow process, 1.62 V and 70 C.
 - Mismatch of the charge injection, of the droop and of the select kick between pixels. The model draws
   only the pixels' offsets and the amplifier's.
 - The photodiode is a bench part, a 2 by 2 um n+ junction with a current source across it, and its own

@@ -43,8 +43,9 @@ fingers gave 16.3% at the fast corner in a scratch DC run, with the lowest decad
 124 mV slope. At 70 C its drain diffusion on b (14.5 um2) leaked 2.8 pA, which M1 must carry on top of
 the photocurrent, and its source diffusion added to the photodiode's dark current at pd. Most of it is
 sidewall leakage along the outer diffusions. M2 is now 20/0.25 in four fingers with pd on the inner
-diffusions, which keeps W/L at 80 and gave 8.4% in the same run. The leakage out of pd at 10 pA is now
-1.85 pA at the fast corner, 1.17 pA of it the photodiode's (logresp).
+diffusions, which keeps W/L at 80 and gave 8.4% in the same run. The leakage out of pd at 10 pA was then
+1.85 pA at the fast corner, 1.17 pA of it the photodiode's (logresp). A comb of p+ edge now feeds the
+load pair's share back (Supply range).
 
 **Kit diode stalls the start-up transient.** With the kit's n+ diode (sky130_fd_pr__diode_pw2nd_05v5) as
 the bench photodiode, the start-up bench's time step fell to picoseconds at 0.9 us into the supply ramp
@@ -244,6 +245,30 @@ poly divider, 7/8 of the way up. It put vref at 0.80 V at the fast corner, where
 tap showed that the dark decade at fast_low shrinks by about 2 mV for each 50 mV of vref. The
 remainder now weighs vdd, vss and the replica's output through three chains of bars, which sets the
 supply's share of vref at 0.69 and keeps it at 0.70 V at fast and 0.51 V at fast_low.
+
+**Dark current at the slow process and 70 C.** No locked corner pairs the slow process with 70 C, and
+the crossings had put the slow process only at 0 C. There, at 1.62 V with high passives, the lowest
+decade stepped 107.0 mV against a fitted slope of 119.3 mV, 10.32% short (logresp, extracted). The
+bench had fitted its slope through the six decade points alone, which weights the ends and read 9.73%.
+It now fits over six points a decade. Junction leakage into pd lifted the 10 pA point. On the
+schematic the figure was 7.12% without the photodiode's junction, 8.62% without M2's n+ region on pd,
+8.64% without the n+ regions on b and 3.22% without all three. The kit's junction leakage is the same
+at the slow, typical and fast process, and on p+ it is almost all edge, 0.036 pA per um at 70 C.
+
+| Attempt | Change | Slow process, 70 C | Outcome |
+|---|---|---|---|
+| 1 | M2 12/0.25, less n+ on pd and b | 9.38%, schematic | left out: M2's Vgs at 10 pA rose by 22 mV at tt, which lifts b and the correction by about as much, where the open headroom item at the slow corner already lacks 9 to 14 mV |
+| 2 | M2 12/0.15, W/L kept at 80 | 8.02%, schematic | left out: M2's Vds at 10 pA fell to 17 mV at fast and fast_low, which read 23.7% |
+| 3 | the photodiode switch's pfet half with its pd region run on as a comb of two 0.15 um teeth in its well, 17.75 um of p+ edge | 7.38%, extracted | kept |
+
+The comb's edge in the well at vdd feeds pd about what the load pair's n+ regions draw. On the
+schematic 20 um of edge read 6.69% at the slow process and 70 C, and removing those regions' leakage
+instead read 6.83%. The kit's p+ diode (pd2nw_05v5) gave no leakage in ngspice at 70 C, so the comb is
+part of a pfet's region, whose junction model carries the kit's edge leakage, and Magic extracts it as
+that region. The photodiode's own 1.17 pA stays. With the comb, fast_low went from 9.23 to 6.24%, the
+store floating from 9.7 to 6.9% and the 8 MHz samples at fast from 7.49 to 4.56% (whole sign-off,
+extracted). Its capacitance on pd brought the select kick at tt from -2.36 to -2.18 mV, and the loop at
+the slow corner now overshoots 0.57 mV at 25 us, so it settles to 0.5 mV at 31.0 us instead of 19.0 us.
 
 ## Model
 

@@ -17,7 +17,7 @@ This part is a transistor run on the model bench's netlist, not the model.
 |---|---|---|
 | tt | 110.5 mV | 3.10% of a decade |
 | slow | 96.4 mV | 7.84% of a decade |
-| fast | 127.6 mV | 7.36% of a decade |
+| fast | 128.1 mV | 4.85% of a decade |
 
 ## Array FPN
 
@@ -41,12 +41,12 @@ change of a reading from the second frame to the last.
 
 | Corner | Interval | Store droop | Reading drift | Pixel FPN, last frame |
 |---|---|---|---|---|
-| tt | 7.0 ms | 2.5 mV | 0.06% | 0.09% |
+| tt | 7.0 ms | 2.6 mV | 0.06% | 0.09% |
 | tt | 9.0 ms | 3.3 mV | 0.51% | 0.09% |
-| tt | 11.6 ms | 4.2 mV | 1.08% | 0.09% |
-| fast | 7.0 ms | 2.8 mV | 0.05% | 0.09% |
-| fast | 9.0 ms | 3.6 mV | 0.48% | 0.09% |
-| fast | 11.6 ms | 4.6 mV | 1.04% | 0.09% |
+| tt | 11.6 ms | 4.3 mV | 1.09% | 0.09% |
+| fast | 7.0 ms | 2.8 mV | 0.07% | 0.09% |
+| fast | 9.0 ms | 3.6 mV | 0.50% | 0.09% |
+| fast | 11.6 ms | 4.6 mV | 1.06% | 0.09% |
 
 ## Low-light recovery
 
@@ -56,23 +56,23 @@ against the row's settled reading, both in % of a decade.
 
 | Corner | Temperature | Recovery wait | pd recovery | Reading error |
 |---|---|---|---|---|
-| tt | corner's | 0.25 ms | 7.64% | 9.45% |
-| tt | corner's | 0.50 ms | 1.90% | 4.78% |
-| tt | corner's | 1.00 ms | 0.13% | 4.78% |
-| tt | corner's | 2.00 ms | 0.00% | 4.78% |
-| tt | corner's | 5.00 ms | 0.00% | 4.78% |
-| tt | 70 C | 0.25 ms | 8.13% | 9.94% |
-| tt | 70 C | 0.50 ms | 1.91% | 4.60% |
-| tt | 70 C | 1.00 ms | 0.08% | 4.60% |
-| tt | 70 C | 2.00 ms | 0.04% | 4.60% |
-| tt | 70 C | 5.00 ms | 0.04% | 4.60% |
-| slow | corner's | 0.25 ms | 6.26% | 7.70% |
-| slow | corner's | 0.50 ms | 1.38% | 7.29% |
-| slow | corner's | 1.00 ms | 0.07% | 7.28% |
+| tt | corner's | 0.25 ms | 8.62% | 10.30% |
+| tt | corner's | 0.50 ms | 2.31% | 5.17% |
+| tt | corner's | 1.00 ms | 0.19% | 5.16% |
+| tt | corner's | 2.00 ms | 0.00% | 5.16% |
+| tt | corner's | 5.00 ms | 0.00% | 5.17% |
+| tt | 70 C | 0.25 ms | 10.93% | 12.61% |
+| tt | 70 C | 0.50 ms | 3.10% | 5.48% |
+| tt | 70 C | 1.00 ms | 0.24% | 5.48% |
+| tt | 70 C | 2.00 ms | 0.05% | 5.48% |
+| tt | 70 C | 5.00 ms | 0.05% | 5.49% |
+| slow | corner's | 0.25 ms | 7.14% | 8.45% |
+| slow | corner's | 0.50 ms | 1.71% | 7.28% |
+| slow | corner's | 1.00 ms | 0.11% | 7.28% |
 | slow | corner's | 2.00 ms | 0.00% | 7.28% |
-| slow | corner's | 5.00 ms | 0.00% | 7.29% |
-| fast | corner's | 0.25 ms | 6.17% | 8.21% |
-| fast | corner's | 0.50 ms | 1.32% | 3.39% |
-| fast | corner's | 1.00 ms | 0.04% | 2.69% |
-| fast | corner's | 2.00 ms | 0.04% | 2.69% |
-| fast | corner's | 5.00 ms | 0.04% | 2.70% |
+| slow | corner's | 5.00 ms | 0.00% | 7.28% |
+| fast | corner's | 0.25 ms | 8.36% | 10.27% |
+| fast | corner's | 0.50 ms | 2.17% | 4.11% |
+| fast | corner's | 1.00 ms | 0.13% | 3.62% |
+| fast | corner's | 2.00 ms | 0.04% | 3.62% |
+| fast | corner's | 5.00 ms | 0.04% | 3.60% |
