@@ -247,3 +247,9 @@ benches named in the last column; the README holds the current table of results.
      - moderate
      - A p+ comb in the photodiode switch's well feeds pd the load pair's leakage (Design failures).
      - logresp (log_response_slow_hot)
+   * - 31
+     - Released with the supply, the sequencer's preset ends before the stores and bias start, so the
+       first burst calibrates its first rows far off vref.
+     - serious
+     - The datasheet holds reset for the 200 us start-up limit.
+     - startup at every corner

@@ -53,8 +53,8 @@ module column_tb #(
     // of a decade RMS, above the fpn bench's uncalibrated spread at every corner. Row 0 stays
     // nominal, so its readback compares with the drawn core's.
     localparam real SPREAD_OF_DECADE = 0.0507;
-    // A column of an array draws its own offsets, and its amplifier's at the ota bench's
-    // spread at tt, 3.7 mV RMS.
+    // A column of an array draws its own offsets, and its amplifier's at 3.7 mV RMS, the RMS of
+    // the ota bench's three samples at tt. Three samples do not give the spread between columns.
     localparam real AMPLIFIER_SPREAD = 3.7e-3;
     int unsigned generator;
     int column;

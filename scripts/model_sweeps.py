@@ -169,7 +169,9 @@ def main():
                   "calibration and in the last frame before the next burst. Between columns the array FPN draws",
                   "only the amplifier's offset and leaves out each column's reference current, whose sink varied",
                   "19% RMS against its own input and 17% RMS against a second sink in 20 mismatch samples of the",
-                  "extracted ref_mirror at tt.", "",
+                  "extracted ref_mirror at tt. The amplifier's 3.7 mV RMS is the RMS of the ota bench's three",
+                  "samples at tt, and three samples do not give the spread between columns, so the column FPN",
+                  "here is not an array's.", "",
                   "| Corner | Pixel FPN, early | Column FPN, early | Array FPN, early | Array FPN, last frame |",
                   "|---|---|---|---|---|"]
         for corner in CORNERS:

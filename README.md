@@ -55,7 +55,7 @@ curves, the sequence and the guidance on the recalibration interval.
 | uncalibrated spread | reported | 4.3% | 4.4% | 4.1% | 4.1% | fpn | extracted | reported |
 | log response, worst decade | 10% | 3.52% | 4.56% | 5.49% | 6.24% | logresp | extracted | met |
 | buffer settling to 1 mV | 125 ns | 88.6 ns | 87.1 ns | 91.7 ns | 91.2 ns | step | extracted | met |
-| loop settling to 0.5 mV | 40 us | 32.8 us | 31.0 us | 30.7 us | 32.7 us | calloop | extracted | met |
+| loop settling to 0.5 mV, pd already on 1 nA | 40 us | 32.8 us | 31.0 us | 30.7 us | 32.7 us | calloop | extracted | met |
 | loop settling, store of a 10 pA row after a 1 uA row at 40 us (own row) | 0.5 mV | 0.07 mV | 0.06 mV | 0.16 mV | 0.10 mV | darkcal | extracted | met |
 | droop over 20 us | 2 mV | 0.22 mV | 0.19 mV | 0.28 mV | 0.29 mV | droop | extracted | met |
 | column power | 0.5 mW | 0.31 mW | | | | column | extracted | met |
@@ -74,9 +74,9 @@ curves, the sequence and the guidance on the recalibration interval.
 | model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.15 mV | 0.34 mV | 0.04 mV | 0.17 mV | model | extracted and model | met |
 | model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.12 mV | 0.02 mV | 0.12 mV | 0.18 mV | model | extracted and model | met |
 | reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 5.2% | 7.3% | 3.6% | 3.8% | model | model | met |
-| read noise at 1 nA with kT/C (own row) | reported | 443 uV | 413 uV | 490 uV | 479 uV | noise | estimate from .noise | reported |
+| read noise at 1 nA with the store's kT/C alone (own row) | reported | 443 uV | 413 uV | 490 uV | 479 uV | noise | estimate from .noise | reported |
 | log response, store floating (own row) | 10% | 4.1% | 5.1% | 6.4% | 6.9% | logfloat | extracted | met |
-| log response, 8 MHz samples (own row) | 10% | 2.40% | 3.54% | 4.56% | 3.67% | readout | extracted | met |
+| log response, 8 MHz samples, row 0 selected every 250 ns (own row) | 10% | 2.40% | 3.54% | 4.56% | 3.67% | readout | extracted | met |
 | log response at the slow process, 1.62 V and 70 C, high passives (own row) | 10% | | 7.38% | | | logresp | extracted | met |
 | sample margin after settling (own row) | above 0 | 28.6 ns | 30.1 ns | 25.5 ns | 26.0 ns | step | extracted | met |
 | dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.01% | 0.00% | 0.04% | 0.04% | recovery | extracted | met |
@@ -86,14 +86,15 @@ curves, the sequence and the guidance on the recalibration interval.
 | drawn column calibrates row 0 (core's row) | within 10 mV | 0.10 mV | -0.30 mV | -0.34 mV | -0.42 mV | core | extracted | met |
 
 Rows marked own row are the project's, from the design review and the model, and hold the same limit as
-the specification's row they extend, or a limit of their own for vref. The core's row is the one row of
+the specification's row they extend, or a limit of their own for vref. The datasheet's notes say what the
+read noise and the 8 MHz row leave out. The core's row is the one row of
 signoff/core.toml, which also passes DRC (KLayout and Magic), LVS and extraction on every block. Four
 planted faults are caught: the amplifier's inputs swapped in schematic and layout (the core's row), the
 store's via to its MIM left out (LVS), the follower's own sink switched by sel instead of selb (the
 model's reading error over the frames) and the falling-edge deselect dropped from the sequencer (its
 bench). One item stands open in signoff/pending: the window for vref at the slow corner, which the
 headroom estimate puts 9 to 14 mV narrower than vref_gen needs there, while every bench at the slow
-corner and at the crossings meets its row. That item is the project's own, so it does not hold the
+corner, and every short bench at the five crossings, meets its row. That item is the project's own, so it does not hold the
 verdict: both configurations ended SIGNOFF PASS. The documents Datasheet, Design
 review, Design failures, Headroom, Crossings, CPU time per bench and Model sweeps are in doc.
 

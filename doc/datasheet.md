@@ -92,12 +92,12 @@ figures are the worst of three fixed-seed samples at each corner.
 | Log slope at out | 97.4 | 110.6 | 128.1 | mV a decade | | logresp | extracted |
 | Log response, worst decade, 10 pA to 1 uA, slope fitted over six points a decade | 3.52 | 3.52 | 6.24 | % | 10 | logresp | extracted |
 | Log response at the slow process, 1.62 V and 70 C, high passives | | 7.38 | | % | 10 | logresp | extracted |
-| Log response on 8 MHz samples | 2.40 | 2.40 | 4.56 | % | 10 | readout | extracted |
+| Log response on 8 MHz samples, row 0 selected every 250 ns | 2.40 | 2.40 | 4.56 | % | 10 | readout | extracted |
 | Log response with the store floating | 4.1 | 4.1 | 6.9 | % | 10 | logfloat | extracted |
 | Slope variation, pixel to pixel | | 0.04 | | % RMS | 1 | slopevar | extracted |
 | 500 mV step settled to 1 mV at out | 87.1 | 88.6 | 91.7 | ns | 125 | step | extracted |
 | Sample margin after settling | 25.5 | 28.6 | 30.1 | ns | above 0 | step | extracted |
-| Loop settled to 0.5 mV | 30.7 | 32.8 | 32.8 | us | 40 | calloop | extracted |
+| Loop settled to 0.5 mV, pd already on 1 nA | 30.7 | 32.8 | 32.8 | us | 40 | calloop | extracted |
 | Store of a 10 pA row after a 1 uA row, 40 us after its hold closes, off its final value | 0.06 | 0.07 | 0.16 | mV | 0.5 | darkcal | extracted |
 | Loop phase margin | 59.6 | 65.1 | 70.1 | deg | 45 | calloop_ac | extracted |
 | Buffer phase margin | 64.3 | 65.9 | 67.3 | deg | 45 | buffer_ac | extracted |
@@ -109,7 +109,7 @@ figures are the worst of three fixed-seed samples at each corner.
 | vref's sigma over 20 samples | 1.5 | 1.6 | 1.8 | mV | 11 | vref | extracted |
 | vref's noise from 1 kHz to 25 kHz | 4.1 | 4.1 | 4.2 | uV RMS | 100 | vref | estimate from .noise |
 | Dark and bright rows after the recovery wait | 0.00 | 0.01 | 0.04 | % of a decade | 5 | recovery | extracted |
-| Read noise at out with kT/C, 1 nA | 413 | 443 | 490 | uV RMS | reported | noise | estimate from .noise |
+| Read noise at out with the store's kT/C alone, 1 nA | 413 | 443 | 490 | uV RMS | reported | noise | estimate from .noise |
 | Model against transistors, calibrated column | 0.007 | 0.009 | 0.012 | mV | 1.5 | model | model and extracted |
 | Model against transistors, row read at 10 pA | 0.04 | 0.15 | 0.34 | mV | 1.5 | model | model and extracted |
 | Model against transistors, row read at 1 uA | 0.02 | 0.12 | 0.18 | mV | 1.5 | model | model and extracted |
@@ -122,6 +122,15 @@ figures are the worst of three fixed-seed samples at each corner.
 The model's burst and FPN figures draw the pixels' offsets at 5.07% of a decade RMS, above the fpn
 bench's uncalibrated spread at every corner, and its reading error includes the select kicks on pd that the select deck fits on the
 drawn pixel, -2.18 and +2.27 mV at tt at the select and deselect edges.
+
+The readout bench reads row 0 in turn with a dark row, so row 0 is selected every 250 ns and its pd
+sits at its periodic level under those select kicks, which eases the lowest decade. In the shipped
+frame each row is read once every 2 us, and in the first frames after the recovery wait the kicks
+carry a dark pixel's pd off its level (Low light), so the lowest decade reads worse than the log
+response at DC, not better.
+
+The loop settling row starts from a row whose pd already sits on the reference current. The row below
+it is the shipped sequence's harder case, a 10 pA row calibrated after a 1 uA row.
 
 ## Curves
 
@@ -161,6 +170,7 @@ self-checking bench runs it on the column model (`make seqbench`).
 
 | Step | Cycles | Time | What happens |
 |---|---|---|---|
+| Reset | | 200 us or more | rst_n low from when the supply is within its range, preset high and every hold closed |
 | Preset | 6400 | 100 us | preset high, every hold closed, the amplifier drives every store to the preset level |
 | Row settle | 1920 | 30 us | sel, selb and cal of the row switch, pd settles on 1 nA, the row is sampled uncalibrated |
 | Enable | 2 | 31 ns | cal_en rises one clock before the row's hold |
@@ -172,6 +182,12 @@ self-checking bench runs it on the column model (`make seqbench`).
 | Read frame | 128 | 2.0 us | rows 0 to 15 at 8 MHz, each sampled 109 ns after its select edge |
 | Read frames | 32768 | 512 us | 256 frames |
 | Recalibration interval | 444992 | 6.953 ms | burst, wait and frames |
+
+Hold the sequencer in reset for at least 200 us, the start-up limit, after the supply is within its
+range. Its reset state is the preset with every hold closed, so the first burst then calibrates
+correctly. Released as the supply comes up, the preset ends long before the stores and the
+amplifier's bias have started, and a burst begun that early calibrates its first rows far off vref.
+Its residual FPN then fails the 5% of a decade at tt and slow until the next burst.
 
 The row settle is set by a dark row that follows a bright one. Only the 1 nA reference current pulls
 its pd down from its 10 pA level to the calibration level, which takes about 25 us at fast_low, and a
@@ -201,9 +217,10 @@ tt). The leak is nearly the same in every pixel, so it shifts the column's respo
 spreading it. In Model sweeps at 70 C, readings drift by 0.06 to 0.07% of a decade over the default
 interval and by 1.06 to 1.09% over 11.6 ms, while the pixels' spread stays at 0.09%. Keep the interval at
 the default 6.95 ms or below where the absolute level matters at 70 C, and up to about 11.6 ms where
-only the fixed pattern does. The spread across columns, 2.9 to 3.8% of a decade, comes from each column's
-amplifier offset (3.7 mV RMS at tt), which no interval changes. An imager that tiles columns needs a
-column offset correction downstream.
+only the fixed pattern does. The spread across columns comes from each column's amplifier offset,
+which no interval changes. The ota bench ran three mismatch samples at tt, from -2.3 to 7.7 mV, and
+three samples do not give the spread between columns. An imager that tiles columns needs a column
+offset correction downstream.
 
 **Low light.** At 70 C junction leakage adds to the photocurrent and shortens the lowest decade. The
 pixel feeds pd the leakage of its own load pair through a comb of p+ edge in the photodiode switch's
@@ -223,9 +240,10 @@ slow, 3.6% at fast and 3.8% at fast_low (model bench), within the 10% of the log
 integrated from 1 kHz to 1 GHz at out, and the store's kT/C sampled as its hold opens, carried to out by
 the store-to-output gain of 0.66 (noise bench). ngspice has no periodic noise analysis and its devices
 are silent in transient, so no figure above includes noise except this one. At tt the total is 443 uV RMS
-at 1 nA and 343 uV at 10 pA, about 0.40% and 0.31% of a decade. The kT/C part, 104 uV, is frozen on
-the store at each calibration and stays as an offset of that pixel until its next calibration. It is as
-large as the residual FPN of the noiseless transient.
+at 1 nA and 343 uV at 10 pA, about 0.40% and 0.31% of a decade. Of the noise that the store freezes as
+its hold opens, these figures include only the store's kT/C, 104 uV at out, which stays as an offset
+of that pixel until its next calibration. The store keeps the closed row loop's whole noise at that
+moment, and the amplifier's noise in the loop's band is not in the figures.
 
 ## Verification
 
@@ -242,9 +260,11 @@ Not verified:
 
 - Noise in the time domain. The figures above are noiseless transients, and the read noise is the
   .noise estimate of the Noise note.
-- The crossings of supply, temperature and passives beyond the four corners are run outside CI
-  (Crossings), where every figure with a limit meets it. The log response alone also runs in CI at the
-  slow process, 1.62 V and 70 C.
+- Five crossings beyond the four corners run outside CI (Crossings). They are the slow process at
+  1.98 V, the typical process at 0 C and at 70 C, the fast process with high resistance and
+  capacitance, and the slow process with low ones. Only the short benches listed there run at them,
+  and each of their figures with a limit meets it. The log response alone also runs in CI at the slow
+  process, 1.62 V and 70 C, and meets its limit there.
 - Mismatch of the charge injection, of the droop and of the select kick between pixels. The model draws
   only the pixels' offsets and the amplifier's.
 - The photodiode is a bench part, a 2 by 2 um n+ junction with a current source across it, and its own
