@@ -135,22 +135,27 @@ Xdut vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 .ic v(xdut.xpixels.xrow10.store)=0.9 v(xdut.xpixels.xrow11.store)=0.9 v(xdut.xpixels.xrow12.store)=0.9 v(xdut.xpixels.xrow13.store)=0.9 v(xdut.xpixels.xrow14.store)=0.9 v(xdut.xpixels.xrow15.store)=0.9
 
 .control
+save v(xdut.xpixels.xrow0.store)
+
 * long run for the final value
-tran 50n 100u
+tran 50n 150u
 let final = v(xdut.xpixels.xrow0.store)[length(v(xdut.xpixels.xrow0.store)) - 1]
+wrdata calloop_final.txt v(xdut.xpixels.xrow0.store)
 let below = final - 0.03
 let above = final + 0.03
 set below = "$&below"
 set above = "$&above"
 
 * started 30 mV below and above
+* The runs go on to 80 us, so a store that leaves the band after the hold has been closed
+* for 40 us is still seen to do so.
 alterparam vstart = $below
 reset
-tran 50n 60u
+tran 50n 80u
 wrdata calloop_below.txt v(xdut.xpixels.xrow0.store)
 alterparam vstart = $above
 reset
-tran 50n 60u
+tran 50n 80u
 wrdata calloop_above.txt v(xdut.xpixels.xrow0.store)
 .endc
 .end

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from shoal import post_fpn, post_logresp, post_step  # noqa: E402
+from shoal import post_calloop, post_fpn, post_logresp, post_step  # noqa: E402
 from shoal.measure import (MeasureError, log_slope_deviation, read_wrdata,  # noqa: E402
                            rms_in_decades, settle_time)
 
@@ -82,6 +82,7 @@ def read_fpn(runs):
 def read_loop(runs):
     """Row 0's store against time, started below and above its final value, and its settling."""
     folder = run_folder(runs, "tt", "calloop", "tt")
+    final = post_calloop.final_value(folder)
     records = {}
     for start in STARTS:
         t, vectors = read_wrdata(folder / f"calloop_{start}.txt", [STORE])
@@ -89,8 +90,8 @@ def read_loop(runs):
         if np.iscomplexobj(store):
             raise MeasureError(f"calloop_{start}.txt holds a complex vector")
         records[start] = {"t": t, "store": store,
-                          "settle": settle_time(t, store, 0.0, LOOP_TOLERANCE)}
-    return {"records": records, "kind": netlist_kind(folder)}
+                          "settle": settle_time(t, store, 0.0, LOOP_TOLERANCE, final)}
+    return {"records": records, "final": final, "kind": netlist_kind(folder)}
 
 
 def read_step(runs):
@@ -157,12 +158,12 @@ def plot_loop(data, target):
     for start, color in zip(STARTS, ("C0", "C1")):
         record = data["records"][start]
         t, store, settle = record["t"], record["store"], record["settle"]
-        error_mv = 1000 * (store - store[-1])
+        error_mv = 1000 * (store - data["final"])
         label = f"started {start}, within 0.5 mV after {1e6 * settle:.1f} us"
         full.plot(1e6 * t, error_mv, color=color, label=label)
         zoom.plot(1e6 * t, error_mv, color=color)
         zoom.axvline(1e6 * settle, color=color, linestyle="--", linewidth=0.8)
-        print(f"calloop tt: started {start} at {store[0]:.4f} V, final {store[-1]:.4f} V, "
+        print(f"calloop tt: started {start} at {store[0]:.4f} V, final {data['final']:.4f} V, "
               f"within 0.5 mV after {1e6 * settle:.2f} us")
     zoom.axhspan(-1000 * LOOP_TOLERANCE, 1000 * LOOP_TOLERANCE, color="grey", alpha=0.25)
     zoom.set_ylim(-2, 2)

@@ -44,7 +44,7 @@ def runs(tmp_path):
     for corner in plot.CORNERS:
         shutil.copy(CASES / "logresp_points.txt", folders[corner])
     shutil.copy(CASES / "fpn_points.txt", folders["fpn"])
-    for start in plot.STARTS:
+    for start in plot.STARTS + ("final",):
         shutil.copy(CASES / f"datasheet_calloop_{start}.txt",
                     folders["calloop"] / f"calloop_{start}.txt")
     step_case.write(folders["step"] / "step.txt",
@@ -83,6 +83,7 @@ def test_loop(runs):
     assert data["records"]["below"]["settle"] == pytest.approx(3.625e-6)
     assert data["records"]["above"]["settle"] == pytest.approx(2.9375e-6)
     assert data["records"]["above"]["store"][0] == pytest.approx(0.930)
+    assert data["final"] == pytest.approx(0.900)
 
 
 def test_step(runs):
@@ -129,6 +130,7 @@ def test_pictures(runs, tmp_path, capsys):
 MISSING = ["logresp/spec/logresp/slow/logresp_points.txt",
            "fpn/spec/fpn/tt_sample_1/fpn_points.txt",
            "tt/spec/calloop/tt/calloop_above.txt",
+           "tt/spec/calloop/tt/calloop_final.txt",
            "tt/spec/step/tt/step.txt",
            "tt/spec/step/tt/cells.spice"]
 
