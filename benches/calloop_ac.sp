@@ -128,8 +128,8 @@ Xpixels vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14
 + hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 hold_ref line ref refpix
 + col refcol ibias pixel_column
 Xvref vdd vss vref vref_gen
-Xota vdd vss vref col refcol cal_en preset tail4 tail16 amplifier hold_ref cal_ota
-Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
+Xota vdd vss vref col refcol cal_en preset tail preset_tail amplifier hold_ref cal_ota
+Xmirror vdd vss iref ref refpix tail preset_tail ref_mirror
 Xsource vdd vss ibias col refcol vbn vbp col_source
 Xbuffer vdd vss col out vbn vbp buffer_x buffer_x fvf_buffer
 

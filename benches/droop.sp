@@ -144,10 +144,10 @@ Xvref vdd vss generated vref_gen
 Vstep vref generated pwl(0 0 1.2u 0 1.3u {vstep})
 
 * calibration amplifier
-Xota vdd vss vref col refcol cal_en preset tail4 tail16 vcorr hold_ref cal_ota
+Xota vdd vss vref col refcol cal_en preset tail preset_tail vcorr hold_ref cal_ota
 
 * reference mirror
-Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
+Xmirror vdd vss iref ref refpix tail preset_tail ref_mirror
 
 * column current source
 Xsource vdd vss ibias col refcol vbn vbp col_source

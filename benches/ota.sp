@@ -19,8 +19,8 @@ Rline_preset preset linelow 1k
 
 * amplifier and its tail, wired as in the column top
 * The output drives the column input, so the amplifier follows vref and its offset shows at the output.
-Xota vdd vss vref follow refcol cal_en preset tail4 tail16 follow hold_ref cal_ota
-Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
+Xota vdd vss vref follow refcol cal_en preset tail preset_tail follow hold_ref cal_ota
+Xmirror vdd vss iref ref refpix tail preset_tail ref_mirror
 
 * deselected input
 * refcol sits near vref, as the reference pixel holds it, and reaches the amplifier only through

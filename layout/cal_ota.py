@@ -6,7 +6,7 @@ inverters, the input-select gates and the preset tail leg stand in small columns
 beside the signal ports.
 """
 
-from devices import Layout, Rect, li_to_met1, tap, transistor, via_stack
+from devices import Layout, Rect, li_to_met1, mim, tap, transistor, via_stack
 
 # rails, taps and rows
 VSS_RAIL = (0.0, 0.6)
@@ -30,7 +30,7 @@ BUSES = {
     "vref": 6.1,
 }
 SIGNALS = {
-    "tail16": 2.5,
+    "preset_tail": 2.5,
     "col": 3.1,
     "refcol": 3.7,
     "hold_ref": 4.3,
@@ -50,6 +50,11 @@ OUTER = 0.285
 ISLAND_GAP = 0.3
 PAIR_ORDER = ["dummy", "a", "a", "b", "b", "b", "b", "a", "a", "dummy"]
 LOAD_ORDER = ["cascode_d", "d", "o", "cascode_o", "cascode_o", "o", "d", "cascode_d"]
+
+# line capacitor over the rows, its capm as in the schematic's w and l
+CAPACITOR_ORIGIN = (20.0, 2.0)
+CAPACITOR_SIZE = (24.0, 5.0)
+CAPACITOR_VIA_GAP = 1.6
 
 # side columns
 SIDE_X = 1.0
@@ -189,7 +194,7 @@ def side_column(layout, index, pfet, nfet, spans):
     """A pfet over an nfet, each one finger with its gate bar facing the other.
 
     pfet and nfet give (w, gate net, gate side, source net, drain net). Nets named vdd, vss and
-    tail4 leave through the rails and the tail bus, the others through signal lines.
+    tail leave through the rails and the tail bus, the others through signal lines.
     """
     x = SIDE_X + index * SIDE_PITCH
     p_width, p_gate, p_side, p_source, p_drain = pfet
@@ -222,10 +227,26 @@ def side_column(layout, index, pfet, nfet, spans):
             via_stack(layout, p_strip.cx, SIGNALS[p_net], "met1", "met2")
             spans.setdefault(p_net, []).append(p_strip.cx)
             continue
-        stub(layout, p_strip, TAIL_BUS if p_net == "tail4" else sum(VDD_RAIL) / 2, via=False)
-        if p_net == "tail4":
-            spans.setdefault("tail4", []).append(p_strip.cx)
+        stub(layout, p_strip, TAIL_BUS if p_net == "tail" else sum(VDD_RAIL) / 2, via=False)
+        if p_net == "tail":
+            spans.setdefault("tail", []).append(p_strip.cx)
         stub(layout, n_strip, sum(VSS_RAIL) / 2, via=False)
+
+
+def line_capacitor(layout):
+    """The MIM on vcorr, its bottom plate strapped down to the vss rail, its top plate out to vcorr."""
+    x0, y0 = CAPACITOR_ORIGIN
+    width, length = CAPACITOR_SIZE
+    bottom, top = mim(layout, x0, y0, width, length)
+
+    # bottom plate to vss
+    strap = layout.rect("met3", bottom.x0, VSS_RAIL[0], bottom.x0 + 1.0, bottom.y0)
+    via_stack(layout, strap.cx, sum(VSS_RAIL) / 2, "met1", "met3")
+
+    # top plate past the bottom plate's edge, down to the vcorr bus
+    via_x = bottom.x1 + CAPACITOR_VIA_GAP
+    layout.wire("met4", [(top.x1 - 0.25, BUSES["vcorr"]), (via_x, BUSES["vcorr"])], 0.5)
+    via_stack(layout, via_x, BUSES["vcorr"], "met2", "met4")
 
 
 def draw():
@@ -248,12 +269,13 @@ def draw():
                 (0.42, "cal_en", "right", "col", "inm"), spans)
     side_column(layout, 3, (0.42, "cal_en", "left", "refcol", "inm"),
                 (0.42, "hold_ref", "right", "refcol", "inm"), spans)
-    side_column(layout, 4, (0.42, "preset_b", "left", "tail4", "tail16"),
-                (0.42, "preset_b", "left", "vss", "tail16"), spans)
+    side_column(layout, 4, (0.42, "preset_b", "left", "tail", "preset_tail"),
+                (0.42, "preset_b", "left", "vss", "preset_tail"), spans)
 
-    # matched rows
+    # matched rows and the line capacitor over them
     input_pair(layout, spans)
     mirror_load(layout, spans)
+    line_capacitor(layout)
 
     # mirror join past the rows
     layout.wire("met1", [(JOIN_X, BUSES["mirror_n"]), (JOIN_X, BUSES["mirror_p"])], STUB)
@@ -269,14 +291,14 @@ def draw():
     for net in ("vcorr", "vref"):
         bus(layout, BUSES[net], min(spans[net]), CELL_WIDTH - 0.5)
         layout.port("met2", Rect(CELL_WIDTH - 0.5, BUSES[net] - half, CELL_WIDTH, BUSES[net] + half), net)
-    layout.wire("met1", [(min(spans["tail4"]), TAIL_BUS), (CELL_WIDTH - TAIL_BUS_WIDTH / 2, TAIL_BUS)],
+    layout.wire("met1", [(min(spans["tail"]), TAIL_BUS), (CELL_WIDTH - TAIL_BUS_WIDTH / 2, TAIL_BUS)],
                 TAIL_BUS_WIDTH)
     layout.port("met1", Rect(CELL_WIDTH - 0.5, TAIL_BUS - TAIL_BUS_WIDTH / 2, CELL_WIDTH,
-                             TAIL_BUS + TAIL_BUS_WIDTH / 2), "tail4")
+                             TAIL_BUS + TAIL_BUS_WIDTH / 2), "tail")
 
     # signal lines and their ports at the left edge
     bus(layout, SIGNALS["preset_b"], min(spans["preset_b"]), max(spans["preset_b"]))
-    for net in ("tail16", "col", "refcol", "hold_ref", "cal_en", "preset"):
+    for net in ("preset_tail", "col", "refcol", "hold_ref", "cal_en", "preset"):
         bus(layout, SIGNALS[net], 0.5, max(spans[net]))
         layout.port("met2", Rect(0, SIGNALS[net] - half, 0.5, SIGNALS[net] + half), net)
     return layout

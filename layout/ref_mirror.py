@@ -20,14 +20,14 @@ VIA_INSET = 0.165
 
 # unit order of each row, left to right
 SINKS = ["dummy", "turn", "turn", "ref", "input", "refpix", "turn", "turn", "dummy"]
-SOURCES = ["dummy", "tail16", "tail16", "tail4", "tail16", "tail16", "diode",
-           "diode", "tail16", "tail16", "tail4", "tail16", "tail16", "dummy"]
+SOURCES = ["dummy", "preset_tail", "tail", "preset_tail", "tail", "preset_tail", "diode",
+           "diode", "preset_tail", "tail", "preset_tail", "tail", "preset_tail", "dummy"]
 
 # heights of the rows, of the metal1 buses above each source row's tap and of the vdd rail
 SINK_Y = 0.0
 SOURCE_Y = (2.6, 6.35)
-TAIL4_Y = (5.2, 8.95)
-TAIL16_Y = (4.58, 8.33)
+TAIL_Y = (5.2, 8.95)
+PRESET_TAIL_Y = (4.58, 8.33)
 VDD_RAIL = (9.41, 9.91)
 
 # sink units whose turn connection continues up to the second source row
@@ -150,10 +150,10 @@ def draw():
             ports["iref" if role == "input" else role] = (x, unit.out.y0 + VIA_INSET)
 
     # source outputs up to the buses above their row's tap, away from the turn lines
-    columns = {"tail4": source_rows[0][6].lower_gate_x, "tail16": source_rows[0][7].lower_gate_x}
-    for units, tail4_y, tail16_y in zip(source_rows, TAIL4_Y, TAIL16_Y):
-        reach = {"tail4": [columns["tail4"]], "tail16": [columns["tail16"]]}
-        heights = {"tail4": tail4_y, "tail16": tail16_y}
+    columns = {"tail": source_rows[0][6].lower_gate_x, "preset_tail": source_rows[0][7].lower_gate_x}
+    for units, tail_y, preset_y in zip(source_rows, TAIL_Y, PRESET_TAIL_Y):
+        reach = {"tail": [columns["tail"]], "preset_tail": [columns["preset_tail"]]}
+        heights = {"tail": tail_y, "preset_tail": preset_y}
         for unit, role in zip(units, SOURCES):
             if role in reach:
                 x = unit.out.cx
@@ -180,8 +180,8 @@ def draw():
     for name, (x, y) in ports.items():
         metal2(layout, x, low, y)
         layout.port("met2", Rect(x - METAL2 / 2, low, x + METAL2 / 2, low + PORT_LENGTH), name)
-    for name in ("tail4", "tail16"):
+    for name in ("tail", "preset_tail"):
         x = columns[name]
-        metal2(layout, x, (TAIL4_Y if name == "tail4" else TAIL16_Y)[0], high)
+        metal2(layout, x, (TAIL_Y if name == "tail" else PRESET_TAIL_Y)[0], high)
         layout.port("met2", Rect(x - METAL2 / 2, high - PORT_LENGTH, x + METAL2 / 2, high), name)
     return layout

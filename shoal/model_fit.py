@@ -379,9 +379,21 @@ def all_parameters(outputs, vdd, temperature):
     parameters.update(amplifier_parameters(outputs["amplifier"], law))
     parameters.update(hold_parameters(outputs["hold"], outputs["hold_warm"]))
     parameters.update(select_parameters(outputs["select"]))
-    # Preset adds a 16x leg to the 4x tail.
-    parameters["preset_speed"] = 5.0
+    parameters["preset_speed"] = preset_speed()
     return parameters
+
+
+def preset_speed(path=ROOT / "spice" / "ref_mirror.sp"):
+    """Tail current while preset is high over the tail otherwise, from the mirror's source units."""
+    units = {"tail": 0, "preset_tail": 0}
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0][0] in "xX" and words[4] == "ref_mirror_source":
+            if words[3] in units:
+                units[words[3]] += 1
+    if not units["tail"]:
+        raise RuntimeError(f"{path}: no ref_mirror_source unit on the tail")
+    return (units["tail"] + units["preset_tail"]) / units["tail"]
 
 
 def spiceinit(work):

@@ -10,7 +10,8 @@ from headroom import (FOLLOWER, FOLLOWER_CURRENT, M1, M2, OTA_CASCODE, OTA_INPUT
                       ota_operating_point, ota_output_low, ota_range, ota_tail, poles, vref,
                       wire_load)
 
-LINE_CAPACITANCE = wire_load("vcorr")
+OTA = block("cal_ota")
+LINE_CAPACITANCE = wire_load("vcorr") + mim_capacitance(OTA.instance("XCLINE"))
 START_ERROR = 30e-3
 SETTLE_ERROR = 0.5e-3
 
@@ -93,8 +94,8 @@ def corner_figures(corner):
     pixel_poles = poles(corner)
 
     store = mim_capacitance(STORE)
-    tail = mirror_units("tail4") * REFERENCE_CURRENT
-    preset_tail = tail + mirror_units("tail16") * REFERENCE_CURRENT
+    tail = mirror_units("tail") * REFERENCE_CURRENT
+    preset_tail = tail + mirror_units("preset_tail") * REFERENCE_CURRENT
 
     figures = {"vref": vref(corner), "correction": correction, "floor": floor,
                "ceiling": ceiling, "resistance": pixel_poles["pd"]["resistance"],
@@ -117,8 +118,8 @@ def corner_figures(corner):
 
 def main():
     results = {corner: corner_figures(corner) for corner in CORNERS}
-    tail = mirror_units("tail4")
-    preset = tail + mirror_units("tail16")
+    tail = mirror_units("tail")
+    preset = tail + mirror_units("preset_tail")
     print("Calibration OTA, pfet_01v8 pair with wells at vdd and a cascoded nfet_01v8 mirror load")
     print(f"  input  {describe(OTA_INPUT)}, both inputs at vref, a quarter of vdd")
     print(f"  load   {describe(OTA_LOAD)} under {describe(OTA_CASCODE)}, stacked diodes on the "

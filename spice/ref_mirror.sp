@@ -13,7 +13,7 @@ XMB mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.2024 as=0.1197 pd=1
 XMC out gate mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.285 as=0.2024 pd=2.57 ps=1.57
 .ends ref_mirror_source
 
-.subckt ref_mirror vdd vss iref ref refpix tail4 tail16
+.subckt ref_mirror vdd vss iref ref refpix tail preset_tail
 
 * input, diode-connected, 1 nA pushed into iref
 Xinput vss iref iref ref_mirror_sink
@@ -24,7 +24,7 @@ Xrefpix vss iref refpix ref_mirror_sink
 
 * turn-around, 4 nA into a PMOS diode
 * Four units on each side keep the PMOS gate node's charge current at 4 nA, so it starts as fast as
-* the NMOS one.
+* the NMOS one. The node carries 24 units' gates, split between the two tail legs.
 Xturna vss iref turn ref_mirror_sink
 Xturnb vss iref turn ref_mirror_sink
 Xturnc vss iref turn ref_mirror_sink
@@ -34,27 +34,30 @@ Xdiodeb vdd turn turn ref_mirror_source
 Xdiodec vdd turn turn ref_mirror_source
 Xdioded vdd turn turn ref_mirror_source
 
-* OTA tail, 4 nA
-Xtail4a vdd turn tail4 ref_mirror_source
-Xtail4b vdd turn tail4 ref_mirror_source
-Xtail4c vdd turn tail4 ref_mirror_source
-Xtail4d vdd turn tail4 ref_mirror_source
+* OTA tail, 8 nA
+* At 4 nA a side the load mirror's pole sits far enough above the loop's crossover that it costs
+* little phase. Eight units also average the tail's mismatch against the row's single reference
+* sink, whose ratio to the tail sets the loop's damping.
+Xtaila vdd turn tail ref_mirror_source
+Xtailb vdd turn tail ref_mirror_source
+Xtailc vdd turn tail ref_mirror_source
+Xtaild vdd turn tail ref_mirror_source
+Xtaile vdd turn tail ref_mirror_source
+Xtailf vdd turn tail ref_mirror_source
+Xtailg vdd turn tail ref_mirror_source
+Xtailh vdd turn tail ref_mirror_source
 
-* OTA preset leg, 16 nA
-Xtail16a vdd turn tail16 ref_mirror_source
-Xtail16b vdd turn tail16 ref_mirror_source
-Xtail16c vdd turn tail16 ref_mirror_source
-Xtail16d vdd turn tail16 ref_mirror_source
-Xtail16e vdd turn tail16 ref_mirror_source
-Xtail16f vdd turn tail16 ref_mirror_source
-Xtail16g vdd turn tail16 ref_mirror_source
-Xtail16h vdd turn tail16 ref_mirror_source
-Xtail16i vdd turn tail16 ref_mirror_source
-Xtail16j vdd turn tail16 ref_mirror_source
-Xtail16k vdd turn tail16 ref_mirror_source
-Xtail16l vdd turn tail16 ref_mirror_source
-Xtail16m vdd turn tail16 ref_mirror_source
-Xtail16n vdd turn tail16 ref_mirror_source
-Xtail16o vdd turn tail16 ref_mirror_source
-Xtail16p vdd turn tail16 ref_mirror_source
+* OTA preset leg, 12 nA, so the preset tail stays at 20 nA
+Xpreseta vdd turn preset_tail ref_mirror_source
+Xpresetb vdd turn preset_tail ref_mirror_source
+Xpresetc vdd turn preset_tail ref_mirror_source
+Xpresetd vdd turn preset_tail ref_mirror_source
+Xpresete vdd turn preset_tail ref_mirror_source
+Xpresetf vdd turn preset_tail ref_mirror_source
+Xpresetg vdd turn preset_tail ref_mirror_source
+Xpreseth vdd turn preset_tail ref_mirror_source
+Xpreseti vdd turn preset_tail ref_mirror_source
+Xpresetj vdd turn preset_tail ref_mirror_source
+Xpresetk vdd turn preset_tail ref_mirror_source
+Xpresetl vdd turn preset_tail ref_mirror_source
 .ends ref_mirror

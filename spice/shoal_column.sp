@@ -18,10 +18,10 @@ Xpixels vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14
 Xvref vdd vss vref vref_gen
 
 * calibration amplifier
-Xota vdd vss vref col refcol cal_en preset tail4 tail16 vcorr hold_ref cal_ota
+Xota vdd vss vref col refcol cal_en preset tail preset_tail vcorr hold_ref cal_ota
 
 * reference mirror
-Xmirror vdd vss iref ref refpix tail4 tail16 ref_mirror
+Xmirror vdd vss iref ref refpix tail preset_tail ref_mirror
 
 * column current source
 Xsource vdd vss ibias col refcol vbn vbp col_source

@@ -254,3 +254,22 @@ def test_reading_agreement_missing_or_garbled():
         model_fit.reading_agreement(model, reading_figures(0.787, 1.34))
     with pytest.raises(model_fit.FitError):
         model_fit.reading_agreement(reading_figures(1.3415, 0.7830), reading_figures(1.34, 0.787))
+
+
+def test_preset_speed_from_the_mirror_units(tmp_path):
+    deck = tmp_path / "mirror.sp"
+    deck.write_text("\n".join(["Xsink vss iref ref ref_mirror_sink"]
+                              + [f"Xtail{n} vdd turn tail ref_mirror_source" for n in range(8)]
+                              + [f"Xpreset{n} vdd turn preset_tail ref_mirror_source"
+                                 for n in range(12)]) + "\n")
+    assert model_fit.preset_speed(deck) == pytest.approx(2.5)
+    assert model_fit.preset_speed() == pytest.approx(2.5)
+
+
+def test_preset_speed_without_a_tail_fails(tmp_path):
+    deck = tmp_path / "mirror.sp"
+    deck.write_text("Xpreset vdd turn preset_tail ref_mirror_source\n")
+    with pytest.raises(RuntimeError):
+        model_fit.preset_speed(deck)
+    with pytest.raises(FileNotFoundError):
+        model_fit.preset_speed(tmp_path / "absent.sp")
