@@ -51,7 +51,8 @@ benches named in the last column; the README holds the current table of results.
    * - 5
      - Preset loads the OTA with 17 stores from a 4 nA tail, so start-up misses 200 us by 2.5 times.
      - serious
-     - A 16x tail leg is switched in while preset is high. The reference mirror's gate node was also
+     - A preset leg is switched in while preset is high, 16 nA at first and 12 nA since row 32 gave
+       the tail 8 nA, so the tail carries 20 nA in preset. The reference mirror's gate node was also
        found to start slowly after the supply ramp, so its units were made small (Design failures).
      - startup at every corner; calloop_ac in preset mode
    * - 6
@@ -230,7 +231,7 @@ benches named in the last column; the README holds the current table of results.
        pd (Design failures). vref comes from vref_gen, a replica of M2 and the follower weighed with
        vdd and vss by poly bars. The headroom script computes every window condition, the tail's
        compliance among them, at the four corners and five crossings. The window at the slow corner
-       is 7 mV wide, and vref_gen sits 9 to 14 mV over its top there, which stays an open item with
+       is 12 mV wide, and vref_gen sits 9 mV over its top there, which stays an open item with
        the benches at the slow corner meeting their rows. Its sigma over 20 mismatch samples is 1.2
        to 1.6 mV.
      - the window tables (Headroom); log_response, log_response_floating and log_response_sampled at
@@ -253,3 +254,9 @@ benches named in the last column; the README holds the current table of results.
      - serious
      - The datasheet holds reset for the 200 us start-up limit.
      - startup at every corner
+   * - 32
+     - Under mismatch the row loop rang, and its store stayed within 0.5 mV only after 45 us at
+       fast_low.
+     - serious
+     - An 8 nA tail and a 250 fF line capacitor (Design failures).
+     - calloop, both mismatch rows, every corner

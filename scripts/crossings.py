@@ -158,8 +158,10 @@ the crossings of the specification's supply, temperature and passive ranges, out
 {netlist}. The corners already put the slow process cold and at the low supply, the fast process hot
 at both supplies, so the crossings put the slow process at the high supply and the typical process
 at each end of the temperature range (`signoff sim signoff/shoal.toml BENCH --corner C --at X`).
-vref comes from vref_gen in every run. The ota bench draws three mismatch samples, and its cells
-give the lowest and highest offset.
+vref comes from vref_gen in every run. At the supply and temperature crossings a bench with rows over
+mismatch draws their samples, three for ota and calloop and twenty for vref, and its cells give the
+lowest and highest figure. The two passive corners are named by no row, so vref and calloop run
+there on nominal devices.
 
 {chr(10).join(table(supply_columns))}
 

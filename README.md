@@ -20,7 +20,7 @@ through a flipped voltage follower into 2 pF, and a SystemVerilog sequencer driv
  | pixel column                 |------->| cal_ota               |        | fvf_buffer |------> 2 pF
  |  16 pixels + reference pixel |------->| col or refcol vs vref |        +------------+
  |  sel, selb, cal, hold a row  | refcol +-----------------------+          ^ col   ^ vbn, vbp
- +------------------------------+<--------- vcorr   ^ vref    ^ tail4, tail16 |     |
+ +------------------------------+<--------- vcorr   ^ vref    ^ the two tails |     |
    ^ ref, refpix (1 nA sinks)                       |         |       +------------+
    | ibias (follower sinks)                  +------+-----+   |       | col_source |<-- ibias
    |                                         |  vref_gen  |   |       +------------+
@@ -50,40 +50,42 @@ curves, the sequence and the guidance on the recalibration interval.
 
 | Row | Limit | tt | slow | fast | fast_low | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| function, calibration error at the column | within 10 mV | 0.08 mV | -0.32 mV | -0.33 mV | -0.42 mV | column | extracted | met |
-| residual FPN at 1 nA | 5% of a decade | 0.09% | 0.11% | 0.09% | 0.08% | fpn | extracted | met |
+| function, calibration error at the column | within 10 mV | 0.29 mV | 0.10 mV | -0.12 mV | -0.25 mV | column | extracted | met |
+| residual FPN at 1 nA | 5% of a decade | 0.08% | 0.11% | 0.08% | 0.06% | fpn | extracted | met |
 | uncalibrated spread | reported | 4.3% | 4.4% | 4.1% | 4.1% | fpn | extracted | reported |
-| log response, worst decade | 10% | 3.52% | 4.56% | 5.49% | 6.24% | logresp | extracted | met |
+| log response, worst decade | 10% | 3.52% | 4.57% | 5.48% | 6.25% | logresp | extracted | met |
 | buffer settling to 1 mV | 125 ns | 88.6 ns | 87.1 ns | 91.7 ns | 91.2 ns | step | extracted | met |
-| loop settling to 0.5 mV, pd already on 1 nA | 40 us | 32.8 us | 31.0 us | 30.7 us | 32.7 us | calloop | extracted | met |
-| loop settling, store of a 10 pA row after a 1 uA row at 40 us (own row) | 0.5 mV | 0.07 mV | 0.06 mV | 0.16 mV | 0.10 mV | darkcal | extracted | met |
-| droop over 20 us | 2 mV | 0.22 mV | 0.19 mV | 0.28 mV | 0.29 mV | droop | extracted | met |
+| loop settling to 0.5 mV, pd already on 1 nA | 40 us | 29.7 us | 25.5 us | 32.0 us | 33.5 us | calloop | extracted | met |
+| loop settling to 0.5 mV under mismatch, started 30 mV off (own row) | 40 us | 34.2 us | 33.6 us | 34.9 us | 36.7 us | calloop | extracted | met |
+| store 40 us after the hold closes under mismatch, started 30 mV off (own row) | 0.5 mV | 0.24 mV | 0.21 mV | 0.07 mV | 0.23 mV | calloop | extracted | met |
+| loop settling, store of a 10 pA row after a 1 uA row at 40 us (own row) | 0.5 mV | 0.03 mV | 0.07 mV | 0.04 mV | 0.06 mV | darkcal | extracted | met |
+| droop over 20 us | 2 mV | 0.21 mV | 0.18 mV | 0.26 mV | 0.28 mV | droop | extracted | met |
 | column power | 0.5 mW | 0.31 mW | | | | column | extracted | met |
-| loop phase margin | 45 deg | 65.1 | 70.1 | 59.6 | 60.7 | calloop_ac | extracted | met |
+| loop phase margin | 45 deg | 69.4 | 73.3 | 64.6 | 65.7 | calloop_ac | extracted | met |
 | buffer phase margin | 45 deg | 65.9 | 67.3 | 65.0 | 64.3 | buffer_ac | extracted | met |
-| start-up | 200 us | 161 us | 188 us | 135 us | 137 us | startup | extracted | met |
-| OTA offset | reported | -2.3 to 7.7 mV | | | | ota | extracted | reported |
-| residual FPN (stretch) | 3% of a decade | 0.09% | 0.11% | 0.09% | 0.08% | fpn | extracted | met |
+| start-up | 200 us | 163 us | 189 us | 136 us | 121 us | startup | extracted | met |
+| OTA offset | reported | -5.0 to 12.2 mV | | | | ota | extracted | reported |
+| residual FPN (stretch) | 3% of a decade | 0.08% | 0.11% | 0.08% | 0.06% | fpn | extracted | met |
 | slope variation (stretch) | 1% | 0.04% | | | | slopevar | extracted | met |
-| model against transistors, calibrated column | 1.5 mV | 0.009 mV | 0.007 mV | 0.009 mV | 0.012 mV | model | extracted and model | met |
+| model against transistors, calibrated column | 1.5 mV | 0.004 mV | 0.001 mV | 0.006 mV | 0.008 mV | model | extracted and model | met |
 | sequencer bench, failed checks | 0 | 0 | | | | seqbench | logic on the model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | | seqreset | logic | met |
 | sequencer, violations after routing | 0 | 0 | | | | seqflow | flow | met |
 | sequencer, worst setup slack at slow and fast | 0 ns or more | 0.98 ns | | | | seqflow | flow | met |
 | sequencer, worst hold slack at slow and fast | 0 ns or more | 0.25 ns | | | | seqflow | flow | met |
-| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.15 mV | 0.34 mV | 0.04 mV | 0.17 mV | model | extracted and model | met |
-| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.12 mV | 0.02 mV | 0.12 mV | 0.18 mV | model | extracted and model | met |
-| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 5.2% | 7.3% | 3.6% | 3.8% | model | model | met |
+| model against transistors, row read at 10 pA after calibration (own row) | 1.5 mV | 0.15 mV | 0.37 mV | 0.04 mV | 0.19 mV | model | extracted and model | met |
+| model against transistors, row read at 1 uA after calibration (own row) | 1.5 mV | 0.13 mV | 0.00 mV | 0.12 mV | 0.18 mV | model | extracted and model | met |
+| reading error over 256 frames, 10 pA and 1 uA rows (own row) | 10% of a decade | 5.2% | 7.4% | 3.6% | 3.8% | model | model | met |
 | read noise at 1 nA with the store's kT/C alone (own row) | reported | 443 uV | 413 uV | 490 uV | 479 uV | noise | estimate from .noise | reported |
-| log response, store floating (own row) | 10% | 4.1% | 5.1% | 6.4% | 6.9% | logfloat | extracted | met |
-| log response, 8 MHz samples, row 0 selected every 250 ns (own row) | 10% | 2.40% | 3.54% | 4.56% | 3.67% | readout | extracted | met |
-| log response at the slow process, 1.62 V and 70 C, high passives (own row) | 10% | | 7.38% | | | logresp | extracted | met |
+| log response, store floating (own row) | 10% | 4.2% | 5.6% | 6.4% | 6.8% | logfloat | extracted | met |
+| log response, 8 MHz samples, row 0 selected every 250 ns (own row) | 10% | 2.39% | 3.55% | 4.53% | 3.13% | readout | extracted | met |
+| log response at the slow process, 1.62 V and 70 C, high passives (own row) | 10% | | 7.39% | | | logresp | extracted | met |
 | sample margin after settling (own row) | above 0 | 28.6 ns | 30.1 ns | 25.5 ns | 26.0 ns | step | extracted | met |
 | dark and bright rows after the recovery wait (own row) | 5% of a decade | 0.01% | 0.00% | 0.04% | 0.04% | recovery | extracted | met |
 | vref's noise from 1 kHz to 25 kHz (own row) | 100 uV | 4.1 uV | 4.2 uV | 4.2 uV | 4.2 uV | vref | estimate from .noise | met |
 | vref (own row) | reported | 0.556 V | 0.426 V | 0.703 V | 0.515 V | vref | extracted | reported |
 | vref's sigma over 20 mismatch samples (own row) | 11 mV | 1.6 mV | 1.5 mV | 1.8 mV | 1.6 mV | vref | extracted | met |
-| drawn column calibrates row 0 (core's row) | within 10 mV | 0.10 mV | -0.30 mV | -0.34 mV | -0.42 mV | core | extracted | met |
+| drawn column calibrates row 0 (core's row) | within 10 mV | 0.28 mV | 0.10 mV | -0.11 mV | -0.25 mV | core | extracted | met |
 
 Rows marked own row are the project's, from the design review and the model, and hold the same limit as
 the specification's row they extend, or a limit of their own for vref. The datasheet's notes say what the
@@ -93,7 +95,7 @@ planted faults are caught: the amplifier's inputs swapped in schematic and layou
 store's via to its MIM left out (LVS), the follower's own sink switched by sel instead of selb (the
 model's reading error over the frames) and the falling-edge deselect dropped from the sequencer (its
 bench). One item stands open in signoff/pending: the window for vref at the slow corner, which the
-headroom estimate puts 9 to 14 mV narrower than vref_gen needs there, while every bench at the slow
+headroom estimate puts 9 mV under what vref_gen needs there, while every bench at the slow
 corner, and every short bench at the five crossings, meets its row. That item is the project's own, so it does not hold the
 verdict: both configurations ended SIGNOFF PASS. The documents Datasheet, Design
 review, Design failures, Headroom, Crossings, CPU time per bench and Model sweeps are in doc.
@@ -118,7 +120,7 @@ fingers turned a quarter so that the band is 2.8 um tall. The reference pixel si
 col and ref ports reach refcol and refpix there.
 
 The amplifier's input pair is one common-centroid row (dummy, A A B B B B A A, dummy) and its load an
-interdigitated row with dummies at both ends. The mirror's units, the column source's sinks and its two
+interdigitated row with dummies at both ends, and its 250 fF line capacitor is a MIM over both rows. The mirror's units, the column source's sinks and its two
 pfets each stand in rows of one orientation, with the diodes central and a shorted dummy at each end. The
 buffer's shunt and source are 24 fingers of 10 um each, its output a metal2 sheet, and its Miller
 capacitor a MIM over the transistors. The shunt's gate is a port of its own, which the column's top level
@@ -135,8 +137,8 @@ transistors and the bars.
 | pixel | 13.4 by 14.51 | 194.4 | 55.9 |
 | col_source | 34.5 by 15.0 | 517.9 | 49.7 |
 | fvf_buffer | 31.7 by 23.5 | 744.7 | 159.1 |
-| cal_ota | 56.4 by 9.3 | 524.7 | 86.4 |
-| ref_mirror | 55.4 by 10.7 | 594.7 | 107.5 |
+| cal_ota | 56.4 by 9.3 | 524.7 | 111.5 |
+| ref_mirror | 55.4 by 10.7 | 594.7 | 109.8 |
 | vref_gen | 45.0 by 16.6 | 748.7 | 65.3 |
 
 Areas and wiring capacitance are the figures of `signoff run signoff/core.toml`. Magic's extraction also

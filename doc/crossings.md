@@ -5,24 +5,26 @@ the crossings of the specification's supply, temperature and passive ranges, out
 the extracted layouts. The corners already put the slow process cold and at the low supply, the fast process hot
 at both supplies, so the crossings put the slow process at the high supply and the typical process
 at each end of the temperature range (`signoff sim signoff/shoal.toml BENCH --corner C --at X`).
-vref comes from vref_gen in every run. The ota bench draws three mismatch samples, and its cells
-give the lowest and highest offset.
+vref comes from vref_gen in every run. At the supply and temperature crossings a bench with rows over
+mismatch draws their samples, three for ota and calloop and twenty for vref, and its cells give the
+lowest and highest figure. The two passive corners are named by no row, so vref and calloop run
+there on nominal devices.
 
 | Bench, figure | slow, 1.98 V | tt, 0 C | tt, 70 C | Limit |
 |---|---|---|---|---|
 | vref, vref (V) | 0.605 to 0.612 | 0.5334 to 0.5399 | 0.583 to 0.5898 | inside the window (Headroom) |
-| calloop, loop settling (us) | 31.08 | 30.87 | 35.12 | at most 40 |
-| calloop_ac, loop phase margin (deg) | 69.13 | 66.38 | 62.7 | at least 45 |
-| step, buffer settling (ns) | 86.19 | 84.54 | 93.92 | at most 125 |
+| calloop, loop settling (us) | 20.65 to 29 | 17.45 to 30.19 | 21.57 to 38.37 | at most 40 |
+| calloop_ac, loop phase margin (deg) | 72.31 | 70.26 | 67.81 | at least 45 |
+| step, buffer settling (ns) | 86.19 | 84.54 | 93.93 | at most 125 |
 | step, sample margin (ns) | 31 | 32.64 | 23.26 | above 0 |
-| step, column at 1 uA (V) | 0.2946 | 0.2236 | 0.2007 | at least 0.1 |
+| step, column at 1 uA (V) | 0.295 | 0.2238 | 0.2008 | at least 0.1 |
 | buffer_ac, buffer phase margin (deg) | 68.16 | 66.07 | 65.19 | at least 45 |
-| droop, droop (mV) | 0.18 | 0.214 | 0.2417 | at most 2 |
-| startup, start-up (us) | 193.3 | 170.2 | 144.9 | at most 200 |
-| logresp, log response (%) | 4.36 | 4.17 | 5.73 | at most 10 |
+| droop, droop (mV) | 0.174 | 0.205 | 0.2269 | at most 2 |
+| startup, start-up (us) | 195.2 | 171.3 | 148.7 | at most 200 |
+| logresp, log response (%) | 4.36 | 4.17 | 5.74 | at most 10 |
 | logresp, Vds of M2 at 10 pA (mV) | 311.4 | 270.8 | 137 | at least 3 UT |
-| logresp, Vds of M1 at 10 pA (mV) | 216.8 | 184.3 | 258.7 | at least 4 UT |
-| ota, OTA offset, three samples (mV) | -2.005 to 8.449 | -2.03 to 8.384 | -2.728 to 6.568 | reported |
+| logresp, Vds of M1 at 10 pA (mV) | 216.3 | 184.2 | 258.5 | at least 4 UT |
+| ota, OTA offset, three samples (mV) | -4.794 to 12.83 | -4.798 to 12.8 | -5.302 to 11.09 | reported |
 
 For passives against transistors, a private copy of the configuration adds two corners, fast
 transistors with high resistance and capacitance and slow transistors with low ones, each at the
@@ -31,15 +33,15 @@ supply and temperature of its process corner.
 | Bench, figure | fast, high RC | slow, low RC | Limit |
 |---|---|---|---|
 | vref, vref (V) | 0.7145 | 0.419 | inside the window (Headroom) |
-| calloop, loop settling (us) | 34.8 | 31.55 | at most 40 |
-| calloop_ac, loop phase margin (deg) | 63.38 | 66.56 | at least 45 |
-| step, buffer settling (ns) | 102.4 | 77.85 | at most 125 |
-| step, sample margin (ns) | 14.76 | 39.33 | above 0 |
-| step, column at 1 uA (V) | 0.319 | 0.1158 | at least 0.1 |
-| droop, droop (mV) | 0.205 | 0.254 | at most 2 |
-| logresp, log response (%) | 5.55 | 4.26 | at most 10 |
+| calloop, loop settling (us) | 33.58 | 28.93 | at most 40 |
+| calloop_ac, loop phase margin (deg) | 68.88 | 69.5 | at least 45 |
+| step, buffer settling (ns) | 102.4 | 77.87 | at most 125 |
+| step, sample margin (ns) | 14.77 | 39.32 | above 0 |
+| step, column at 1 uA (V) | 0.3191 | 0.1161 | at least 0.1 |
+| droop, droop (mV) | 0.1901 | 0.244 | at most 2 |
+| logresp, log response (%) | 5.55 | 4.27 | at most 10 |
 | logresp, Vds of M2 at 10 pA (mV) | 114.5 | 292.6 | at least 3 UT |
-| logresp, Vds of M1 at 10 pA (mV) | 338.2 | 95.18 | at least 4 UT |
+| logresp, Vds of M1 at 10 pA (mV) | 338.1 | 94.77 | at least 4 UT |
 
 Every figure with a limit meets it at every crossing.
 

@@ -20,7 +20,7 @@ voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.
  | pixel column                 |------->| cal_ota               |        | fvf_buffer |------> 2 pF
  |  16 pixels + reference pixel |------->| col or refcol vs vref |        +------------+
  |  sel, selb, cal, hold a row  | refcol +-----------------------+          ^ col   ^ vbn, vbp
- +------------------------------+<--------- vcorr   ^ vref    ^ tail4, tail16 |     |
+ +------------------------------+<--------- vcorr   ^ vref    ^ the two tails |     |
    ^ ref, refpix (1 nA sinks)                       |         |       +------------+
    | ibias (follower sinks)                  +------+-----+   |       | col_source |<-- ibias
    |                                         |  vref_gen  |   |       +------------+
@@ -86,38 +86,40 @@ figures are the worst of three fixed-seed samples at each corner.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Calibration error at the column, one row | -0.42 | 0.08 | 0.08 | mV | within 10 | column | extracted |
-| Residual FPN at 1 nA, after calibration | 0.08 | 0.09 | 0.11 | % of a decade | 5 | fpn | extracted |
+| Calibration error at the column, one row | -0.25 | 0.29 | 0.29 | mV | within 10 | column | extracted |
+| Residual FPN at 1 nA, after calibration | 0.06 | 0.08 | 0.11 | % of a decade | 5 | fpn | extracted |
 | Spread at 1 nA before calibration | 4.1 | 4.3 | 4.4 | % of a decade | reported | fpn | extracted |
 | Log slope at out | 97.4 | 110.6 | 128.1 | mV a decade | | logresp | extracted |
-| Log response, worst decade, 10 pA to 1 uA, slope fitted over six points a decade | 3.52 | 3.52 | 6.24 | % | 10 | logresp | extracted |
-| Log response at the slow process, 1.62 V and 70 C, high passives | | 7.38 | | % | 10 | logresp | extracted |
-| Log response on 8 MHz samples, row 0 selected every 250 ns | 2.40 | 2.40 | 4.56 | % | 10 | readout | extracted |
-| Log response with the store floating | 4.1 | 4.1 | 6.9 | % | 10 | logfloat | extracted |
+| Log response, worst decade, 10 pA to 1 uA, slope fitted over six points a decade | 3.52 | 3.52 | 6.25 | % | 10 | logresp | extracted |
+| Log response at the slow process, 1.62 V and 70 C, high passives | | 7.39 | | % | 10 | logresp | extracted |
+| Log response on 8 MHz samples, row 0 selected every 250 ns | 2.39 | 2.39 | 4.53 | % | 10 | readout | extracted |
+| Log response with the store floating | 4.2 | 4.2 | 6.8 | % | 10 | logfloat | extracted |
 | Slope variation, pixel to pixel | | 0.04 | | % RMS | 1 | slopevar | extracted |
 | 500 mV step settled to 1 mV at out | 87.1 | 88.6 | 91.7 | ns | 125 | step | extracted |
 | Sample margin after settling | 25.5 | 28.6 | 30.1 | ns | above 0 | step | extracted |
-| Loop settled to 0.5 mV, pd already on 1 nA | 30.7 | 32.8 | 32.8 | us | 40 | calloop | extracted |
-| Store of a 10 pA row after a 1 uA row, 40 us after its hold closes, off its final value | 0.06 | 0.07 | 0.16 | mV | 0.5 | darkcal | extracted |
-| Loop phase margin | 59.6 | 65.1 | 70.1 | deg | 45 | calloop_ac | extracted |
+| Loop settled to 0.5 mV, pd already on 1 nA | 25.5 | 29.7 | 33.5 | us | 40 | calloop | extracted |
+| Loop settled to 0.5 mV under mismatch, started 30 mV off | 33.6 | 34.2 | 36.7 | us | 40 | calloop | extracted |
+| Store 40 us after its hold closes under mismatch, started 30 mV off | 0.07 | 0.24 | 0.24 | mV | 0.5 | calloop | extracted |
+| Store of a 10 pA row after a 1 uA row, 40 us after its hold closes, off its final value | 0.03 | 0.03 | 0.07 | mV | 0.5 | darkcal | extracted |
+| Loop phase margin | 64.6 | 69.4 | 73.3 | deg | 45 | calloop_ac | extracted |
 | Buffer phase margin | 64.3 | 65.9 | 67.3 | deg | 45 | buffer_ac | extracted |
-| Droop over 20 us, line moved 0.1 V | 0.19 | 0.22 | 0.29 | mV | 2 | droop | extracted |
-| Start-up from the supply ramp | 135 | 161 | 188 | us | 200 | startup | extracted |
+| Droop over 20 us, line moved 0.1 V | 0.18 | 0.21 | 0.28 | mV | 2 | droop | extracted |
+| Start-up from the supply ramp | 121 | 163 | 189 | us | 200 | startup | extracted |
 | Column power | | 0.31 | | mW | 0.5 | column | extracted |
-| Amplifier offset, three samples at tt | -2.3 | | 7.7 | mV | reported | ota | extracted |
+| Amplifier offset, three samples at tt | -5.0 | | 12.2 | mV | reported | ota | extracted |
 | vref from vref_gen | 0.426 | 0.556 | 0.703 | V | reported | vref | extracted |
 | vref's sigma over 20 samples | 1.5 | 1.6 | 1.8 | mV | 11 | vref | extracted |
 | vref's noise from 1 kHz to 25 kHz | 4.1 | 4.1 | 4.2 | uV RMS | 100 | vref | estimate from .noise |
 | Dark and bright rows after the recovery wait | 0.00 | 0.01 | 0.04 | % of a decade | 5 | recovery | extracted |
 | Read noise at out with the store's kT/C alone, 1 nA | 413 | 443 | 490 | uV RMS | reported | noise | estimate from .noise |
-| Model against transistors, calibrated column | 0.007 | 0.009 | 0.012 | mV | 1.5 | model | model and extracted |
-| Model against transistors, row read at 10 pA | 0.04 | 0.15 | 0.34 | mV | 1.5 | model | model and extracted |
-| Model against transistors, row read at 1 uA | 0.02 | 0.12 | 0.18 | mV | 1.5 | model | model and extracted |
-| Worst row of a burst, calibration error | -0.48 | 0.15 | 0.15 | mV | within 10 | model | model |
-| Reading error over 256 frames, 10 pA and 1 uA rows | 3.6 | 5.2 | 7.3 | % of a decade | 10 | model | model |
-| Residual FPN in the second frame after the wait | 0.02 | 0.02 | 0.11 | % of a decade | | model | model |
-| pd off its level at the first frame, 10 pA rows | 0.0005 | 0.0005 | 0.042 | % of a decade | | model | model |
-| Store droop over the 6.95 ms recalibration interval | 0.031 | 0.031 | 2.77 | mV | | model | model |
+| Model against transistors, calibrated column | 0.001 | 0.004 | 0.008 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 10 pA | 0.04 | 0.15 | 0.37 | mV | 1.5 | model | model and extracted |
+| Model against transistors, row read at 1 uA | 0.00 | 0.13 | 0.18 | mV | 1.5 | model | model and extracted |
+| Worst row of a burst, calibration error | -0.30 | 0.36 | 0.36 | mV | within 10 | model | model |
+| Reading error over 256 frames, 10 pA and 1 uA rows | 3.6 | 5.2 | 7.4 | % of a decade | 10 | model | model |
+| Residual FPN in the second frame after the wait | 0.04 | 0.04 | 0.12 | % of a decade | | model | model |
+| pd off its level at the first frame, 10 pA rows | 0.0003 | 0.0005 | 0.042 | % of a decade | | model | model |
+| Store droop over the 6.95 ms recalibration interval | 0.015 | 0.031 | 2.77 | mV | | model | model |
 
 The model's burst and FPN figures draw the pixels' offsets at 5.07% of a decade RMS, above the fpn
 bench's uncalibrated spread at every corner, and its reading error includes the select kicks on pd that the select deck fits on the
@@ -129,8 +131,12 @@ frame each row is read once every 2 us, and in the first frames after the recove
 carry a dark pixel's pd off its level (Low light), so the lowest decade reads worse than the log
 response at DC, not better.
 
-The loop settling row starts from a row whose pd already sits on the reference current. The row below
-it is the shipped sequence's harder case, a 10 pA row calibrated after a 1 uA row.
+The first loop settling row starts from a row whose pd already sits on the reference current, on
+nominal devices. The two rows below it run three mismatch samples at each corner, with the store
+started 30 mV below and above its final value, about as far as the pixels' own mismatch puts a
+row's store when its hold closes. They count from the hold's closing and take the final value from a
+150 us run. The darkcal row is the shipped sequence's harder case, a 10 pA row calibrated after a
+1 uA row.
 
 ## Curves
 
@@ -147,13 +153,14 @@ at fast_low.
 ![FPN before and after calibration](fpn.png)
 
 The 16 pixels' outputs at 1 nA before and after each calibrates, less the column mean (fpn bench,
-extracted, tt, mismatch sample 1). The spread falls from 3.53% of a decade RMS to 0.070%. The transient
+extracted, tt, mismatch sample 1). The spread falls from 3.54% of a decade RMS to 0.061%. The transient
 is noiseless, so the store's kT/C is not in it.
 
 ![Loop settling](loop_settling.png)
 
-Row 0's store while the row calibrates, started 30 mV below and above its final 1.065 V (calloop bench,
-extracted, tt). It stays within 0.5 mV after 32.3 us from below and 32.8 us from above.
+Row 0's store while the row calibrates, started 30 mV below and above its final 1.066 V (calloop bench,
+extracted, tt, final value from its 150 us run). It stays within 0.5 mV after 18.2 us from below and
+29.7 us from above.
 
 ![Buffer step](buffer_step.png)
 
@@ -208,17 +215,17 @@ vdd, weighed with vdd and vss through poly bars, so it falls as the nfet thresho
 slow, 0.556 V at tt, 0.703 V at fast and 0.515 V at fast_low (vref bench), with 1.6 mV of sigma over
 mismatch and 4 uV of noise in the calibration loop's band. It draws 5.8 to 14 uW. The column has no vref
 pin, and every figure above was made through vref_gen. The headroom page sets vref against every window
-condition at the four corners and five crossings. At the slow corner the window is 7 mV wide by that
-estimate and vref sits 9 to 14 mV above its top (an open item), while every bench there meets its row.
+condition at the four corners and five crossings. At the slow corner the window is 12 mV wide by that
+estimate and vref sits 9 mV above its top (an open item), while every bench there meets its row.
 
 **Recalibration interval.** Between bursts each store leaks through its hold switch's junctions, a
 few millivolts over the default 6.95 ms interval at 70 C and microvolts at 27 C (model bench, fast and
 tt). The leak is nearly the same in every pixel, so it shifts the column's response rather than
-spreading it. In Model sweeps at 70 C, readings drift by 0.06 to 0.07% of a decade over the default
-interval and by 1.06 to 1.09% over 11.6 ms, while the pixels' spread stays at 0.09%. Keep the interval at
+spreading it. In Model sweeps at 70 C, readings drift by 0.05 to 0.07% of a decade over the default
+interval and by 1.06 to 1.07% over 11.6 ms, while the pixels' spread stays at 0.08 to 0.09%. Keep the interval at
 the default 6.95 ms or below where the absolute level matters at 70 C, and up to about 11.6 ms where
 only the fixed pattern does. The spread across columns comes from each column's amplifier offset,
-which no interval changes. The ota bench ran three mismatch samples at tt, from -2.3 to 7.7 mV, and
+which no interval changes. The ota bench ran three mismatch samples at tt, from -5.0 to 12.2 mV, and
 three samples do not give the spread between columns. An imager that tiles columns needs a column
 offset correction downstream.
 

@@ -94,6 +94,28 @@ slew back into the column, which overshot by 60 mV. The input is now 30/1.
 **Buffer gain collapses at a dark column.** At a 0.18 V column at the fast corner a 60/0.5 input had
 65 mV of Vsd and the gain fell to 0.51. The input is 30/1 with 0.39 V of Vsg, and the gain is 0.91 there.
 
+**The row loop rang under mismatch.** The calloop bench ran nominal devices only, and took its final
+value from the end of each 60 us start. With three mismatch samples at every corner, a final value
+from a 150 us run and starts 30 mV off, fast_low stayed within 0.5 mV only after 44.9 us and fast
+after 44.0 us, 0.62 and 0.73 mV off at 40 us (extracted). The loop crossed over at 18 kHz with 59.6
+degrees at fast. The pixel's poles at b and pd took about 24 degrees there and the load mirror of the
+OTA, at 2 nA a side, about 9. The 4 nA tail and the row's single reference sink each came from the
+reference mirror's small units, and their ratio sets the crossover against the pixel's poles at 1 nA.
+Mismatch in the OTA and in the mirror each moved the loop, and together they took its margin to 56
+degrees and its overshoot to 16 to 19%.
+
+| Attempt | Change | Worst over the samples, extracted | Outcome |
+|---|---|---|---|
+| 1 | tail 8 nA from eight units, preset leg 12 nA, 175 fF MIM on the line | three samples: 33.1 us and 0.35 mV. Ten samples at fast and fast_low: 41.6 us and 0.56 mV, three of 20 over | left out |
+| 2 | the same with a 250 fF MIM | ten samples at every corner: 36.7 us and 0.28 mV, 40 of 40 within | kept |
+
+At 4 nA a side the load mirror's pole moved from about 57 to 100 kHz, and the OTA's transconductance
+lags 5 degrees at 20 kHz instead of 9. The preset leg lost the four units that the tail gained, so
+the turn node keeps its 24 units' gates and the preset tail its 20 nA. Edits of the extracted
+netlists tried two more changes. Load cascodes at L = 1 um gained 2 degrees and left the settling
+as it was. A 325 fF line settled in up to 39.6 us, too slowly. The pixel's own poles now bound the
+loop, and its 40 us holds with about 3 us to spare under mismatch.
+
 ## Layout and extraction
 
 **Calibration loop too slow on the extracted core.** With the first drawn pixel the loop settled in 34.1,

@@ -8,13 +8,13 @@ The pixel carries its photocurrent down from vdd through two NMOS devices with t
 
 Each gate-source voltage is read from the kit's own ngspice sweep of that device at the corner's process and temperature, at its current density, finger width, length, Vds and body bias. The body bias follows the body net that the netlist gives each device, so M1, M2 and the follower take theirs from their source's height above vss. Where M1's drain or M2's diode has less than the tables' lowest Vds (0.1 V), the device is read there for the current that the weak-inversion factor 1 - exp(-Vds/UT) asks of it. In calibration the column sits at vref with 1 nA in the pixel, which fixes pd, node b and the correction. The reads at 10 pA and 1 uA keep that correction and restack M1, M2, the follower at 5 uA and the select gate, whose drop is scaled from its current at 0.1 V.
 
-The OTA's input pair has its wells at vdd, and its load is a mirror of two stacked diodes with a cascode on the output side. With both inputs at vref and 2 nA in each side, the mirror node sits at the lower diode's Vgs plus the upper one's, which carries its source's height as body bias. The tail rises to vref plus a Vsg that grows with the body bias of the pair. Every device of the two sides matches its partner where the output stands at the mirror node, so that level is the balance point, and the correction's distance from it over the OTA's gain is the loop's systematic error. The ceiling is the tail less the saturation voltage of the output-side input device. The floor is the output-side cascode's source, one Vgs above vss, plus the cascode's saturation voltage. Both saturation voltages come from the EKV estimate 2 UT (IC + 0.25)^0.5 + 3 UT with the inversion coefficient from the tables. Compliances of the mirror units come from sizing/ref_mirror.py. The floating-store row weighs M1's gate-source capacitance against the store (its MIM area at 2 fF/um2) plus M1's whole gate, averaged between 10 pA and 1 uA, and restacks both reads with the store following b. Its cells give that share and the change of the column at 10 pA and at 1 uA.
+The OTA's input pair has its wells at vdd, and its load is a mirror of two stacked diodes with a cascode on the output side. With both inputs at vref and 4 nA in each side, the mirror node sits at the lower diode's Vgs plus the upper one's, which carries its source's height as body bias. The tail rises to vref plus a Vsg that grows with the body bias of the pair. Every device of the two sides matches its partner where the output stands at the mirror node, so that level is the balance point, and the correction's distance from it over the OTA's gain is the loop's systematic error. The ceiling is the tail less the saturation voltage of the output-side input device. The floor is the output-side cascode's source, one Vgs above vss, plus the cascode's saturation voltage. Both saturation voltages come from the EKV estimate 2 UT (IC + 0.25)^0.5 + 3 UT with the inversion coefficient from the tables. Compliances of the mirror units come from sizing/ref_mirror.py. The floating-store row weighs M1's gate-source capacitance against the store (its MIM area at 2 fF/um2) plus M1's whole gate, averaged between 10 pA and 1 uA, and restacks both reads with the store following b. Its cells give that share and the change of the column at 10 pA and at 1 uA.
 
 The tables hold no junctions. Junction currents and capacitances therefore come from one ngspice operating point per corner, with the devices on pd and b at their netlist sizes and every net held at its level from the stack. In read mode at 10 pA the cathode sits at pd through the on switch and the reference line is pulled to vss by its sink. In calibration the cathode is clamped to vdd and the line sits at pd less the on switch's drop. The photodiode is the bench's 2 um by 2 um n+ junction (benches/include/photodiode.sp).
 
 Node b's resistance is UT over 1 nA, the ideal source resistance of M1. The tables give M1's gm + gmbs nearer 0.8 of I/UT, so the pole is also listed at that resistance. b's capacitance is M2's gate to source and body, M1's gate to source, and the junctions of M1's source and M2's drain. pd's resistance is M2's diode over M1's source with both body effects, (1 + gm2 / (gm1 + gmbs1)) / (gm2 + gmbs2). Its capacitance is M2's gate to source, the follower's gate with its gate-source part reduced by the follower's gain, the reference line's wire estimate (5 fF) with the line-side diffusions of all 16 reference switches, and the junctions on pd. Each capacitance counts in full at its node, which places both poles a little low.
 
-The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 nA and 1 uA, with the store at the correction and an ideal 5 uA sink on the column. Its b, pd and column agree with the stack within 9 mV at every corner. A second operating point holds the OTA's pair and load with an ideal 4 nA tail, both inputs at vref and the output at the correction. Its tail, mirror node and cascode source agree with the stack within 12 mV, and the current into the held output over the output-side input's gm gives the loop error in the table. Rows from the stack are estimates, the loop error and the leakage come from the operating points, and no bench ran for this page. The stack leaves out the OTA's offset and any error of the reference current. The benches measure the real figures: logresp the column across the photocurrent range, calloop the loop, and column the calibrated pixel.
+The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 nA and 1 uA, with the store at the correction and an ideal 5 uA sink on the column. Its b, pd and column agree with the stack within 9 mV at every corner. A second operating point holds the OTA's pair and load with an ideal 8 nA tail, both inputs at vref and the output at the correction. Its tail, mirror node and cascode source agree with the stack within 12 mV, and the current into the held output over the output-side input's gm gives the loop error in the table. Rows from the stack are estimates, the loop error and the leakage come from the operating points, and no bench ran for this page. The stack leaves out the OTA's offset and any error of the reference current. The benches measure the real figures: logresp the column across the photocurrent range, calloop the loop, and column the calibrated pixel.
 
 | Device | Instance | Kind | W/L (um) | Body |
 |---|---|---|---|---|
@@ -37,11 +37,11 @@ The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 
 |---|---|---|---|---|---|
 | vref from vref_gen | 0.556 V | 0.427 V | 0.702 V | 0.514 V | inside the window below |
 | correction at 1 nA | 1.06 V | 1.16 V | 0.91 V | 0.67 V | inside the OTA output range |
-| OTA output range | 0.51 to 1.23 V | 0.56 to 1.15 V | 0.46 to 1.30 V | 0.45 to 1.08 V | each end keeps its device saturated |
-| OTA mirror node, where both sides balance | 0.90 V | 1.02 V | 0.74 V | 0.74 V | inside the OTA output range, which keeps the diode side saturated |
-| correction less the balance point | +162 mV | +137 mV | +169 mV | -66 mV | reported, the OTA's gain divides it into the loop's error |
-| loop error at the column, OTA operating point | -0.30 mV | -0.83 mV | -0.20 mV | +0.11 mV | reported, calloop measures the loop |
-| OTA tail | 1.37 V | 1.28 V | 1.45 V | 1.23 V | at most vdd less the tail source's compliance (1.60 / 1.43 / 1.76 / 1.40 V) |
+| OTA output range | 0.54 to 1.26 V | 0.59 to 1.18 V | 0.49 to 1.33 V | 0.49 to 1.11 V | each end keeps its device saturated |
+| OTA mirror node, where both sides balance | 0.96 V | 1.08 V | 0.81 V | 0.81 V | inside the OTA output range, which keeps the diode side saturated |
+| correction less the balance point | +99 mV | +79 mV | +98 mV | -137 mV | reported, the OTA's gain divides it into the loop's error |
+| loop error at the column, OTA operating point | -0.19 mV | -0.43 mV | -0.11 mV | +0.21 mV | reported, calloop measures the loop |
+| OTA tail | 1.40 V | 1.31 V | 1.48 V | 1.26 V | at most vdd less the tail source's compliance (1.60 / 1.43 / 1.76 / 1.40 V) |
 | vdd less b at 10 pA | 214 mV | 80 mV | 351 mV | 224 mV | at least 4 UT (103 / 94 / 118 / 118 mV), so M1 stays saturated |
 | pd, 10 pA to 1 uA | 1.37 to 0.71 V | 1.25 to 0.66 V | 1.52 to 0.76 V | 1.30 to 0.55 V |  |
 | column, 10 pA to 1 uA | 0.78 to 0.21 V | 0.63 to 0.12 V | 0.96 to 0.30 V | 0.77 to 0.12 V | at most the FVF ceiling at 10 pA, at least 0.1 V for the column sink at 1 uA |
@@ -49,7 +49,7 @@ The same ngspice run holds M1, M2, the follower and the select gate at 10 pA, 1 
 | reference line at 1 nA | 1.11 V | 1.01 V | 1.22 V | 1.01 V | at least the reference sink's compliance (0.14 / 0.13 / 0.16 / 0.16 V) |
 | floating store following b | 1.5%, +1 / -2 mV | 1.6%, +1 / -2 mV | 1.3%, +1 / -2 mV | 1.3%, +1 / -2 mV | column at 10 pA stays under the FVF ceiling |
 
-The correction leaves the OTA's output range by 11 mV at the slow corner. M1 has 14 mV less than 4 UT of drain voltage at 10 pA at the slow corner. The column at 1 uA keeps only 22 mV above the column sink's 0.1 V at the slow and fast_low corners.
+The correction keeps only 19 mV inside the OTA's output range at the slow corner. M1 has 14 mV less than 4 UT of drain voltage at 10 pA at the slow corner. The column at 1 uA keeps only 22 mV above the column sink's 0.1 V at the slow and fast_low corners.
 
 | At 1 nA in calibration | tt | slow | fast | fast_low |
 |---|---|---|---|---|
@@ -85,33 +85,33 @@ vref sets where the column sits at 1 nA, so every bias point of the stack moves 
 | vref | tt (tt, 1.8 V, 27 C) | slow (ss, 1.62 V, 0 C) | fast (ff, 1.98 V, 70 C) | fast_low (ff, 1.62 V, 70 C) |
 |---|---|---|---|---|
 | lowest, bright column at 1 uA keeps the column sink's 0.1 V | 0.442 V | 0.406 V | 0.494 V | 0.490 V |
-| lowest, correction above the OTA's floor | 0.187 V | none | 0.393 V | 0.369 V |
+| lowest, correction above the OTA's floor | 0.207 V | none | 0.415 V | 0.391 V |
 | highest, M1's drain at 10 pA keeps 4 UT | 0.647 V | 0.418 V | 0.900 V | 0.604 V |
 | highest, column at 10 pA under the FVF ceiling | 0.738 V | 0.498 V | none | 0.706 V |
-| highest, correction under the OTA's ceiling | 0.796 V | 0.413 V | none | 0.811 V |
-| highest, OTA tail under its source's compliance | 0.843 V | 0.617 V | none | 0.727 V |
+| highest, correction under the OTA's ceiling | 0.813 V | 0.452 V | none | 0.811 V |
+| highest, OTA tail under its source's compliance | 0.805 V | 0.579 V | none | 0.689 V |
 | from vref_gen | 0.556 V | 0.427 V | 0.702 V | 0.514 V |
 | margin to the lowest | 114 mV | 21 mV | 208 mV | 24 mV |
-| margin to the highest | 91 mV | -14 mV | 198 mV | 90 mV |
+| margin to the highest | 91 mV | -10 mV | 198 mV | 90 mV |
 
 The crossings put the slow process at the high supply, the typical process at each end of the temperature range, and the resistors and capacitors against the transistors. Passives change only vref_gen's currents here, since the stack holds no resistor.
 
 | vref | slow_high_supply (ss, 1.98 V, 0 C) | typical_cold (tt, 1.8 V, 0 C) | typical_hot (tt, 1.8 V, 70 C) | fast_high_passives (ff, 1.98 V, 70 C) | slow_low_passives (ss, 1.62 V, 0 C) |
 |---|---|---|---|---|---|
 | lowest, bright column at 1 uA keeps the column sink's 0.1 V | 0.411 V | 0.414 V | 0.486 V | 0.494 V | 0.406 V |
-| lowest, correction above the OTA's floor | none | none | 0.311 V | 0.393 V | none |
+| lowest, correction above the OTA's floor | none | none | 0.333 V | 0.415 V | none |
 | highest, M1's drain at 10 pA keeps 4 UT | 0.711 V | 0.612 V | 0.702 V | 0.900 V | 0.418 V |
 | highest, column at 10 pA under the FVF ceiling | 0.795 V | 0.696 V | 0.805 V | none | 0.498 V |
-| highest, correction under the OTA's ceiling | 0.578 V | 0.670 V | 0.904 V | none | 0.413 V |
-| highest, OTA tail under its source's compliance | 0.977 V | 0.804 V | 0.896 V | none | 0.617 V |
+| highest, correction under the OTA's ceiling | 0.629 V | 0.713 V | 0.903 V | none | 0.452 V |
+| highest, OTA tail under its source's compliance | 0.940 V | 0.767 V | 0.857 V | none | 0.579 V |
 | from vref_gen | 0.609 V | 0.536 V | 0.586 V | 0.714 V | 0.420 V |
 | margin to the lowest | 198 mV | 122 mV | 100 mV | 220 mV | 13 mV |
-| margin to the highest | -31 mV | 76 mV | 116 mV | 187 mV | -6 mV |
+| margin to the highest | 20 mV | 76 mV | 116 mV | 187 mV | -2 mV |
 
-vref_gen keeps less than 5 mV to an end of the window at slow (-14 mV), slow_high_supply (-31 mV), slow_low_passives (-6 mV).
+vref_gen keeps less than 5 mV to an end of the window at slow (-10 mV), slow_low_passives (-2 mV).
 
 vref_gen copies M2 and the follower in series from vdd and weighs their output with vdd and vss through poly bars, so vref falls as the nfet thresholds rise. No share of the supply alone fits, because the slow process and the fast process at 1.62 V need vref about 0.1 V apart at the same supply. A quarter of vdd, which the column used before, sits 1 mV under the lowest at slow and 85 mV under the lowest at fast_low.
 
 ## The follower's width
 
-The stack above the column left no window at the slow corner with the follower at 10/0.5. At 20/0.35 its Vgs at 5 uA is 26 mV lower there, and the window at the slow corner grows from -38 mV to 7 mV. Wider followers opened it further but kicked the dark row's pd on each select through their larger gates, and the step missed 125 ns at fast_low (Design failures). The gate area stays near the narrow follower's, and with M2's gate it puts 11.3 / 11.8 / 10.9 / 11.3 fF on pd at tt, slow, fast, fast_low. The junction table above leaves out the pfet half of the photodiode switch, whose p+ in the well at vdd feeds pd.
+The stack above the column left no window at the slow corner with the follower at 10/0.5. At 20/0.35 its Vgs at 5 uA is 26 mV lower there, and the window at the slow corner grows from -11 mV to 11 mV. Wider followers opened it further but kicked the dark row's pd on each select through their larger gates, and the step missed 125 ns at fast_low (Design failures). The gate area stays near the narrow follower's, and with M2's gate it puts 11.3 / 11.8 / 10.9 / 11.3 fF on pd at tt, slow, fast, fast_low. The junction table above leaves out the pfet half of the photodiode switch, whose p+ in the well at vdd feeds pd.

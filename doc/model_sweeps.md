@@ -31,8 +31,8 @@ here is not an array's.
 
 | Corner | Pixel FPN, early | Column FPN, early | Array FPN, early | Array FPN, last frame |
 |---|---|---|---|---|
-| tt | 0.03% | 3.38% | 3.38% | 3.38% |
-| slow | 0.13% | 3.79% | 3.79% | 3.79% |
+| tt | 0.04% | 3.39% | 3.39% | 3.39% |
+| slow | 0.14% | 3.82% | 3.83% | 3.83% |
 | fast | 0.09% | 2.90% | 2.90% | 2.90% |
 
 ## Recalibration interval at 70 C
@@ -43,12 +43,12 @@ change of a reading from the second frame to the last.
 
 | Corner | Interval | Store droop | Reading drift | Pixel FPN, last frame |
 |---|---|---|---|---|
-| tt | 7.0 ms | 2.6 mV | 0.06% | 0.09% |
-| tt | 9.0 ms | 3.3 mV | 0.51% | 0.09% |
-| tt | 11.6 ms | 4.3 mV | 1.09% | 0.09% |
+| tt | 7.0 ms | 2.5 mV | 0.05% | 0.09% |
+| tt | 9.0 ms | 3.3 mV | 0.50% | 0.09% |
+| tt | 11.6 ms | 4.2 mV | 1.07% | 0.09% |
 | fast | 7.0 ms | 2.8 mV | 0.07% | 0.09% |
-| fast | 9.0 ms | 3.6 mV | 0.50% | 0.09% |
-| fast | 11.6 ms | 4.6 mV | 1.06% | 0.09% |
+| fast | 9.0 ms | 3.6 mV | 0.50% | 0.08% |
+| fast | 11.6 ms | 4.6 mV | 1.06% | 0.08% |
 
 ## Low-light recovery
 
@@ -63,16 +63,16 @@ against the row's settled reading, both in % of a decade.
 | tt | corner's | 1.00 ms | 0.19% | 5.16% |
 | tt | corner's | 2.00 ms | 0.00% | 5.16% |
 | tt | corner's | 5.00 ms | 0.00% | 5.17% |
-| tt | 70 C | 0.25 ms | 10.93% | 12.61% |
-| tt | 70 C | 0.50 ms | 3.10% | 5.48% |
+| tt | 70 C | 0.25 ms | 10.92% | 12.60% |
+| tt | 70 C | 0.50 ms | 3.09% | 5.48% |
 | tt | 70 C | 1.00 ms | 0.24% | 5.48% |
 | tt | 70 C | 2.00 ms | 0.05% | 5.48% |
-| tt | 70 C | 5.00 ms | 0.05% | 5.49% |
+| tt | 70 C | 5.00 ms | 0.05% | 5.48% |
 | slow | corner's | 0.25 ms | 7.14% | 8.45% |
-| slow | corner's | 0.50 ms | 1.71% | 7.28% |
-| slow | corner's | 1.00 ms | 0.11% | 7.28% |
-| slow | corner's | 2.00 ms | 0.00% | 7.28% |
-| slow | corner's | 5.00 ms | 0.00% | 7.28% |
+| slow | corner's | 0.50 ms | 1.71% | 7.36% |
+| slow | corner's | 1.00 ms | 0.11% | 7.36% |
+| slow | corner's | 2.00 ms | 0.00% | 7.36% |
+| slow | corner's | 5.00 ms | 0.00% | 7.36% |
 | fast | corner's | 0.25 ms | 8.36% | 10.27% |
 | fast | corner's | 0.50 ms | 2.17% | 4.11% |
 | fast | corner's | 1.00 ms | 0.13% | 3.62% |
