@@ -57,6 +57,38 @@ def pixel_loop(corner):
     return to_pd, follower
 
 
+def mirror_pole(corner, side_current):
+    """The load mirror's pole from its two diode nodes, by their Elmore time constant (Hz).
+
+    The mirror node carries both cascodes' gates and the vref-side input's drain overlap, the
+    lower node both lower gates. The upper diode's source rides on the lower node, so the mirror
+    node looks into both diodes in series.
+    """
+    low, mirror = ota_mirror(corner, side_current)
+    lower = point(OTA_LOAD, corner, side_current, low, 0.0)
+    upper = point(OTA_CASCODE, corner, side_current, mirror - low,
+                  body_bias(OTA_CASCODE, low, {"vss": 0.0}))
+    tail = ota_tail(corner, side_current)[0]
+    pair = point(OTA_INPUT, corner, side_current, max(tail - mirror, 0.1),
+                 body_bias(OTA_INPUT, tail, {"vdd": supply(corner)}))
+
+    def gates(here, device):
+        return (here.cgs + here.cgb + here.cgd) * device.width
+
+    mirror_capacitance = 2 * gates(upper, OTA_CASCODE) + pair.cgd * OTA_INPUT.width
+    low_capacitance = 2 * gates(lower, OTA_LOAD)
+    lower_resistance = 1 / (lower.gm * OTA_LOAD.width)
+    upper_resistance = 1 / (upper.gm * OTA_CASCODE.width + upper.gmbs_id * side_current)
+    elmore = (mirror_capacitance * (upper_resistance + lower_resistance)
+              + low_capacitance * lower_resistance)
+    return 1 / (2 * math.pi * elmore)
+
+
+def doublet_lag(frequency, pole):
+    """Phase lag (deg) of a mirror-load OTA whose mirrored half has one pole: a zero at twice it."""
+    return math.degrees(math.atan(frequency / pole) - math.atan(frequency / (2 * pole)))
+
+
 def ota(corner, correction, side_current):
     """Transconductance, gm/ID, inversion, DC gain and balance point of the OTA at one bias.
 
@@ -107,8 +139,11 @@ def corner_figures(corner):
             ("preset", preset_tail / 2, (ROWS + 1) * store + LINE_CAPACITANCE)):
         amplifier = ota(corner, correction, current)
         unity = amplifier["gm"] * factor / (2 * math.pi * load)
+        mirror = mirror_pole(corner, current)
         margin = 90 - sum(math.degrees(math.atan(unity / figures[pole]))
                           for pole in ("pd_pole", "b_pole"))
+        amplifier["mirror_pole"] = mirror
+        amplifier["margin_with_mirror"] = margin - doublet_lag(unity, mirror)
         settle = math.log(START_ERROR / SETTLE_ERROR) / (2 * math.pi * unity)
         figures[mode] = {**amplifier, "load": load, "unity": unity, "margin": margin,
                          "settle": settle, "loop_gain": amplifier["gain"] * factor,
@@ -165,7 +200,10 @@ def main():
         row("  loop gain", lambda r: r[mode]["loop_gain"], "{:10.0f}")
         row("  load on the line (pF)", lambda r: r[mode]["load"] * 1e12)
         row("  unity-gain frequency (kHz)", lambda r: r[mode]["unity"] * 1e-3, "{:10.1f}")
+        row("  load mirror's pole (kHz)", lambda r: r[mode]["mirror_pole"] * 1e-3, "{:10.1f}")
         row("  phase margin with pd and b (deg)", lambda r: r[mode]["margin"], "{:10.0f}")
+        row("  and with the load mirror (deg)", lambda r: r[mode]["margin_with_mirror"],
+            "{:10.0f}")
         row(f"  settling {START_ERROR * 1e3:g} to {SETTLE_ERROR * 1e3:g} mV (us)",
             lambda r: r[mode]["settle"] * 1e6, "{:10.1f}")
         row("  slew rate (mV/us)", lambda r: r[mode]["slew"] * 1e-3, "{:10.2f}")
