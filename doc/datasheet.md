@@ -8,7 +8,8 @@ diode-connected low-threshold device. To calibrate a row, the pixel is switched 
 mirrored 1 nA reference current, and a calibration amplifier trims the row's correction until its
 column reads vref. The amplifier is a pfet input pair on a cascoded mirror load, two input devices and
 four load devices, where the specification names a five-transistor OTA: with a plain mirror the loop
-settled 2 to 6 mV off vref, with the cascoded one under 0.3 mV. vref comes from vref_gen, a replica of
+settled 2 to 6 mV off vref, with the cascoded one under 0.3 mV. Its 8 nA tail and a 250 fF MIM on
+its output put the row loop's crossover at 13 to 17 kHz, below the pixel's own poles at 1 nA. vref comes from vref_gen, a replica of
 the pixel's stack inside the column, so the column has no vref pin. The trim removes the threshold mismatch that leaves untrimmed logarithmic pixels with
 5 to 8% of a decade of fixed pattern noise. The column is read at 8 MHz through a PMOS-input flipped
 voltage follower into 2 pF, and a SystemVerilog sequencer drives the rows.

@@ -102,7 +102,7 @@ degrees at fast. The pixel's poles at b and pd took about 24 degrees there and t
 OTA, at 2 nA a side, about 9. The 4 nA tail and the row's single reference sink each came from the
 reference mirror's small units, and their ratio sets the crossover against the pixel's poles at 1 nA.
 Mismatch in the OTA and in the mirror each moved the loop, and together they took its margin to 56
-degrees and its overshoot to 16 to 19%.
+degrees and its overshoot to 19%.
 
 | Attempt | Change | Worst over the samples, extracted | Outcome |
 |---|---|---|---|
