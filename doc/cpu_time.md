@@ -7,26 +7,26 @@ runs every bench at four corners in parallel.
 
 | Bench | CPU time at tt (s) | Run |
 |---|---|---|
-| column | 491 | ran |
-| fpn | 167 | ran |
-| readout | 393 | ran |
-| recovery | 128 | ran |
-| slopevar | 187 | ran |
-| logfloat | 39 | ran |
+| column | 504 | ran |
+| fpn | 227 | ran |
+| readout | 345 | ran |
+| recovery | 149 | ran |
+| slopevar | 246 | ran |
+| logfloat | 37 | ran |
 | step | 24 | ran |
-| calloop | 33 | ran |
-| darkcal | 47 | ran |
+| calloop | 186 | ran |
+| darkcal | 61 | ran |
 | startup | 24 | ran |
-| droop | 19 | ran |
-| logresp | 10 | ran |
-| calloop_ac | 10 | ran |
+| droop | 20 | ran |
+| logresp | 82 | ran |
+| calloop_ac | 12 | ran |
 | buffer_ac | 3 | ran |
-| ota | 5 | ran |
-| vref | 6 | ran |
-| model | 99 | ran |
-| noise | 14 | ran |
+| ota | 6 | ran |
+| vref | 9 | ran |
+| model | 106 | ran |
+| noise | 10 | ran |
 | seqreset | 1 | ran |
 | seqbench | 8 | ran |
-| seqflow | 177 | ran |
+| seqflow | 191 | ran |
 
-Total at tt: 1885 s.
+Total at tt: 2254 s.
