@@ -20,7 +20,6 @@ CORNERS = ("tt", "slow", "fast", "fast_low")
 # signoff sim draws two mismatch samples at least, and the FPN curve shows the first (seed 1)
 FPN_SAMPLE = 1
 
-STORE = "v(xdut.xpixels.xrow0.store)"
 LOOP_TOLERANCE = 0.5e-3
 STARTS = ("below", "above")
 
@@ -85,10 +84,7 @@ def read_loop(runs):
     final = post_calloop.final_value(folder)
     records = {}
     for start in STARTS:
-        t, vectors = read_wrdata(folder / f"calloop_{start}.txt", [STORE])
-        store = vectors[STORE]
-        if np.iscomplexobj(store):
-            raise MeasureError(f"calloop_{start}.txt holds a complex vector")
+        t, store = post_calloop.read_store(folder / f"calloop_{start}.txt")
         records[start] = {"t": t, "store": store,
                           "settle": settle_time(t, store, 0.0, LOOP_TOLERANCE, final)}
     return {"records": records, "final": final, "kind": netlist_kind(folder)}

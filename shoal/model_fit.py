@@ -8,6 +8,7 @@ and 1 uA on the store that its calibration left is compared as well, at points
 that the fit does not use.
 """
 
+import collections
 import math
 import os
 import pathlib
@@ -16,6 +17,8 @@ import subprocess
 import sys
 
 import numpy as np
+
+from shoal import netlist
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL_BINARY = ROOT / "build" / "model" / "column" / "Vcolumn"
@@ -385,12 +388,9 @@ def all_parameters(outputs, vdd, temperature):
 
 def preset_speed(path=ROOT / "spice" / "ref_mirror.sp"):
     """Tail current while preset is high over the tail otherwise, from the mirror's source units."""
-    units = {"tail": 0, "preset_tail": 0}
-    for line in pathlib.Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 5 and words[0][0] in "xX" and words[4] == "ref_mirror_source":
-            if words[3] in units:
-                units[words[3]] += 1
+    mirror = netlist.Subcircuit(pathlib.Path(path), "ref_mirror")
+    units = collections.Counter(call.nodes[2] for call in mirror.calls.values()
+                                if call.model == "ref_mirror_source")
     if not units["tail"]:
         raise RuntimeError(f"{path}: no ref_mirror_source unit on the tail")
     return (units["tail"] + units["preset_tail"]) / units["tail"]

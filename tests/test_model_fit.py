@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from shoal import model_fit
+from shoal import model_fit, netlist
 
 
 LIGHTS = (3e-11, 1e-10, 3e-10, 1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7)
@@ -258,18 +258,20 @@ def test_reading_agreement_missing_or_garbled():
 
 def test_preset_speed_from_the_mirror_units(tmp_path):
     deck = tmp_path / "mirror.sp"
-    deck.write_text("\n".join(["Xsink vss iref ref ref_mirror_sink"]
+    deck.write_text("\n".join([".subckt ref_mirror vdd vss iref ref refpix tail preset_tail",
+                               "Xsink vss iref ref ref_mirror_sink"]
                               + [f"Xtail{n} vdd turn tail ref_mirror_source" for n in range(8)]
                               + [f"Xpreset{n} vdd turn preset_tail ref_mirror_source"
-                                 for n in range(12)]) + "\n")
+                                 for n in range(12)] + [".ends ref_mirror"]) + "\n")
     assert model_fit.preset_speed(deck) == pytest.approx(2.5)
     assert model_fit.preset_speed() == pytest.approx(2.5)
 
 
 def test_preset_speed_without_a_tail_fails(tmp_path):
     deck = tmp_path / "mirror.sp"
-    deck.write_text("Xpreset vdd turn preset_tail ref_mirror_source\n")
+    deck.write_text(".subckt ref_mirror vdd tail preset_tail\n"
+                    "Xpreset vdd turn preset_tail ref_mirror_source\n.ends ref_mirror\n")
     with pytest.raises(RuntimeError):
         model_fit.preset_speed(deck)
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(netlist.NetlistError):
         model_fit.preset_speed(tmp_path / "absent.sp")
