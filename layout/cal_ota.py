@@ -3,7 +3,7 @@
 The PMOS input pair and the cascoded NMOS load each sit in one common-centroid row of shared
 diffusion with dummies at the ends, wired through a channel of metal2 buses between the rows. The
 inverters, the input-select gates and the preset tail leg stand in small columns at the left,
-beside the signal ports.
+beside the signal ports. The line capacitor on vcorr is a MIM over both rows, its bottom plate on vss.
 """
 
 from devices import Layout, Rect, li_to_met1, mim, tap, transistor, via_stack
